@@ -24,6 +24,9 @@ def figures(time, din, dout, din_level, dout_level, start, bit, bits):
     if time[-1] < stop + bit:
         raise MeasureError("the record ends before the last bit has been answered")
 
+    din_level = np.broadcast_to(np.asarray(din_level, float), np.shape(time))
+    dout_level = np.broadcast_to(np.asarray(dout_level, float), np.shape(time))
+
     # Find edges in the data window
     din_times, din_sense = crossings(time, din, din_level)
     dout_times, dout_sense = crossings(time, dout, dout_level)

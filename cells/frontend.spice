@@ -1,0 +1,40 @@
+* Receiver front end
+
+.include preamp.spice
+.include trimdac.spice
+
+.subckt frontend tx_p tx_n in_p in_n vcm_p vcm_n out_p out_n itail idac rst pd trim_rise[4] trim_rise[3] trim_rise[2] trim_rise[1] trim_rise[0] trim_fall[4] trim_fall[3] trim_fall[2] trim_fall[1] trim_fall[0] vdd_rx vss_rx
+
+* Couple the pulses across the barrier
+xcouple_p in_p tx_p sky130_fd_pr__cap_mim_m3_1 w=6.9 l=6.9 $ 100 fF, bottom plate on the transmit side
+xcouple_n in_n tx_n sky130_fd_pr__cap_mim_m3_1 w=6.9 l=6.9
+
+* Load the inputs for a coupling ratio near 0.25
+xload_p in_p vss_rx sky130_fd_pr__cap_mim_m3_1 w=11.9 l=11.9 $ 290 fF with the gate makes three times the coupling cap
+xload_n in_n vss_rx sky130_fd_pr__cap_mim_m3_1 w=11.9 l=11.9
+
+* Bias the inputs and set the pulse decay
+xbias_p in_p vcm_p vss_rx sky130_fd_pr__res_high_po w=0.69 l=8.8 $ 4.5 kOhm for a 1.75 ns decay
+xbias_n in_n vcm_n vss_rx sky130_fd_pr__res_high_po w=0.69 l=8.8
+
+* Take the tail reference
+xtail_ref itail itail vss_rx vss_rx sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ unit of the tail mirror
+xtail_off itail pd vss_rx vss_rx sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ holds the mirror off in power-down
+
+* Take the trim reference
+xdac_ref0 idac idac vss_rx vss_rx sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 6 units give a step of idac/6
+xdac_ref1 idac idac vss_rx vss_rx sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdac_ref2 idac idac vss_rx vss_rx sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdac_ref3 idac idac vss_rx vss_rx sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdac_ref4 idac idac vss_rx vss_rx sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdac_ref5 idac idac vss_rx vss_rx sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdac_off idac pd vss_rx vss_rx sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* Latch the pulses
+xlatch in_p in_n out_p out_n itail hold_rise hold_fall rst pd vdd_rx vss_rx preamp
+
+* Set the rising and falling thresholds
+xtrim_rise hold_rise idac trim_rise[4] trim_rise[3] trim_rise[2] trim_rise[1] trim_rise[0] vss_rx trimdac
+xtrim_fall hold_fall idac trim_fall[4] trim_fall[3] trim_fall[2] trim_fall[1] trim_fall[0] vss_rx trimdac
+
+.ends frontend

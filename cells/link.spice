@@ -1,0 +1,38 @@
+* Capacitive link
+
+.include tx.spice
+.include frontend.spice
+.include postamp.spice
+.include bias.spice
+
+.subckt link din dout pd trim_rise[4] trim_rise[3] trim_rise[2] trim_rise[1] trim_rise[0]
++ trim_fall[4] trim_fall[3] trim_fall[2] trim_fall[1] trim_fall[0] vcm vcm_p vcm_n vdd vss vdd_rx vss_rx
+
+* Transmit side on the substrate
+xtx din tx_p tx_n vdd vss tx
+
+* Receive side in the deep n-well
+xfe tx_p tx_n in_p in_n vcm_p vcm_n out_p out_n itail idac rst pd
++ trim_rise[4] trim_rise[3] trim_rise[2] trim_rise[1] trim_rise[0]
++ trim_fall[4] trim_fall[3] trim_fall[2] trim_fall[1] trim_fall[0] vdd_rx vss_rx frontend
+xpost out_p out_n dout pd ready vdd_rx vss_rx postamp
+xbias pd itail idac vcm rst ready vdd_rx vss_rx bias
+
+* Well diodes
+* The deep n-well of about 120 um by 90 um carries the displacement current of the ground swing.
+xdnw vss vdd_rx sky130_fd_pr__model__parasitic__diode_ps2dn area=10800 perim=420
+xpw vss_rx vdd_rx sky130_fd_pr__model__parasitic__diode_pw2dn area=9000 perim=380
+
+* Estimated wire loads
+* The MIM model has no bottom-plate parasitic, so 10 fF of it is added on each transmit net.
+ctx_p tx_p vss 14f
+ctx_n tx_n vss 14f
+cout_p out_p vss_rx 4f
+cout_n out_n vss_rx 4f
+citail itail vss_rx 8f
+cidac idac vss_rx 8f
+cvcm vcm vss_rx 20f
+crst rst vss_rx 6f
+cready ready vss_rx 6f
+cpd pd vss_rx 10f
+.ends link

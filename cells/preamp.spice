@@ -1,0 +1,39 @@
+* Latching preamplifier
+
+.subckt preamp in_p in_n out_p out_n tail_bias hold_rise hold_fall rst pd vdd_rx vss_rx
+
+* Steer the tail current with the input pair
+xin_p out_n in_p tail vss_rx sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ gm near 0.2 mS sets the threshold per DAC step
+xin_n out_p in_n tail vss_rx sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* Mirror the tail from the itail reference three times
+xtail0 tail tail_bias vss_rx vss_rx sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ unit of the reference diode
+xtail1 tail tail_bias vss_rx vss_rx sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xtail2 tail tail_bias vss_rx vss_rx sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+
+* Cut the load from vdd_rx in power-down
+xhead load pd vdd_rx vdd_rx sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ L 0.5 for leakage in power-down
+
+* Load with diodes and a stronger cross-coupled pair
+* The cross-coupled devices are 1.2 times the diodes, which leaves a window of a few mV without trim current.
+xdiode_p out_p out_p load vdd_rx sky130_fd_pr__pfet_01v8 w=4 l=0.25 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xdiode_n out_n out_n load vdd_rx sky130_fd_pr__pfet_01v8 w=4 l=0.25 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xcross_p out_p out_n load vdd_rx sky130_fd_pr__pfet_01v8 w=4.8 l=0.25 ad=1.392 as=1.392 pd=10.18 ps=10.18
+xcross_n out_n out_p load vdd_rx sky130_fd_pr__pfet_01v8 w=4.8 l=0.25 ad=1.392 as=1.392 pd=10.18 ps=10.18
+
+* Steer the rise trim current onto out_p in the low state
+* The low output sits a PMOS gate drop below vdd_rx, too high to cut off a single holding device, so each trim current is steered by a pair and dumped into the load node in the other state.
+xhold_low out_p out_n hold_rise vss_rx sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xdump_rise load out_p hold_rise vss_rx sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* Steer the fall trim current onto out_n in the high state
+xhold_high out_n out_p hold_fall vss_rx sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xdump_fall load out_n hold_fall vss_rx sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* Force the low state on reset
+xreset out_p rst vss_rx vss_rx sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* Pull both outputs down in power-down
+xoff_p out_p pd vss_rx vss_rx sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ L 0.5 for leakage
+xoff_n out_n pd vss_rx vss_rx sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+.ends preamp
