@@ -13,10 +13,12 @@ vbuffer vbuf 0 {vdd}
 * Drive Din from a standard cell
 xbuf pattern 0 0 vbuf vbuf din sky130_fd_sc_hd__buf_2
 
-* Hold pd low and the nominal trim codes through 1 kOhm
+* Enable at 20 ns and hold the nominal trim codes through 1 kOhm
+* An operating point with pd low leaves the latch and the hold-low gate in any state, so the run starts powered down.
 vlow low vss_rx 0
 vhigh high vss_rx {vdd_rx}
-rpd pd low 1k
+venable enable vss_rx pwl(0 {vdd_rx} 20n {vdd_rx} 20.1n 0)
+rpd pd enable 1k
 rr4 r4 low 1k
 rr3 r3 high 1k
 rr2 r2 low 1k

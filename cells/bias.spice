@@ -70,10 +70,17 @@ xrdelay1 okb delay1 vss_rx sky130_fd_pr__res_high_po w=0.35 l=50.0 $ about 5 ns 
 xcdelay1 delay1 vss_rx sky130_fd_pr__cap_mim_m3_1 w=7.0 l=7.0 $ about 5 ns with rdelay1
 xpdl1inv okd delay1 vdd_rx vdd_rx sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ logic inverter
 xndl1inv okd delay1 vss_rx vss_rx sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ logic inverter
-xprst1 rst okd vdd_rx vdd_rx sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ nand gate
-xprst2 rst pdb vdd_rx vdd_rx sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ nand gate
-xnrst1 rst okd rstmid vss_rx sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ nand gate
-xnrst2 rstmid pdb vss_rx vss_rx sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ nand gate
+* Latch the settled state until power-down, so that a later disturbance of a detector cannot reset the running link
+xpst1 stb pdb vdd_rx vdd_rx sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ complex gate, pd sets stb
+xpst2 stmid okd vdd_rx vdd_rx sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ complex gate, series pair
+xpst3 stb st stmid vdd_rx sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ complex gate, series pair
+xnst1 stb pdb stlow vss_rx sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ complex gate, enabled by pdb
+xnst2 stlow okd vss_rx vss_rx sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ complex gate, set by okd
+xnst3 stlow st vss_rx vss_rx sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ complex gate, held by st
+xpstinv st stb vdd_rx vdd_rx sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ feedback inverter
+xnstinv st stb vss_rx vss_rx sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ feedback inverter
+xprst rst st vdd_rx vdd_rx sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ drives the reset line
+xnrst rst st vss_rx vss_rx sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ drives the reset line
 * Delay ready after rst
 xrdelay2 rst delay2 vss_rx sky130_fd_pr__res_high_po w=0.35 l=100.0 $ about 10 ns with cdelay2
 xcdelay2 delay2 vss_rx sky130_fd_pr__cap_mim_m3_1 w=8.7 l=8.7 $ about 10 ns with rdelay2
