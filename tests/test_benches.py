@@ -1,0 +1,98 @@
+"""Tests of the bench readers on small written records."""
+
+import numpy as np
+import pytest
+
+from measure import MeasureError
+from measure import __main__ as benches
+
+NS = 1e-9
+
+
+def write(path, columns):
+    """Write a wrdata-style file from {name: array}, time first."""
+    names = list(columns)
+    rows = np.column_stack([columns[name] for name in names])
+    lines = [" ".join(names)] + [" ".join(f"{value:.9e}" for value in row) for row in rows]
+    path.write_text("\n".join(lines) + "\n")
+
+
+def pair_record(gate_p, gate_n, drain_p, drain_n, tail):
+    """Node voltages of the preamp input pair as a record."""
+    return {"v(xlink.in_p)": np.array(gate_p), "v(xlink.in_n)": np.array(gate_n),
+            "v(xlink.out_p)": np.array(drain_p), "v(xlink.out_n)": np.array(drain_n),
+            "v(xlink.xfe.xlatch.tail)": np.array(tail)}
+
+
+def test_stress_takes_gate_to_drain_of_the_right_device():
+    # in_p faces out_n: 0.2 - 1.9 gives 1.7 V, while in_p to out_p would give only 0.1 V
+    found = pair_record([0.2], [0.8], [0.3], [1.9], [0.1])
+    assert benches.stress(found) == pytest.approx(1.7)
+
+
+def test_stress_picks_the_worse_device_in_both_orders():
+    first = pair_record([1.0], [-0.5], [1.8], [1.2], [0.2])
+    second = pair_record([-0.5], [1.0], [1.2], [1.8], [0.2])
+    assert benches.stress(first) == pytest.approx(2.3)
+    assert benches.stress(second) == pytest.approx(2.3)
+
+
+def test_stress_counts_a_negative_gate_to_source():
+    found = pair_record([0.5], [0.5], [0.6], [0.6], [2.5])
+    assert benches.stress(found) == pytest.approx(2.0)
+
+
+def test_edge_time_keeps_the_direction():
+    time = np.linspace(0, 100 * NS, 1001)
+    value = np.where(time < 30 * NS, 1.8, 0.0)
+    value = np.where(time > 70 * NS, 1.8, value)
+    assert benches.edge_time(time, value, 0.9, -1) == pytest.approx(30 * NS, abs=0.2 * NS)
+    assert benches.edge_time(time, value, 0.9, 1) == pytest.approx(70 * NS, abs=0.2 * NS)
+
+
+def test_edge_time_without_the_edge_fails():
+    time = np.linspace(0, 100 * NS, 101)
+    with pytest.raises(MeasureError):
+        benches.edge_time(time, np.zeros_like(time), 0.9, 1)
+
+
+def test_supply_average_of_a_known_current(tmp_path, capsys):
+    time = np.linspace(0, 1500 * NS, 3001)
+    # Sources deliver current out of their positive node, which ngspice reports as negative
+    write(tmp_path / "supply.dat", {"time": time, "i(vvdd)": np.full_like(time, -40e-6),
+                                    "i(vvdd_rx)": np.where(time > 900 * NS, -300e-6, -100e-6)})
+    benches.supply_run(tmp_path)
+    printed = capsys.readouterr().out
+    # 40 uA throughout, 100 uA then 300 uA on vdd_rx, each for half the 400 to 1400 ns window
+    assert float(printed.split("current_ua = ")[1]) == pytest.approx(240.0, abs=0.2)
+
+
+def test_supply_missing_record_fails(tmp_path):
+    with pytest.raises(MeasureError):
+        benches.supply_run(tmp_path)
+
+
+def test_powerdown_takes_the_worse_copy_in_both_orders(tmp_path, capsys):
+    time = np.linspace(0, 2600 * NS, 2601)
+    pd = np.where(time > 500 * NS, 1.8, 0.0)
+    for high, low, worse in ((-1.5e-6, -0.5e-6, "1.5000"), (-0.5e-6, -1.5e-6, "1.5000")):
+        columns = {"time": time, "v(pd)": pd, "v(vdd_rx)": np.full_like(time, 1.8)}
+        for copy in ("high", "low", "toggling"):
+            for node, level in (("in_p", 0.9), ("in_n", 0.9), ("out_p", 1.0), ("out_n", 1.0),
+                                ("xfe.xlatch.tail", 0.2)):
+                columns[f"v(x{copy}.{node})"] = np.full_like(time, level)
+        columns["i(vvdd_high)"] = np.full_like(time, high / 2)
+        columns["i(vvdd_rx_high)"] = np.full_like(time, high / 2)
+        columns["i(vvdd_low)"] = np.full_like(time, low / 2)
+        columns["i(vvdd_rx_low)"] = np.full_like(time, low / 2)
+        write(tmp_path / "powerdown.dat", columns)
+        benches.powerdown_run(tmp_path)
+        printed = capsys.readouterr().out
+        assert f"current_ua = {worse}" in printed
+        assert "stress_v = 0.7000" in printed
+
+
+def test_powerdown_garbled_record_fails(tmp_path):
+    (tmp_path / "powerdown.dat").write_text("time v(pd)\n0 0\n1e-9 garbage\n")
+    with pytest.raises(MeasureError):
+        benches.powerdown_run(tmp_path)
