@@ -151,6 +151,12 @@ def test_threshold_ignores_kickback_after_the_flip():
     assert threshold.read(time, vin, vout, 200 * NS, 1900 * NS) == pytest.approx(0.040, abs=0.2e-3)
 
 
+def test_threshold_with_a_held_level_that_follows_the_input():
+    time, vin, _ = ramp_record(0.040)
+    vout = np.where(vin > 0.040, 0.6, -0.6 + 2.0 * vin)
+    assert threshold.read(time, vin, vout, 200 * NS, 1900 * NS) == pytest.approx(0.040, abs=0.2e-3)
+
+
 def test_threshold_without_flip_fails():
     time, vin, _ = ramp_record(0.040)
     with pytest.raises(MeasureError):

@@ -1,0 +1,266 @@
+"""Trim search of the latch thresholds."""
+
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from . import MeasureError, ramp, waves
+
+NS = 1e-9
+MV = 1e-3
+
+BITS = 5
+TOP = 2**BITS - 1
+NOMINAL = 10
+
+HOLD_EDGE = 100 * NS
+HOLD_STOP = ramp.START + HOLD_EDGE + 300 * NS
+STEP = 5 * NS
+TAIL = 10 * NS
+
+ROOT = Path(__file__).resolve().parent.parent
+FIXTURE = ROOT / "benches" / "ramp.sp"
+LINK = ROOT / "cells" / "link.spice"
+DATA = "trim.dat"
+MARK = "trim-search-ready"
+FAILURE = re.compile(r"\berror\b|abort|timestep too small|not parsed", re.IGNORECASE)
+
+EDGES = {"rise": +1, "fall": -1}
+
+
+def search(flips, bits=BITS):
+    """Largest code at which the latch still flips at the target, found from the top bit down."""
+    code = 0
+    for bit in reversed(range(bits)):
+        trial = code | 1 << bit
+        if flips(trial):
+            code = trial
+    return code
+
+
+def candidates(code, top=TOP):
+    """The two codes that straddle the target after the search."""
+    return (code, code + 1) if code < top else (code - 1, code)
+
+
+def nearer(readings, target):
+    """The code of {code: threshold} whose threshold lies nearer the target."""
+    if not readings:
+        raise MeasureError("no threshold to choose from")
+    return min(readings, key=lambda code: abs(readings[code] - target))
+
+
+def trim(sense, flips, threshold):
+    """Code and threshold after the search by holds and the ramps at the two last candidates."""
+    code = search(flips)
+    readings = {candidate: threshold(candidate) for candidate in candidates(code)}
+    best = nearer(readings, sense * ramp.TARGET)
+    return best, readings[best]
+
+
+def levels(code, bits=BITS):
+    """Pin levels (0 or 1) of a code, most significant bit first."""
+    if not 0 <= code < 2**bits:
+        raise MeasureError(f"code {code} does not fit in {bits} bits")
+    return [(code >> bit) & 1 for bit in reversed(range(bits))]
+
+
+def compose(fixture, link, header, netlist, title):
+    """The search deck: the fixture of the ramp bench around the link, on signoff's models and cells."""
+    lines = [title, f".include {header}", f".include {netlist}"]
+
+    # Take the link without the cells that it includes
+    lines += [line for line in link.splitlines() if not line.lower().startswith(".include")]
+
+    # Take the fixture without its title, cells, parameters and control block
+    # The header sets the corner's supplies, so the fixture's own values must not follow it.
+    inside = False
+    for line in fixture.splitlines()[1:]:
+        word = line.split()[0].lower() if line.split() else ""
+        if word == ".control":
+            inside = True
+        if not inside and word not in (".include", ".param", ".end"):
+            lines.append(line)
+        if word == ".endc":
+            inside = False
+    return "\n".join(lines + [".end", ""])
+
+
+def check_output(lines):
+    """Fail on any line in which ngspice reports an error."""
+    for line in lines:
+        if FAILURE.search(line):
+            raise MeasureError(f"ngspice: {line.strip()}")
+
+
+class Simulator:
+    """One ngspice process in pipe mode, which keeps its circuit and so its mismatch draw across runs."""
+
+    def __init__(self, deck, folder):
+        self.folder = Path(folder)
+        self.log = open(self.folder / "trim.log", "w")
+        try:
+            self.process = subprocess.Popen(["ngspice", "-p", deck], cwd=self.folder, stdin=subprocess.PIPE,
+                                            stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+        except OSError as problem:
+            raise MeasureError(f"ngspice does not start: {problem}") from None
+        try:
+            self.command(["set wr_singlescale", "set wr_vecnames"])
+        except MeasureError:
+            self.close()
+            raise
+
+    def command(self, lines):
+        """Send commands and return what ngspice printed until it echoes the mark."""
+        try:
+            self.process.stdin.write("\n".join(lines + [f"echo {MARK}", ""]))
+            self.process.stdin.flush()
+        except OSError:
+            raise MeasureError("ngspice has stopped") from None
+        printed = []
+        while True:
+            line = self.process.stdout.readline()
+            if not line:
+                check_output(printed)
+                raise MeasureError("ngspice stopped before it finished the commands")
+            self.log.write(line)
+            if line.strip() == MARK:
+                break
+            printed.append(line)
+        check_output(printed)
+        return printed
+
+    def run(self, pins, halves, stop, vdd_rx):
+        """One transient with the given pin levels {source: 0 or 1} and test-pin breakpoints."""
+        path = self.folder / DATA
+        path.unlink(missing_ok=True)
+        points = " ".join(f"{value:.6g}" for value in halves)
+        lines = [f"alter {source} dc = {level * vdd_rx:.6g}" for source, level in pins.items()]
+        lines += [f"alter @vramp_p[pwl] = [ {points} ]", f"alter @vramp_n[pwl] = [ {points} ]",
+                  f"tran 1n {stop:.6g} 0 {STEP:.6g}", f"wrdata {DATA} " + " ".join(ramp.VECTORS)]
+        self.command(lines)
+        return path
+
+    def close(self):
+        try:
+            rest, _ = self.process.communicate("quit\n")
+        except (OSError, ValueError):
+            self.process.kill()
+            rest, _ = self.process.communicate()
+        self.log.write(rest or "")
+        self.log.close()
+
+
+def pins(codes):
+    """Levels of every trim pin source for {edge: code}."""
+    return {f"v{edge}{BITS - 1 - index}": level for edge in EDGES for index, level in enumerate(levels(codes[edge]))}
+
+
+def hold_breakpoints(sense):
+    """Test-pin breakpoints that set the state at the far end of the sweep and then hold at the target."""
+    start, target = -sense * ramp.SWEEP / 2, sense * ramp.TARGET / 2
+    return [0.0, start, ramp.START, start, ramp.START + HOLD_EDGE, target, HOLD_STOP, target]
+
+
+def flipped(found, sense):
+    """Whether the latch left the state set before the hold, read at the end of the hold."""
+    ramp.check_state(found, ramp.START, sense)
+    time = found["time"]
+    if time[-1] < HOLD_STOP:
+        raise MeasureError("the hold record ends early")
+    vin = np.interp(HOLD_STOP, time, found[ramp.INPUT])
+    if abs(vin - sense * ramp.TARGET) > ramp.SETTLED:
+        raise MeasureError(f"the input is at {vin / MV:.1f} mV at the end of the hold")
+    return bool(np.sign(np.interp(HOLD_STOP, time, found[ramp.OUTPUT])) == sense)
+
+
+class Bench:
+    """Holds and ramps of one mismatch sample, all in one simulator."""
+
+    def __init__(self, simulator, vdd_rx):
+        self.simulator, self.vdd_rx = simulator, vdd_rx
+        self.holds = 0
+        self.readings = {}
+
+    def hold(self, edge, codes):
+        sense = EDGES[edge]
+        path = self.simulator.run(pins(codes), hold_breakpoints(sense), HOLD_STOP + TAIL, self.vdd_rx)
+        self.holds += 1
+        result = flipped(waves.read(path, ramp.VECTORS), sense)
+        print(f"{edge} hold at {sense * ramp.TARGET / MV:+.0f} mV, codes {codes['rise']:2d} {codes['fall']:2d}: "
+              f"{'flips' if result else 'holds'}", file=sys.stderr)
+        return result
+
+    def sweep(self, edge, codes):
+        """Threshold of one ramp, taken once for each edge and pair of codes."""
+        key = (edge, codes["rise"], codes["fall"])
+        if key not in self.readings:
+            sense = EDGES[edge]
+            path = self.simulator.run(pins(codes), ramp.pwl(sense), ramp.STOP + TAIL, self.vdd_rx)
+            self.readings[key] = ramp.read(path, sense)
+            print(f"{edge} ramp, codes {codes['rise']:2d} {codes['fall']:2d}: {self.readings[key] / MV:+.2f} mV",
+                  file=sys.stderr)
+        return self.readings[key]
+
+
+def setting(name):
+    value = os.environ.get(name)
+    if not value:
+        raise MeasureError(f"{name} is not set; run this from signoff")
+    return value
+
+
+def measure():
+    """Figures of one sample: both codes, the trimmed and the untrimmed thresholds and their errors."""
+    folder = Path(setting("SIGNOFF_DIR"))
+    title = f"* Trim search at {setting('SIGNOFF_CORNER')}, seed {os.environ.get('SIGNOFF_SEED') or 'none'}"
+    deck = compose(FIXTURE.read_text(), LINK.read_text(), setting("SIGNOFF_HEADER"), setting("SIGNOFF_NETLIST"), title)
+    (folder / "trim.sp").write_text(deck)
+    try:
+        vdd_rx = float(setting("SIGNOFF_VDD_RX"))
+    except ValueError:
+        raise MeasureError("SIGNOFF_VDD_RX is not a number") from None
+
+    simulator = Simulator("trim.sp", folder)
+    try:
+        bench = Bench(simulator, vdd_rx)
+
+        # Trim the rising edge first, and the falling edge with the rising code in place
+        # The rising threshold is taken at the nominal falling code. Each step of the falling code moves it by
+        # about 0.1 mV, because the falling DAC's current is dumped into the shared load node in the low state.
+        figures, codes = {}, {edge: NOMINAL for edge in EDGES}
+        for edge, sense in EDGES.items():
+            code, figures[f"{edge}_mv"] = trim(sense, lambda trial: bench.hold(edge, {**codes, edge: trial}),
+                                              lambda trial: bench.sweep(edge, {**codes, edge: trial}))
+            codes[edge] = figures[f"{edge}_code"] = code
+
+        # Take both thresholds at the nominal codes
+        nominal = {edge: bench.sweep(edge, {name: NOMINAL for name in EDGES}) for edge in EDGES}
+        print(f"{bench.holds} holds and {len(bench.readings)} ramps", file=sys.stderr)
+    finally:
+        simulator.close()
+
+    figures["error_mv"] = ramp.error(figures["rise_mv"], figures["fall_mv"])
+    figures["untrimmed_rise_mv"], figures["untrimmed_fall_mv"] = nominal["rise"], nominal["fall"]
+    figures["untrimmed_error_mv"] = ramp.error(nominal["rise"], nominal["fall"])
+    return figures
+
+
+def main():
+    try:
+        figures = measure()
+    except MeasureError as problem:
+        print(f"Error: {problem}", file=sys.stderr)
+        sys.exit(1)
+    for edge in EDGES:
+        print(f"{edge}_code = {figures[edge + '_code']}")
+    for name in ("rise_mv", "fall_mv", "error_mv", "untrimmed_rise_mv", "untrimmed_fall_mv", "untrimmed_error_mv"):
+        print(f"{name} = {figures[name] / MV:.3f}")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,252 @@
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from measure import MeasureError, ramp, trim
+
+NS = 1e-9
+MV = 1e-3
+ROOT = Path(__file__).resolve().parent.parent
+
+
+def latch_record(sense, flip_at, stop=ramp.STOP + 10 * NS, breakpoints=None, kick=0.0, release=150 * NS):
+    """A ramp or hold record of a latch that flips once the input passes flip_at, with a drifting held level."""
+    time = np.arange(0.0, stop, 1 * NS)
+    points = breakpoints or ramp.pwl(sense)
+    vin = 2 * np.interp(time, points[0::2], points[1::2])
+    past = sense * vin >= sense * flip_at
+    flip = np.argmax(past) if past.any() else len(time)
+    after = np.arange(len(time)) >= flip
+
+    # Let the held level follow the input, as the preamp's loaded output does
+    held = -sense * (1.1 - 0.8 * (vin + sense * ramp.SWEEP) * sense)
+    vout = np.where(after, sense * 1.1, held)
+
+    # Kick the input back once the output has swung
+    late = np.clip(time - time[min(flip, len(time) - 1)] - 2 * NS, 0, None)
+    vin = vin - np.where(after & (late > 0), sense * kick * np.exp(-late / (5 * NS)), 0)
+    rst = np.where(time < release, 1.8, 0.0)
+    return time, vin, vout, rst
+
+
+def write_record(path, time, vin, vout, rst):
+    names = ["time"] + ramp.VECTORS
+    rows = np.column_stack([time, vin, vout, rst, np.full_like(time, 1.8)])
+    path.write_text(" ".join(names) + "\n" + "\n".join(" ".join(f"{value:.10e}" for value in row) for row in rows))
+    return path
+
+
+# Figures
+def test_error_takes_the_worse_edge_in_both_orders():
+    assert ramp.error(43 * MV, -38 * MV) == pytest.approx(3 * MV)
+    assert ramp.error(41 * MV, -35 * MV) == pytest.approx(5 * MV)
+
+
+def test_error_takes_the_falling_threshold_against_minus_40_mv():
+    assert ramp.error(40 * MV, -40 * MV) == pytest.approx(0.0)
+    assert ramp.error(40 * MV, 40 * MV) == pytest.approx(80 * MV)
+
+
+# Search on a fake latch
+def fake_latch(sense, offset, step=4 * MV):
+    """Hold and ramp answers of a latch whose threshold is sense * (offset + step * code)."""
+    calls = []
+
+    def threshold(code):
+        return sense * (offset + step * code)
+
+    def flips(code):
+        calls.append(code)
+        return sense * threshold(code) < ramp.TARGET
+
+    return flips, threshold, calls
+
+
+@pytest.mark.parametrize("sense", [+1, -1])
+@pytest.mark.parametrize("offset, code, value", [(3 * MV, 9, 39 * MV), (1 * MV, 10, 41 * MV),
+                                                 (-9 * MV, 12, 39 * MV), (14.5 * MV, 6, 38.5 * MV)])
+def test_trim_of_a_fake_latch(sense, offset, code, value):
+    flips, threshold, calls = fake_latch(sense, offset)
+    print(f"sense {sense:+d}, offset {offset / MV:+.1f} mV: holds at codes {calls}")
+    assert trim.trim(sense, flips, threshold) == (code, pytest.approx(sense * value))
+    assert len(calls) == trim.BITS
+
+
+def test_search_tries_each_bit_from_the_top():
+    flips, _, calls = fake_latch(+1, 3 * MV)
+    assert trim.search(flips) == 9
+    assert calls == [16, 8, 12, 10, 9]
+
+
+def test_search_stops_at_both_ends_of_the_range():
+    flips, threshold, _ = fake_latch(+1, 50 * MV)
+    assert trim.trim(+1, flips, threshold) == (0, pytest.approx(50 * MV))
+    flips, threshold, _ = fake_latch(+1, -200 * MV)
+    assert trim.search(flips) == 31
+    assert trim.candidates(31) == (30, 31)
+    assert trim.trim(+1, flips, threshold) == (31, pytest.approx(-76 * MV))
+
+
+def test_nearer_in_both_orders():
+    assert trim.nearer({9: 39 * MV, 10: 43 * MV}, 40 * MV) == 9
+    assert trim.nearer({10: 43 * MV, 9: 39 * MV}, 40 * MV) == 9
+    assert trim.nearer({10: 41 * MV, 9: 37 * MV}, 40 * MV) == 10
+
+
+def test_nearer_keeps_the_sign_of_the_falling_target():
+    assert trim.nearer({4: -20 * MV, 10: -42 * MV}, -40 * MV) == 10
+    assert trim.nearer({10: -42 * MV, 4: -20 * MV}, -40 * MV) == 10
+
+
+def test_nearer_of_nothing_fails():
+    with pytest.raises(MeasureError):
+        trim.nearer({}, 40 * MV)
+
+
+# Trim pins
+def test_levels_of_the_nominal_code():
+    assert trim.levels(10) == [0, 1, 0, 1, 0]
+    assert trim.levels(1) == [0, 0, 0, 0, 1]
+    with pytest.raises(MeasureError):
+        trim.levels(32)
+
+
+def test_pins_set_each_edge_on_its_own_sources():
+    levels = trim.pins({"rise": 16, "fall": 1})
+    assert len(levels) == 10
+    assert levels["vrise4"] == 1 and sum(levels[f"vrise{bit}"] for bit in range(5)) == 1
+    assert levels["vfall0"] == 1 and sum(levels[f"vfall{bit}"] for bit in range(5)) == 1
+
+
+# Decks
+def test_search_deck_holds_the_link_and_the_fixture_only_once():
+    deck = trim.compose((ROOT / "benches/ramp.sp").read_text(), (ROOT / "cells/link.spice").read_text(),
+                        "/run/header.spice", "/run/cells.spice", "* Trim search")
+    lines = deck.splitlines()
+    assert lines[:3] == ["* Trim search", ".include /run/header.spice", ".include /run/cells.spice"]
+    assert sum(line.startswith(".include") for line in lines) == 2
+    assert sum(line.startswith(".subckt link ") for line in lines) == 1
+    assert sum(line.startswith("xlink ") for line in lines) == 1
+    assert not any(line.startswith((".control", ".param", "run", "alter")) for line in lines)
+    assert any(line.startswith(".tran") for line in lines)
+    assert lines[-1] == ".end" and lines.count(".end") == 1
+
+
+def test_ramp_deck_sweeps_as_the_measurement_expects():
+    deck = (ROOT / "benches/ramp.sp").read_text()
+
+    def numbers(text):
+        return [float(word[:-1]) * 1e-9 if word.endswith("n") else float(word) for word in text.split()]
+
+    rising = re.search(r"^vramp_p vcm_p vcm pwl\((.*)\)", deck, re.MULTILINE).group(1)
+    falling = re.search(r"^alter @vramp_p\[pwl\] = \[(.*)\]", deck, re.MULTILINE).group(1)
+    assert numbers(rising) == pytest.approx(ramp.pwl(+1))
+    assert numbers(falling) == pytest.approx(ramp.pwl(-1))
+    assert (ramp.STOP - ramp.START) * ramp.RATE == pytest.approx(2 * ramp.SWEEP)
+
+
+# Ramp records
+def test_rising_ramp_reads_its_flip(tmp_path):
+    path = write_record(tmp_path / "rise.dat", *latch_record(+1, 40 * MV, kick=5 * MV))
+    assert ramp.read(path, +1) == pytest.approx(40 * MV, abs=0.3 * MV)
+
+
+def test_falling_ramp_keeps_its_sign(tmp_path):
+    path = write_record(tmp_path / "fall.dat", *latch_record(-1, -37 * MV, kick=5 * MV))
+    assert ramp.read(path, -1) == pytest.approx(-37 * MV, abs=0.3 * MV)
+
+
+def test_ramp_without_flip_fails(tmp_path):
+    path = write_record(tmp_path / "rise.dat", *latch_record(+1, 200 * MV))
+    with pytest.raises(MeasureError):
+        ramp.read(path, +1)
+
+
+def test_ramp_read_with_the_wrong_sense_fails(tmp_path):
+    path = write_record(tmp_path / "rise.dat", *latch_record(+1, 40 * MV))
+    with pytest.raises(MeasureError):
+        ramp.read(path, -1)
+
+
+def test_ramp_before_rst_falls_fails(tmp_path):
+    path = write_record(tmp_path / "rise.dat", *latch_record(+1, 40 * MV, release=ramp.START + 50 * NS))
+    with pytest.raises(MeasureError):
+        ramp.read(path, +1)
+
+
+def test_missing_or_garbled_ramp_fails(tmp_path):
+    with pytest.raises(MeasureError):
+        ramp.read(tmp_path / "none.dat", +1)
+    path = write_record(tmp_path / "rise.dat", *latch_record(+1, 40 * MV))
+    path.write_text(path.read_text().replace("e-", "x-", 1))
+    with pytest.raises(MeasureError):
+        ramp.read(path, +1)
+
+
+def test_ramp_command_fails_without_records(tmp_path):
+    done = subprocess.run([sys.executable, "-m", "measure.ramp", "--folder", str(tmp_path)], cwd=ROOT,
+                          capture_output=True, text=True)
+    assert done.returncode != 0 and "=" not in done.stdout
+
+
+def test_ramp_command_prints_its_figures(tmp_path):
+    write_record(tmp_path / "rise.dat", *latch_record(+1, 43 * MV))
+    write_record(tmp_path / "fall.dat", *latch_record(-1, -35 * MV))
+    done = subprocess.run([sys.executable, "-m", "measure.ramp", "--folder", str(tmp_path)], cwd=ROOT,
+                          capture_output=True, text=True)
+    figures = dict(line.split(" = ") for line in done.stdout.splitlines())
+    assert done.returncode == 0
+    assert float(figures["rise_mv"]) == pytest.approx(43, abs=0.3)
+    assert float(figures["fall_mv"]) == pytest.approx(-35, abs=0.3)
+    assert float(figures["error_mv"]) == pytest.approx(5, abs=0.3)
+
+
+# Holds
+def hold_record(sense, flip_at):
+    time, vin, vout, rst = latch_record(sense, flip_at, stop=trim.HOLD_STOP + trim.TAIL,
+                                        breakpoints=trim.hold_breakpoints(sense))
+    return {"time": time, ramp.INPUT: vin, ramp.OUTPUT: vout, ramp.RESET: rst, ramp.SUPPLY: np.full_like(time, 1.8)}
+
+
+@pytest.mark.parametrize("sense", [+1, -1])
+def test_hold_tells_a_flip_from_a_hold(sense):
+    assert trim.flipped(hold_record(sense, sense * 38 * MV), sense)
+    assert not trim.flipped(hold_record(sense, sense * 42 * MV), sense)
+
+
+def test_hold_that_misses_the_target_fails():
+    found = hold_record(+1, 38 * MV)
+    found[ramp.INPUT] = found[ramp.INPUT] / 2
+    with pytest.raises(MeasureError):
+        trim.flipped(found, +1)
+
+
+# Simulator
+def test_ngspice_errors_fail_and_warnings_pass():
+    trim.check_output(["Warning: xlink.xpw:diodeint: IKR too small - model effect disabled!"])
+    with pytest.raises(MeasureError):
+        trim.check_output(["Error: unknown subckt: xlink.xfe"])
+    with pytest.raises(MeasureError):
+        trim.check_output(["doAnalyses: TRAN:  Timestep too small; time = 1e-7"])
+
+
+def test_simulator_that_stops_fails(tmp_path, monkeypatch):
+    fake = tmp_path / "bin" / "ngspice"
+    fake.parent.mkdir()
+    fake.write_text("#!/bin/sh\necho 'Error: circuit not parsed.'\nexit 1\n")
+    fake.chmod(0o755)
+    monkeypatch.setenv("PATH", f"{fake.parent}{os.pathsep}{os.environ['PATH']}")
+    with pytest.raises(MeasureError):
+        trim.Simulator("trim.sp", tmp_path)
+
+
+def test_trim_command_fails_outside_signoff(tmp_path):
+    environment = {name: value for name, value in os.environ.items() if not name.startswith("SIGNOFF_")}
+    done = subprocess.run([sys.executable, "-m", "measure.trim"], cwd=ROOT, env=environment,
+                          capture_output=True, text=True)
+    assert done.returncode != 0 and "=" not in done.stdout
