@@ -1,126 +1,42 @@
 Bias loop gain
-* Copy of the bias cell with the M2 gates broken at loopin
-.subckt bias_loop pd itail idac vcm rst ready vdd_rx vss_rx inject
-* Invert power-down
-xpinv pdb pd vdd_rx vdd_rx sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ logic inverter
-xninv pdb pd vss_rx vss_rx sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ logic inverter
-* Beta multiplier core
-xpcore1 vn vp vdd_rx vdd_rx sky130_fd_pr__pfet_01v8 w=2.0 l=1.0 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ mirror unit, short L keeps vp fast
-xpcore2 vp vp vdd_rx vdd_rx sky130_fd_pr__pfet_01v8 w=2.0 l=1.0 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ mirror unit
-xncore1 vn vn vss_rx vss_rx sky130_fd_pr__nfet_01v8 w=8.0 l=1.0 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ unit, moderate to weak inversion
-xncore21 vp loopin nr vss_rx sky130_fd_pr__nfet_01v8 w=8.0 l=1.0 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ eight units set K
-xncore22 vp loopin nr vss_rx sky130_fd_pr__nfet_01v8 w=8.0 l=1.0 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ eight units set K
-xncore23 vp loopin nr vss_rx sky130_fd_pr__nfet_01v8 w=8.0 l=1.0 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ eight units set K
-xncore24 vp loopin nr vss_rx sky130_fd_pr__nfet_01v8 w=8.0 l=1.0 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ eight units set K
-xncore25 vp loopin nr vss_rx sky130_fd_pr__nfet_01v8 w=8.0 l=1.0 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ eight units set K
-xncore26 vp loopin nr vss_rx sky130_fd_pr__nfet_01v8 w=8.0 l=1.0 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ eight units set K
-xncore27 vp loopin nr vss_rx sky130_fd_pr__nfet_01v8 w=8.0 l=1.0 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ eight units set K
-xncore28 vp loopin nr vss_rx sky130_fd_pr__nfet_01v8 w=8.0 l=1.0 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ eight units set K
-* Load vn with a replica of the broken side
-xloadcore21 loadvp vn loadnr vss_rx sky130_fd_pr__nfet_01v8 w=8.0 l=1.0 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ eight units set K
-xloadcore22 loadvp vn loadnr vss_rx sky130_fd_pr__nfet_01v8 w=8.0 l=1.0 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ eight units set K
-xloadcore23 loadvp vn loadnr vss_rx sky130_fd_pr__nfet_01v8 w=8.0 l=1.0 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ eight units set K
-xloadcore24 loadvp vn loadnr vss_rx sky130_fd_pr__nfet_01v8 w=8.0 l=1.0 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ eight units set K
-xloadcore25 loadvp vn loadnr vss_rx sky130_fd_pr__nfet_01v8 w=8.0 l=1.0 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ eight units set K
-xloadcore26 loadvp vn loadnr vss_rx sky130_fd_pr__nfet_01v8 w=8.0 l=1.0 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ eight units set K
-xloadcore27 loadvp vn loadnr vss_rx sky130_fd_pr__nfet_01v8 w=8.0 l=1.0 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ eight units set K
-xloadcore28 loadvp vn loadnr vss_rx sky130_fd_pr__nfet_01v8 w=8.0 l=1.0 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ eight units set K
-xloadpcore2 loadvp loadvp vdd_rx vdd_rx sky130_fd_pr__pfet_01v8 w=2.0 l=1.0 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ mirror unit
-xloadrcore loadnr vss_rx vss_rx sky130_fd_pr__res_high_po w=0.69 l=62.0 $ sets core current near 2.5 uA
-xrcore nr vss_rx vss_rx sky130_fd_pr__res_high_po w=0.69 l=62.0 $ sets core current near 2.5 uA
-* Hold the core off in power-down
-xpoffp vp pdb vdd_rx vdd_rx sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ pull-up switch
-xnoffn vn pd vss_rx vss_rx sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ pull-down switch
-* Start the core
-xpkick kick pdb vdd_rx vdd_rx sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ precharge in power-down
-xckick kick vdd_rx sky130_fd_pr__cap_mim_m3_1 w=2.0 l=2.0 $ lifts kick on a supply ramp
-xnkick vp kick kickmid vss_rx sky130_fd_pr__nfet_01v8 w=0.42 l=1.0 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ joins vp to vn until the core runs
-xnkicksw kickmid pdb vn vss_rx sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ opens the kick path in power-down
-xnclear kick vn vss_rx vss_rx sky130_fd_pr__nfet_01v8 w=8.0 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ discharges kick once the core runs, short L doubles the current
-* Source the tail current
-xptail1 itail vp vdd_rx vdd_rx sky130_fd_pr__pfet_01v8 w=2.0 l=1.0 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ four units give 10 uA
-xptail2 itail vp vdd_rx vdd_rx sky130_fd_pr__pfet_01v8 w=2.0 l=1.0 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ four units give 10 uA
-xptail3 itail vp vdd_rx vdd_rx sky130_fd_pr__pfet_01v8 w=2.0 l=1.0 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ four units give 10 uA
-xptail4 itail vp vdd_rx vdd_rx sky130_fd_pr__pfet_01v8 w=2.0 l=1.0 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ four units give 10 uA
-* Source the threshold current
-xpdac1 idac vp vdd_rx vdd_rx sky130_fd_pr__pfet_01v8 w=2.0 l=1.0 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ two units give 5 uA
-xpdac2 idac vp vdd_rx vdd_rx sky130_fd_pr__pfet_01v8 w=2.0 l=1.0 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ two units give 5 uA
-* Replicate the input pair
-xprep a a vdd_rx vdd_rx sky130_fd_pr__pfet_01v8 w=2.0 l=1.0 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ replica branch load
-xnrep a vcm headroom vss_rx sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ input pair at its current density
-xrhead headroom vss_rx vss_rx sky130_fd_pr__res_high_po w=0.69 l=169.0 $ tail headroom near 0.2 V
-xpmir e a vdd_rx vdd_rx sky130_fd_pr__pfet_01v8 w=2.0 l=1.0 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ copies the replica current
-xnref e vn vss_rx vss_rx sky130_fd_pr__nfet_01v8 w=8.0 l=1.0 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ reference for the replica current
-xccomp e vcm sky130_fd_pr__cap_mim_m3_1 w=5.5 l=5.5 $ Miller compensation
-xpsupply outsrc pd vdd_rx vdd_rx sky130_fd_pr__pfet_01v8 w=2.0 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ cuts the output stage in power-down
-xpout1 vcm e outsrc vdd_rx sky130_fd_pr__pfet_01v8 w=6.0 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ output stage
-xpout2 vcm e outsrc vdd_rx sky130_fd_pr__pfet_01v8 w=6.0 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ output stage
-xnsink1 vcm vn vss_rx vss_rx sky130_fd_pr__nfet_01v8 w=8.0 l=1.0 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ output stage sink
-xnsink2 vcm vn vss_rx vss_rx sky130_fd_pr__nfet_01v8 w=8.0 l=1.0 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ output stage sink
-xpprecharge prechargemid pdb vdd_rx vdd_rx sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ precharge switch
-xpclamp e e prechargemid vdd_rx sky130_fd_pr__pfet_01v8 w=0.42 l=1.0 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ parks e one threshold below vdd_rx
-xnoffv vcm pd vss_rx vss_rx sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ grounds vcm in power-down
-* Detect the core settled
-xpbias biasbad vp vdd_rx vdd_rx sky130_fd_pr__pfet_01v8 w=2.0 l=2.0 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ half a mirror unit
-xnbias biasbad vn vss_rx vss_rx sky130_fd_pr__nfet_01v8 w=3.7 l=1.0 ad=1.073 as=1.073 pd=7.98 ps=7.98 $ wins at 80 percent of the final current
-xpbiasset biasbad pdb vdd_rx vdd_rx sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ marks the core unsettled
-* Detect vcm settled
-xpvcm vcmgood a vdd_rx vdd_rx sky130_fd_pr__pfet_01v8 w=2.0 l=2.0 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ half the replica current
-xnvcm vcmgood vn vss_rx vss_rx sky130_fd_pr__nfet_01v8 w=2.9 l=1.0 ad=0.841 as=0.841 pd=6.38 ps=6.38 $ loses once the replica carries 90 percent
-xnvcmset vcmgood pd vss_rx vss_rx sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ marks vcm unsettled
-xpvcminv vcmbad vcmgood vdd_rx vdd_rx sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ logic inverter
-xnvcminv vcmbad vcmgood vss_rx vss_rx sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ logic inverter
-* Combine both detectors
-xpok1 okmid biasbad vdd_rx vdd_rx sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ nor gate
-xpok2 ok vcmbad okmid vdd_rx sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ nor gate
-xnok1 ok biasbad vss_rx vss_rx sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ nor gate
-xnok2 ok vcmbad vss_rx vss_rx sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ nor gate
-* Delay the release of rst
-xpokinv okb ok vdd_rx vdd_rx sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ logic inverter
-xnokinv okb ok vss_rx vss_rx sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ logic inverter
-xrdelay1 okb delay1 vss_rx sky130_fd_pr__res_high_po w=0.35 l=50.0 $ about 5 ns with cdelay1
-xcdelay1 delay1 vss_rx sky130_fd_pr__cap_mim_m3_1 w=7.0 l=7.0 $ about 5 ns with rdelay1
-xpdl1inv okd delay1 vdd_rx vdd_rx sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ logic inverter
-xndl1inv okd delay1 vss_rx vss_rx sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ logic inverter
-xprst1 rst okd vdd_rx vdd_rx sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ nand gate
-xprst2 rst pdb vdd_rx vdd_rx sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ nand gate
-xnrst1 rst okd rstmid vss_rx sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ nand gate
-xnrst2 rstmid pdb vss_rx vss_rx sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ nand gate
-* Delay ready after rst
-xrdelay2 rst delay2 vss_rx sky130_fd_pr__res_high_po w=0.35 l=100.0 $ about 10 ns with cdelay2
-xcdelay2 delay2 vss_rx sky130_fd_pr__cap_mim_m3_1 w=8.7 l=8.7 $ about 10 ns with rdelay2
-xpdl2inv delay2b delay2 vdd_rx vdd_rx sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ logic inverter
-xndl2inv delay2b delay2 vss_rx vss_rx sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ logic inverter
-xpdl2buf delay2d delay2b vdd_rx vdd_rx sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ logic inverter
-xndl2buf delay2d delay2b vss_rx vss_rx sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ logic inverter
-xprdy1 rdymid delay2d vdd_rx vdd_rx sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ nor gate
-xprdy2 ready pd rdymid vdd_rx sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ nor gate
-xnrdy1 ready delay2d vss_rx vss_rx sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ nor gate
-xnrdy2 ready pd vss_rx vss_rx sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ nor gate
-* Break the loop at the M2 gates
-* Feed the DC bias through a huge inductor and inject the test signal through a huge capacitor.
-lbreak vn loopin 1e9
-cinject loopin inject 1
-.ends bias_loop
+* python3 -m measure.loop places the bias cell with its core loop broken, as bias_loop, in front of this fixture.
 
-* Supplies and loads
+* Supplies and power-down through 1 kOhm
 vsupply vdd_rx 0 {vdd_rx}
-vpd pd 0 0
+venable enable 0 0
+rpd pd enable 1k
+
+* Load the outputs with their front-end mirror devices
 xbias pd itail idac vcm rst ready vdd_rx 0 inject bias_loop
 vtail itail taildiode 0
-xtail taildiode taildiode 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-vdac idac dacdiode 0
-xdac dacdiode dacdiode 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-cvcm vcm 0 0.3p
-crst rst 0 10f
-cready ready 0 10f
+xtail taildiode taildiode 0 0 sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xdac1 idac idac 0 0 sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdac2 idac idac 0 0 sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdac3 idac idac 0 0 sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdac4 idac idac 0 0 sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdac5 idac idac 0 0 sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdac6 idac idac 0 0 sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+rinput_p vcm input_p 4.5k
+rinput_n vcm input_n 4.5k
+cinput_p input_p 0 0.4p
+cinput_n input_n 0 0.4p
+cvcm vcm 0 20f
+crst rst 0 6f
+cready ready 0 6f
 
 * Drive the broken gates
 vinject inject 0 dc 0 ac 1
-.nodeset v(xbias.vn)=0.5 v(xbias.vp)=0.8 v(xbias.kick)=0
+* Start the operating point on the running side, because the core also rests at zero current.
+.nodeset v(xbias.vn)=0.5 v(xbias.vp)={vdd_rx-1.1} v(xbias.kick)=0
 
-.ac dec 20 1 10g
-.meas ac loop_dc_db find vdb(xbias.vn) at=1
-.meas ac loop_peak_db max vdb(xbias.vn)
-.meas ac bias_margin_db param='-loop_peak_db'
+.control
+op
+let tail_current = i(vtail)
+print tail_current
+ac dec 20 1 10g
+let loop_gain = mag(v(xbias.vn) / v(xbias.loopin))
+let loop_peak = vecmax(loop_gain)
+let loop_dc = loop_gain[0]
+print loop_peak loop_dc
+.endc
 .end

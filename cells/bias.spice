@@ -33,28 +33,36 @@ xptail4 itail vp vdd_rx vdd_rx sky130_fd_pr__pfet_01v8 w=2.0 l=1.0 ad=0.58 as=0.
 * Source the threshold current
 xpdac1 idac vp vdd_rx vdd_rx sky130_fd_pr__pfet_01v8 w=2.0 l=1.0 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ two units give 5 uA
 xpdac2 idac vp vdd_rx vdd_rx sky130_fd_pr__pfet_01v8 w=2.0 l=1.0 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ two units give 5 uA
-* Replicate the input pair
-xprep a a vdd_rx vdd_rx sky130_fd_pr__pfet_01v8 w=2.0 l=1.0 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ replica branch load
-xnrep a vcm headroom vss_rx sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ input pair at its current density
-xrhead headroom vss_rx vss_rx sky130_fd_pr__res_high_po w=0.69 l=169.0 $ tail headroom near 0.2 V
-xpmir e a vdd_rx vdd_rx sky130_fd_pr__pfet_01v8 w=2.0 l=1.0 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ copies the replica current
-xnref e vn vss_rx vss_rx sky130_fd_pr__nfet_01v8 w=8.0 l=1.0 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ reference for the replica current
-xccomp e vcm sky130_fd_pr__cap_mim_m3_1 w=5.5 l=5.5 $ Miller compensation
-xpsupply outsrc pd vdd_rx vdd_rx sky130_fd_pr__pfet_01v8 w=2.0 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ cuts the output stage in power-down
-xpout1 vcm e outsrc vdd_rx sky130_fd_pr__pfet_01v8 w=6.0 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ output stage
-xpout2 vcm e outsrc vdd_rx sky130_fd_pr__pfet_01v8 w=6.0 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ output stage
-xnsink1 vcm vn vss_rx vss_rx sky130_fd_pr__nfet_01v8 w=8.0 l=1.0 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ output stage sink
-xnsink2 vcm vn vss_rx vss_rx sky130_fd_pr__nfet_01v8 w=8.0 l=1.0 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ output stage sink
-xpprecharge prechargemid pdb vdd_rx vdd_rx sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ precharge switch
-xpclamp e e prechargemid vdd_rx sky130_fd_pr__pfet_01v8 w=0.42 l=1.0 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ parks e one threshold below vdd_rx
+* Replicate the input pair for vcm
+xpvcm1 vcm vp vdd_rx vdd_rx sky130_fd_pr__pfet_01v8 w=1.0 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ short L gives about 4.4 uA each on little gate area
+xpvcm2 vcm vp vdd_rx vdd_rx sky130_fd_pr__pfet_01v8 w=1.0 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ short L gives about 4.4 uA each on little gate area
+xnrep1 vcm vcm headroom vss_rx sky130_fd_pr__nfet_01v8 w=0.67 l=0.5 ad=0.1943 as=0.1943 pd=1.92 ps=1.92 $ near the input pair current density
+xnrep2 vcm vcm headroom vss_rx sky130_fd_pr__nfet_01v8 w=0.67 l=0.5 ad=0.1943 as=0.1943 pd=1.92 ps=1.92 $ near the input pair current density
+xnrep3 vcm vcm headroom vss_rx sky130_fd_pr__nfet_01v8 w=0.67 l=0.5 ad=0.1943 as=0.1943 pd=1.92 ps=1.92 $ near the input pair current density
+xnrep4 vcm vcm headroom vss_rx sky130_fd_pr__nfet_01v8 w=0.67 l=0.5 ad=0.1943 as=0.1943 pd=1.92 ps=1.92 $ near the input pair current density
+xrhead headroom vss_rx vss_rx sky130_fd_pr__res_high_po w=0.69 l=44.0 $ tail headroom near 0.18 V
 xnoffv vcm pd vss_rx vss_rx sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ grounds vcm in power-down
+* Speed up the first charge of vcm
+* The input network behind vcm holds about 0.8 pF, which 9 uA alone would take some 90 ns to charge. The boost stops when the detector sees vcm good and stays off once the settled state is latched.
+xpboost boosttop vp vdd_rx vdd_rx sky130_fd_pr__pfet_01v8 w=6.0 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ about 25 uA, short L keeps vp light
+xpboostgood boostmid vcmgood boosttop vdd_rx sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ switch, off once vcm is good
+xpbooststop vcm st boostmid vdd_rx sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ switch, off once latched
+* Replicate vcm less 4 percent for the detector
+* The replica is unloaded, so ref settles with the core while vcm still charges the input network.
+xpref ref vp vdd_rx vdd_rx sky130_fd_pr__pfet_01v8 w=1.0 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matches one xpvcm device
+xnrefrep1 ref ref refhead vss_rx sky130_fd_pr__nfet_01v8 w=0.67 l=0.5 ad=0.1943 as=0.1943 pd=1.92 ps=1.92 $ half of the vcm replica
+xnrefrep2 ref ref refhead vss_rx sky130_fd_pr__nfet_01v8 w=0.67 l=0.5 ad=0.1943 as=0.1943 pd=1.92 ps=1.92 $ half of the vcm replica
+xrref refhead vss_rx vss_rx sky130_fd_pr__res_high_po w=0.69 l=72.0 $ twice xrhead less about 40 mV
 * Detect the core settled
 xpbias biasbad vp vdd_rx vdd_rx sky130_fd_pr__pfet_01v8 w=2.0 l=2.0 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ half a mirror unit
 xnbias biasbad vn vss_rx vss_rx sky130_fd_pr__nfet_01v8 w=3.7 l=1.0 ad=1.073 as=1.073 pd=7.98 ps=7.98 $ wins at 80 percent of the final current
 xpbiasset biasbad pdb vdd_rx vdd_rx sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ marks the core unsettled
 * Detect vcm settled
-xpvcm vcmgood a vdd_rx vdd_rx sky130_fd_pr__pfet_01v8 w=2.0 l=2.0 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ half the replica current
-xnvcm vcmgood vn vss_rx vss_rx sky130_fd_pr__nfet_01v8 w=2.9 l=1.0 ad=0.841 as=0.841 pd=6.38 ps=6.38 $ loses once the replica carries 90 percent
+xncmptail cmptail vn vss_rx vss_rx sky130_fd_pr__nfet_01v8 w=4.0 l=1.0 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ half a core unit
+xncmpvcm cmpdiode vcm cmptail vss_rx sky130_fd_pr__nfet_01v8 w=1.0 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ comparator pair
+xncmpref vcmgood ref cmptail vss_rx sky130_fd_pr__nfet_01v8 w=1.0 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ comparator pair
+xpcmpdiode cmpdiode cmpdiode vdd_rx vdd_rx sky130_fd_pr__pfet_01v8 w=1.0 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ comparator load
+xpcmpout vcmgood cmpdiode vdd_rx vdd_rx sky130_fd_pr__pfet_01v8 w=1.0 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ comparator load
 xnvcmset vcmgood pd vss_rx vss_rx sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ marks vcm unsettled
 xpvcminv vcmbad vcmgood vdd_rx vdd_rx sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ logic inverter
 xnvcminv vcmbad vcmgood vss_rx vss_rx sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ logic inverter
