@@ -20,11 +20,21 @@ xrcore nr vss_rx vss_rx sky130_fd_pr__res_high_po w=0.69 l=62.0 $ sets core curr
 xpoffp vp pdb vdd_rx vdd_rx sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ pull-up switch
 xnoffn vn pd vss_rx vss_rx sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ pull-down switch
 * Start the core
-xpkick kick pdb vdd_rx vdd_rx sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ precharge in power-down
-xckick kick vdd_rx sky130_fd_pr__cap_mim_m3_1 w=2.0 l=2.0 $ lifts kick on a supply ramp
-xnkick vp kick kickmid vss_rx sky130_fd_pr__nfet_01v8 w=0.42 l=1.0 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ joins vp to vn until the core runs
-xnkicksw kickmid pdb vn vss_rx sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ opens the kick path in power-down
-xnclear kick vn vss_rx vss_rx sky130_fd_pr__nfet_01v8 w=8.0 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ discharges kick once the core runs, short L doubles the current
+* sense compares the core current through half a mirror unit with the diode current of vn through a core unit.
+* The K branch draws more than the diode below the operating point, so sense stays high until about half of the
+* final current, and the injectors pull vp down and vn up until then.
+xpsense sense vp vdd_rx vdd_rx sky130_fd_pr__pfet_01v8 w=2.0 l=2.0 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ half a mirror unit
+xnsense sense vn vss_rx vss_rx sky130_fd_pr__nfet_01v8 w=8.0 l=1.0 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ core unit, twice the share of xpsense
+xpsenseset sense pdb vdd_rx vdd_rx sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ marks the core unstarted in power-down
+xcsense sense vdd_rx sky130_fd_pr__cap_mim_m3_1 w=2.0 l=2.0 $ holds sense high through a supply ramp
+xpinj1 injectb sense vdd_rx vdd_rx sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ nand gate
+xpinj2 injectb pdb vdd_rx vdd_rx sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ nand gate
+xninj1 injectb sense injmid vss_rx sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ nand gate
+xninj2 injmid pdb vss_rx vss_rx sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ nand gate
+xpinjinv inject injectb vdd_rx vdd_rx sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ logic inverter
+xninjinv inject injectb vss_rx vss_rx sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ logic inverter
+xpinject vn injectb vdd_rx vdd_rx sky130_fd_pr__pfet_01v8 w=0.84 l=1.0 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ charges vn
+xninject vp inject vss_rx vss_rx sky130_fd_pr__nfet_01v8 w=0.42 l=3.0 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ discharges vp, long L limits the overshoot
 * Source the tail current
 xptail1 itail vp vdd_rx vdd_rx sky130_fd_pr__pfet_01v8 w=2.0 l=1.0 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ four units give 10 uA
 xptail2 itail vp vdd_rx vdd_rx sky130_fd_pr__pfet_01v8 w=2.0 l=1.0 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ four units give 10 uA
@@ -53,10 +63,6 @@ xpref ref vp vdd_rx vdd_rx sky130_fd_pr__pfet_01v8 w=1.0 l=0.5 ad=0.29 as=0.29 p
 xnrefrep1 ref ref refhead vss_rx sky130_fd_pr__nfet_01v8 w=0.67 l=0.5 ad=0.1943 as=0.1943 pd=1.92 ps=1.92 $ half of the vcm replica
 xnrefrep2 ref ref refhead vss_rx sky130_fd_pr__nfet_01v8 w=0.67 l=0.5 ad=0.1943 as=0.1943 pd=1.92 ps=1.92 $ half of the vcm replica
 xrref refhead vss_rx vss_rx sky130_fd_pr__res_high_po w=0.69 l=72.0 $ twice xrhead less about 40 mV
-* Detect the core settled
-xpbias biasbad vp vdd_rx vdd_rx sky130_fd_pr__pfet_01v8 w=2.0 l=2.0 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ half a mirror unit
-xnbias biasbad vn vss_rx vss_rx sky130_fd_pr__nfet_01v8 w=3.7 l=1.0 ad=1.073 as=1.073 pd=7.98 ps=7.98 $ wins at 80 percent of the final current
-xpbiasset biasbad pdb vdd_rx vdd_rx sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ marks the core unsettled
 * Detect vcm settled
 xncmptail cmptail vn vss_rx vss_rx sky130_fd_pr__nfet_01v8 w=4.0 l=1.0 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ half a core unit
 xncmpvcm cmpdiode vcm cmptail vss_rx sky130_fd_pr__nfet_01v8 w=1.0 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ comparator pair
@@ -67,9 +73,9 @@ xnvcmset vcmgood pd vss_rx vss_rx sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218
 xpvcminv vcmbad vcmgood vdd_rx vdd_rx sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ logic inverter
 xnvcminv vcmbad vcmgood vss_rx vss_rx sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ logic inverter
 * Combine both detectors
-xpok1 okmid biasbad vdd_rx vdd_rx sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ nor gate
+xpok1 okmid inject vdd_rx vdd_rx sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ nor gate
 xpok2 ok vcmbad okmid vdd_rx sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ nor gate
-xnok1 ok biasbad vss_rx vss_rx sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ nor gate
+xnok1 ok inject vss_rx vss_rx sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ nor gate
 xnok2 ok vcmbad vss_rx vss_rx sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ nor gate
 * Delay the release of rst
 xpokinv okb ok vdd_rx vdd_rx sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ logic inverter
@@ -90,8 +96,8 @@ xnstinv st stb vss_rx vss_rx sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=
 xprst rst st vdd_rx vdd_rx sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ drives the reset line
 xnrst rst st vss_rx vss_rx sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ drives the reset line
 * Delay ready after rst
-xrdelay2 rst delay2 vss_rx sky130_fd_pr__res_high_po w=0.35 l=100.0 $ about 10 ns with cdelay2
-xcdelay2 delay2 vss_rx sky130_fd_pr__cap_mim_m3_1 w=8.7 l=8.7 $ about 10 ns with rdelay2
+xrdelay2 rst delay2 vss_rx sky130_fd_pr__res_high_po w=0.35 l=100.0 $ sets the rst to ready gap with cdelay2
+xcdelay2 delay2 vss_rx sky130_fd_pr__cap_mim_m3_1 w=9.3 l=9.3 $ at least 10 ns with rdelay2 at the fast corners
 xpdl2inv delay2b delay2 vdd_rx vdd_rx sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ logic inverter
 xndl2inv delay2b delay2 vss_rx vss_rx sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ logic inverter
 xpdl2buf delay2d delay2b vdd_rx vdd_rx sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ logic inverter
