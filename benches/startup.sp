@@ -72,6 +72,8 @@ xpost hold_p hold_n dout_post pd_post ready_post vdd_rx vss_rx postamp
 cdout_post dout_post vss_rx 100f
 cpd_post pd_post vss_rx 10f
 
+* Integrate with Gear, because trapezoidal integration makes the current read through vsense ring by up to 3 uA from one step to the next
+.option method=gear
 .tran 0.2n 11u 0 1n
 .save v(vdd_ramp) v(pd) v(pd_post) i(v.xramp.vsense) i(v.xrelease.vsense) v(xpost.selfbias)
 + v(xrelease.vcm) v(xrelease.rst) v(xrelease.ready) v(xramp.vcm) v(xramp.ready)

@@ -57,12 +57,13 @@ xnoffv vcm pd vss_rx vss_rx sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.
 xpboost boosttop vp vdd_rx vdd_rx sky130_fd_pr__pfet_01v8 w=6.0 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ about 25 uA, short L keeps vp light
 xpboostgood boostmid vcmgood boosttop vdd_rx sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ switch, off once vcm is good
 xpbooststop vcm st boostmid vdd_rx sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ switch, off once latched
-* Replicate vcm less 4 percent for the detector
+* Replicate vcm less about 10 percent for the detector
+* A narrower window lets the input-pair replica's mismatch put ref above vcm, so that the boost and the detector oscillate and ready never rises (3 of 20 seeds with 40 mV).
 * The replica is unloaded, so ref settles with the core while vcm still charges the input network.
 xpref ref vp vdd_rx vdd_rx sky130_fd_pr__pfet_01v8 w=1.0 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matches one xpvcm device
 xnrefrep1 ref ref refhead vss_rx sky130_fd_pr__nfet_01v8 w=0.67 l=0.5 ad=0.1943 as=0.1943 pd=1.92 ps=1.92 $ half of the vcm replica
 xnrefrep2 ref ref refhead vss_rx sky130_fd_pr__nfet_01v8 w=0.67 l=0.5 ad=0.1943 as=0.1943 pd=1.92 ps=1.92 $ half of the vcm replica
-xrref refhead vss_rx vss_rx sky130_fd_pr__res_high_po w=0.69 l=72.0 $ twice xrhead less about 40 mV
+xrref refhead vss_rx vss_rx sky130_fd_pr__res_high_po w=0.69 l=46.0 $ about 90 mV below vcm
 * Detect vcm settled
 xncmptail cmptail vn vss_rx vss_rx sky130_fd_pr__nfet_01v8 w=4.0 l=1.0 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ half a core unit
 xncmpvcm cmpdiode vcm cmptail vss_rx sky130_fd_pr__nfet_01v8 w=1.0 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ comparator pair
