@@ -1,19 +1,23 @@
 PYTHON ?= python3
 CONFIG = signoff/link.toml
 
-.PHONY: all patterns test pytest signoff link clean
+.PHONY: all deps patterns test pytest signoff link clean
 
 all: patterns
 
+# Python packages that measure/ imports
+deps:
+	$(PYTHON) -c "import numpy, pytest" 2>/dev/null || $(PYTHON) -m pip install -q numpy pytest
+
 # Generated PRBS sources
-patterns:
+patterns: deps
 	$(PYTHON) scripts/patterns.py
 
 # The link at typical, printing its figures
 link: patterns
 	signoff sim $(CONFIG) link --corner tt --out build/link
 
-pytest:
+pytest: deps
 	$(PYTHON) -m pytest -q tests
 
 signoff: patterns

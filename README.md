@@ -26,23 +26,66 @@ The receive supply must be up before the receive ground moves below the substrat
 
 ## Results
 
-No figure has been measured on the joined link yet. The blocks are first cuts that were simulated only on their own scratch benches, and no bench of the specification's rows is in the sign-off configuration yet. Every row is on the pending list in signoff/pending, with its reason.
+Every figure below is from the schematic (no layout is extracted yet), made by `signoff run signoff/link.toml` at the five corners, the run that CI makes. signoff writes the same table to build/signoff/link/spec/table.md. Only the threshold drift over corners is missed, and the model's rows are not measured because the model is not built yet. Both are on the pending list.
 
-| row | limit | figure | run |
-|---|---|---|---|
-| function_tt, function | 0 bit errors | not measured | none yet |
-| delay | 8 ns | not measured | none yet |
-| pulse_width_distortion | 2 ns | not measured | none yet |
-| ground_swing | 0 bit errors | not measured | none yet |
-| enable_time, enable_quiet | 150 ns, 0 ns | not measured | none yet |
-| threshold_trimmed | 10 mV | not measured | none yet |
-| supply_current | 400 uA | not measured | none yet |
-| powerdown_current | 2 uA | not measured | none yet |
-| bias_loop, bias_startup, postamp_startup | 3 dB, 100 ns, 100 ns | not measured | none yet |
+| row | limit | worst | where | bench | status |
+|---|---|---|---|---|---|
+| function_tt | 0 bits | 0 | tt | link | met, schematic |
+| function | 0 bits | 0 | every corner | link | met, schematic |
+| delay | 8 ns | 3.85 ns | ss_cold | link | met, schematic |
+| pulse_width_distortion | 2 ns | 1.89 ns | ss_cold | link | met, schematic |
+| ground_swing | 0 bits | 0 | every corner | swing | met, schematic |
+| enable_time | 150 ns | 117.4 ns | ss_hot | enable | met, schematic |
+| enable_quiet | 0 ns | 0 | every corner | enable | met, schematic |
+| threshold_trimmed | 10 mV | 2.09 mV | tt, 20 seeds | trim | met, schematic |
+| threshold_untrimmed (reported) | none | 1.5 to 22.1 mV | tt, 20 seeds | trim | reported, schematic |
+| supply_current | 400 uA | 198.6 uA | tt | supply | met, schematic |
+| powerdown_current | 2 uA | 0.97 uA | ff_hot | powerdown | met, schematic |
+| bias_loop | at least 3 dB | 8.79 dB | ss_cold | loop | met, schematic |
+| bias_startup | 100 ns | 76.5 ns | ss_cold | startup | met, schematic |
+| postamp_startup | 100 ns | 4.2 ns | ss_cold | startup | met, schematic |
+| rate_100mbps (stretch) | 0 bits | 0 | every corner | fast | met, schematic |
+| model_delay, model_record | 15 %, 0 bits | not measured | | | pending, the model is not built |
+| stress (own) | 1.98 V | 1.81 V | ff_cold | link | met, schematic |
+| stress_swing (own) | 1.98 V | 1.81 V | ff_cold | swing | met, schematic |
+| stress_powerdown (own) | 1.98 V | 1.81 V | ff_cold | powerdown | met, schematic |
+| idle_delay (own) | 8 ns | 3.97 ns | ss_cold | idle | met, schematic |
+| idle_pulse_width_distortion (own) | 2 ns | 1.94 ns | ss_cold | idle | met, schematic |
+| threshold_corners (own) | 10 mV | 23.5 mV | ff_hot | ramp | missed, schematic, pending |
+
+Thresholds at the nominal codes (01010) over corners, from the ramp bench on the schematic:
+
+| corner | rising (mV) | falling (mV) |
+|---|---|---|
+| tt | +44.7 | -44.7 |
+| ss_cold | +23.0 | -23.0 |
+| ss_hot | +54.5 | -54.5 |
+| ff_hot | +63.5 | -63.5 |
+| ff_cold | +37.1 | -37.1 |
+
+In the link run at ff_cold, the largest input-pair stress comes just after pd is released, while vcm is still low and one preamp output is already near vdd_rx. The pulse-width distortion at ss_cold (1.89 ns on PRBS-7, 1.94 ns after a long idle) has little margin to its 2 ns limit.
+
+## Benches
+
+| bench | stimulus | figures |
+|---|---|---|
+| link | PRBS-7 at 50 Mb/s from 200 ns, pd released at 20 ns | errors, delay_ns, pwd_ns, stress_v |
+| swing | as link, with the receive ground swinging between -1 V and +1 V at 5 V/us | errors, stress_v |
+| fast | as link at 100 Mb/s | errors |
+| enable | pd high for 1 us, then released with Din low, 1010 started 20, 25, 30 and 35 ns later in four copies | first_edge_ns, early_high_ns |
+| supply | 1010 at 50 Mb/s from 300 ns, averaged from 400 to 1400 ns | current_ua |
+| powerdown | pd asserted at 500 ns after a short 1010 run, Din then high, low or toggling in three copies, averaged 1 to 2 us after pd | current_ua, stress_v |
+| idle | Din low for 10 us, a 20 ns high bit, high for 10 us, a 20 ns low bit | delay_ns, pwd_ns |
+| ramp | 0.1 mV/ns ramp of +-170 mV through vcm_p and vcm_n at the nominal codes | rise_mv, fall_mv, error_mv |
+| trim | command bench at tt: a binary search of each code by holds at the target, then ramps at the two last candidates and at the nominal codes, 20 mismatch seeds | error_mv, untrimmed_error_mv, both codes |
+| loop | .ac of the beta multiplier with its loop broken at the gates of the K devices, taken from the bias subcircuit that is simulated | bias_margin_db |
+| startup | vdd_rx ramped over 10 us with pd low, pd held for 1 us and released, and the post-amplifier alone with its inputs at the preamp's output common mode through 10 kOhm | bias_ns, postamp_ns |
+
+Every bench runs at tt, ss_cold, ss_hot, ff_hot and ff_cold, except where a row names fewer corners. Din comes from sky130_fd_sc_hd__buf_2 fed by a PWL with 100 ps edges, pd and the trim pins come through 1 kOhm, and Dout carries 100 fF. Every bench starts with pd asserted, because an operating point with pd low leaves the latch and the hold-low gate in any state.
 
 ## Building and testing
 
-You need the sign-off command `signoff`, which is installed on the project's machines, with ngspice, Python 3 with numpy and pytest, and the SKY130 kit under PDK_ROOT. Only its last line SIGNOFF PASS means signed off; SIGNOFF OPEN means that everything that failed is on the pending list.
+You need the sign-off command `signoff`, with ngspice and the SKY130 kit under PDK_ROOT. The Makefile installs numpy and pytest for Python 3 if they are missing. `signoff` judges every row, and only its last line SIGNOFF PASS means signed off. SIGNOFF OPEN means that everything that failed is on the pending list, signoff/pending, where each row gives its figure and reason.
 
 | command | what it does |
 |---|---|
@@ -51,4 +94,4 @@ You need the sign-off command `signoff`, which is installed on the project's mac
 
 The PRBS sources in tests/cases/ are generated by scripts/patterns.py (`make patterns`).
 
-The last CI run's time is printed by .ci/run as its last line.
+The last CI run (.ci/run in a fresh clone) took CI_SECONDS s on 8 cores, of which `signoff run` took most. .ci/run prints its time as its last line.
