@@ -81,7 +81,7 @@ In the link run at ff_cold, the largest input-pair stress comes just after pd is
 | loop | .ac of the beta multiplier with its loop broken at the gates of the K devices, taken from the bias subcircuit that is simulated | bias_margin_db |
 | startup | vdd_rx ramped over 10 us with pd low, pd held for 1 us and released, and the post-amplifier alone with its inputs at the preamp's output common mode through 10 kOhm | bias_ns, postamp_ns |
 
-Every bench runs at tt, ss_cold, ss_hot, ff_hot and ff_cold, except where a row names fewer corners. Din comes from sky130_fd_sc_hd__buf_2 fed by a PWL with 100 ps edges, pd and the trim pins come through 1 kOhm, and Dout carries 100 fF. Every bench starts with pd asserted, because an operating point with pd low leaves the latch and the hold-low gate in any state.
+Every bench runs at tt, ss_cold, ss_hot, ff_hot and ff_cold, except where a row names fewer corners. Din comes from sky130_fd_sc_hd__buf_2 fed by a PWL with 100 ps edges, pd and the trim pins come through 1 kOhm, and Dout carries 100 fF. Every transient bench starts with pd asserted, except the supply-ramp case of the startup bench, because an operating point with pd low leaves the latch and the hold-low gate in any state.
 
 ## Building and testing
 
