@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy as np
 
 from . import MeasureError, enable, link, supply, waves
-from .edges import crossings
+from .edges import first_crossing
 
 NS = 1e-9
 UA = 1e-6
@@ -29,15 +29,6 @@ def stress(found, copy="xlink"):
     for gate, drain in INPUT_PAIR:
         differences += [found[f"v({copy}.{gate})"] - tail, found[f"v({copy}.{gate})"] - found[f"v({copy}.{drain})"]]
     return supply.largest_stress(*differences)
-
-
-def edge_time(time, value, level, sense):
-    """The first crossing of level in the given direction."""
-    times, senses = crossings(time, value, level)
-    times = times[senses == sense]
-    if not len(times):
-        raise MeasureError("the control signal never makes its edge")
-    return float(times[0])
 
 
 def data_run(folder, name, bit, bits, start=200 * NS, with_stress=True):
@@ -62,7 +53,7 @@ def enable_run(folder, copies=4):
         names += [f"v(din{copy})", f"v(dout{copy})"]
     found = waves.read(Path(folder) / "enable.dat", names)
     time = found["time"]
-    released = edge_time(time, found["v(pd)"], found["v(vdd_rx)"] / 2, -1)
+    released = first_crossing(time, found["v(pd)"], found["v(vdd_rx)"] / 2, -1)
     first, early = [], []
     for copy in range(1, copies + 1):
         figures = enable.figures(time, found[f"v(din{copy})"], found[f"v(dout{copy})"], found["v(vdd)"] / 2,
@@ -95,7 +86,7 @@ def powerdown_run(folder):
         names += [f"i(vvdd_{copy})", f"i(vvdd_rx_{copy})"]
     found = waves.read(Path(folder) / "powerdown.dat", names)
     time = found["time"]
-    asserted = edge_time(time, found["v(pd)"], found["v(vdd_rx)"] / 2, 1)
+    asserted = first_crossing(time, found["v(pd)"], found["v(vdd_rx)"] / 2, 1)
     currents = []
     for copy in copies[:2]:
         total = -(found[f"i(vvdd_{copy})"] + found[f"i(vvdd_rx_{copy})"])

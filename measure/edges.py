@@ -17,6 +17,15 @@ def crossings(time, value, level):
     return times, np.where(above[index + 1], 1, -1)
 
 
+def first_crossing(time, value, level, sense, since=-np.inf):
+    """The first crossing of level in the given direction after since."""
+    times, senses = crossings(time, value, level)
+    found = times[(times > since) & (senses == sense)]
+    if not len(found):
+        raise MeasureError("the expected edge never comes")
+    return float(found[0])
+
+
 def value_at(time, value, when):
     """Linear interpolation of value at the times asked, which must lie inside the record."""
     when = np.asarray(when, float)

@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy as np
 
 from . import MeasureError, settle, waves
-from .edges import crossings
+from .edges import crossings, first_crossing
 
 NS = 1e-9
 
@@ -24,17 +24,9 @@ def supply_settled(time, supply, tolerance=1e-4):
     final = supply[-1]
     if final <= 0:
         raise MeasureError("the supply ends at or below zero")
-    away = np.nonzero(np.abs(supply - final) > tolerance * final)[0]
-    if not len(away):
+    if np.all(np.abs(supply - final) <= tolerance * final):
         raise MeasureError("the supply never ramps")
-    last = away[-1]
-    if last == len(time) - 1:
-        raise MeasureError("the supply has not settled by the end of the record")
-
-    # Interpolate the entry into the band
-    edge = final - np.sign(final - supply[last]) * tolerance * final
-    share = (supply[last] - edge) / (supply[last] - supply[last + 1])
-    return float(time[last] + share * (time[last + 1] - time[last]))
+    return float(time[0] + settle.time_to_settle(time, supply, time[0], tolerance))
 
 
 def release(time, pd, level):
@@ -44,15 +36,6 @@ def release(time, pd, level):
     if len(falls) != 1:
         raise MeasureError(f"pd falls {len(falls)} times where once is expected")
     return float(falls[0])
-
-
-def edge_after(time, value, level, since, sense):
-    """The first crossing of level in the given sense after since."""
-    times, senses = crossings(time, value, level)
-    found = times[(times > since) & (senses == sense)]
-    if not len(found):
-        raise MeasureError("the expected edge never comes")
-    return float(found[0])
 
 
 def bias_figures(time, ramp_supply, ramp_current, release_pd, release_current):
@@ -78,8 +61,8 @@ def run(folder):
     # Report the enable sequence beside the figures
     supply = found[RELEASE_PD][0]
     freed = release(time, found[RELEASE_PD], supply / 2)
-    rst_low = edge_after(time, found[RST], supply / 2, freed, -1)
-    ready_high = edge_after(time, found[READY], supply / 2, freed, 1)
+    rst_low = first_crossing(time, found[RST], supply / 2, -1, freed)
+    ready_high = first_crossing(time, found[READY], supply / 2, 1, freed)
     vcm_settle = settle.time_to_settle(time, found[VCM], freed)
     print(f"startup: vcm {found[VCM][-1]:.4f} V settles in {vcm_settle / NS:.1f} ns, tail "
           f"{found[RELEASE_CURRENT][-1] * 1e6:.2f} uA, rst falls at {(rst_low - freed) / NS:.1f} ns, "

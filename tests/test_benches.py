@@ -5,16 +5,10 @@ import pytest
 
 from measure import MeasureError
 from measure import __main__ as benches
+from measure.edges import first_crossing
+from records import write
 
 NS = 1e-9
-
-
-def write(path, columns):
-    """Write a wrdata-style file from {name: array}, time first."""
-    names = list(columns)
-    rows = np.column_stack([columns[name] for name in names])
-    lines = [" ".join(names)] + [" ".join(f"{value:.9e}" for value in row) for row in rows]
-    path.write_text("\n".join(lines) + "\n")
 
 
 def pair_record(gate_p, gate_n, drain_p, drain_n, tail):
@@ -46,14 +40,14 @@ def test_edge_time_keeps_the_direction():
     time = np.linspace(0, 100 * NS, 1001)
     value = np.where(time < 30 * NS, 1.8, 0.0)
     value = np.where(time > 70 * NS, 1.8, value)
-    assert benches.edge_time(time, value, 0.9, -1) == pytest.approx(30 * NS, abs=0.2 * NS)
-    assert benches.edge_time(time, value, 0.9, 1) == pytest.approx(70 * NS, abs=0.2 * NS)
+    assert first_crossing(time, value, 0.9, -1) == pytest.approx(30 * NS, abs=0.2 * NS)
+    assert first_crossing(time, value, 0.9, 1) == pytest.approx(70 * NS, abs=0.2 * NS)
 
 
 def test_edge_time_without_the_edge_fails():
     time = np.linspace(0, 100 * NS, 101)
     with pytest.raises(MeasureError):
-        benches.edge_time(time, np.zeros_like(time), 0.9, 1)
+        first_crossing(time, np.zeros_like(time), 0.9, 1)
 
 
 def test_supply_average_of_a_known_current(tmp_path, capsys):

@@ -4,17 +4,10 @@ import numpy as np
 import pytest
 
 from measure import MeasureError, loop, startup
+from records import write
 
 NS = 1e-9
 US = 1e-6
-
-
-def write(path, columns):
-    """Write a wrdata-style file from {name: array}, time first."""
-    names = list(columns)
-    rows = np.column_stack([columns[name] for name in names])
-    lines = [" ".join(names)] + [" ".join(f"{value:.9e}" for value in row) for row in rows]
-    path.write_text("\n".join(lines) + "\n")
 
 
 def rise(time, start, tau, final):
