@@ -25,17 +25,8 @@ rf2 f2 vss_rx 1k
 rf1 f1 vdd_rx 1k
 rf0 f0 vss_rx 1k
 
-* Add the wire loads of the top level and the Dout load
-ctx_p tx_p vss 14f
-ctx_n tx_n vss 14f
-cout_p out_p vss_rx 4f
-cout_n out_n vss_rx 4f
-citail itail vss_rx 8f
-cidac idac vss_rx 8f
-cvcm vcm vss_rx 20f
-crst rst vss_rx 6f
-cready ready vss_rx 6f
-cpd pd vss_rx 10f
+* Add the link's own wire loads and the Dout load
+xwires tx_p tx_n out_p out_n itail idac vcm rst ready pd vss vdd_rx vss_rx link_wires
 cdout dout vss_rx 100f
 .ends receiver
 

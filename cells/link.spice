@@ -18,6 +18,14 @@ xfe tx_p tx_n in_p in_n vcm_p vcm_n out_p out_n itail idac rst pd
 xpost out_p out_n dout pd ready vdd_rx vss_rx postamp
 xbias pd itail idac vcm rst ready vdd_rx vss_rx bias
 
+* Well diodes and wire loads
+xwires tx_p tx_n out_p out_n itail idac vcm rst ready pd vss vdd_rx vss_rx link_wires
+.ends link
+
+* Top-level parasitics of the link
+* The startup bench places the same loads around its own receivers, so they live in one subcircuit.
+.subckt link_wires tx_p tx_n out_p out_n itail idac vcm rst ready pd vss vdd_rx vss_rx
+
 * Well diodes
 * The deep n-well of about 120 um by 90 um carries the displacement current of the ground swing.
 xdnw vss vdd_rx sky130_fd_pr__model__parasitic__diode_ps2dn area=10800 perim=420
@@ -35,4 +43,4 @@ cvcm vcm vss_rx 20f
 crst rst vss_rx 6f
 cready ready vss_rx 6f
 cpd pd vss_rx 10f
-.ends link
+.ends link_wires
