@@ -1,0 +1,154 @@
+"""Enable with Din rising just before the release of rst."""
+
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from . import MeasureError, enable, waves
+from .edges import first_crossing
+from .trim import check_output, setting
+
+NS = 1e-9
+
+RELEASE = 100 * NS
+PROBE = 20 * NS
+BIT = 20 * NS
+PHASES = [0.5, 1, 2, 4, 8, 12]
+SETTLE_LIMIT = 400 * NS
+AFTER_RST = 150 * NS
+STEP = 0.1 * NS
+EDGE = 0.1 * NS
+
+ROOT = Path(__file__).resolve().parent.parent
+LINK = ROOT / "cells" / "link.spice"
+PINS = {"r4": "low", "r3": "high", "r2": "low", "r1": "high", "r0": "low",
+        "f4": "low", "f3": "high", "f2": "low", "f1": "high", "f0": "low"}
+
+
+def fixture(copies, stop):
+    """Supplies, pd, trim pins and one link, Din buffer and Dout load for each {copy: Din PWL points}."""
+    lines = ["vvdd vdd 0 {vdd}", "vvss_rx vss_rx 0 0", "vvdd_rx vdd_rx vss_rx {vdd_rx}", "vbuffer vbuf 0 {vdd}",
+             "vlow low vss_rx 0", "vhigh high vss_rx {vdd_rx}",
+             f"venable enable vss_rx pwl(0 {{vdd_rx}} {RELEASE:.6g} {{vdd_rx}} {RELEASE + EDGE:.6g} 0)",
+             "rpd pd enable 1k"]
+    lines += [f"r{pin} {pin} {level} 1k" for pin, level in PINS.items()]
+    saved = ["v(pd)", "v(vdd)", "v(vdd_rx)"]
+    for copy, points in copies.items():
+        pattern = " ".join(f"{time:.6g} {value}" for time, value in points)
+        lines += [f"vpattern{copy} pattern{copy} 0 pwl({pattern})",
+                  f"xbuf{copy} pattern{copy} 0 0 vbuf vbuf din{copy} sky130_fd_sc_hd__buf_2",
+                  f"xlink{copy} din{copy} dout{copy} pd " + " ".join(PINS) + f" vcm{copy} vcm{copy} vcm{copy}"
+                  " vdd 0 vdd_rx vss_rx link",
+                  f"cload{copy} dout{copy} vss_rx 100f"]
+        saved += [f"v(din{copy})", f"v(dout{copy})", f"v(xlink{copy}.rst)"]
+    lines += [f".tran 20p {stop:.6g} 0 {STEP:.6g}", ".save " + " ".join(saved), ".control", "set wr_singlescale",
+              "set wr_vecnames", "run", "wrdata phase.dat " + " ".join(saved), ".endc"]
+    return lines, saved
+
+
+def compose(title, header, netlist, copies, stop, link_text):
+    """A deck of the link on signoff's models and cells, around the fixture."""
+    lines = [title, f".include {header}", f".include {netlist}"]
+    lines += [line for line in link_text.splitlines() if not line.lower().startswith(".include")]
+    body, saved = fixture(copies, stop)
+    return "\n".join(lines + body + [".end", ""]), saved
+
+
+def pattern(edge, stop, bit=BIT):
+    """Din PWL points: low until edge, then 1010 with one bit a half period."""
+    points, level, when = [(0, "0")], 0, edge
+    while when < stop:
+        before, after = ("0", "{vdd}") if level == 0 else ("{vdd}", "0")
+        points += [(when, before), (when + EDGE, after)]
+        level, when = 1 - level, when + bit
+    return points
+
+
+def run(folder, name, deck):
+    """Run ngspice on a deck in folder and fail on any reported error."""
+    (folder / f"{name}.sp").write_text(deck)
+    (folder / "phase.dat").unlink(missing_ok=True)
+    try:
+        done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True,
+                              timeout=1800)
+    except (OSError, subprocess.TimeoutExpired) as problem:
+        raise MeasureError(f"ngspice does not finish: {problem}") from None
+    (folder / f"{name}.log").write_text(done.stdout + done.stderr)
+    check_output((done.stdout + done.stderr).splitlines())
+    if done.returncode:
+        raise MeasureError(f"ngspice exits with {done.returncode}")
+    return folder / "phase.dat"
+
+
+def rst_release(found, copy):
+    """Time at which rst of one copy falls through half the receive supply after pd is released."""
+    return first_crossing(found["time"], found[f"v(xlink{copy}.rst)"], found["v(vdd_rx)"] / 2, -1, since=RELEASE)
+
+
+def judge(found, phases, released):
+    """first_edge and early_high (seconds) of each copy, with the phase at which its Din rose."""
+    time, results = found["time"], []
+    for copy in range(1, len(phases) + 1):
+        din, dout = found[f"v(din{copy})"], found[f"v(dout{copy})"]
+        rise = first_crossing(time, din, found["v(vdd)"] / 2, 1, since=released)
+        rst = rst_release(found, copy)
+        figures = enable.figures(time, din, dout, found["v(vdd)"] / 2, found["v(vdd_rx)"] / 2, released, BIT)
+        results.append({"phase": rst - rise, **figures})
+    return results
+
+
+def worst(results):
+    """The latest first edge and the longest early high over all phases."""
+    if not results:
+        raise MeasureError("no phase was run")
+    return max(result["first_edge"] for result in results), max(result["early_high"] for result in results)
+
+
+def measure():
+    folder = Path(setting("SIGNOFF_DIR"))
+    header, netlist = setting("SIGNOFF_HEADER"), setting("SIGNOFF_NETLIST")
+    corner = setting("SIGNOFF_CORNER")
+    link_text = LINK.read_text()
+
+    # Find the release of rst, and the Din buffer's delay from a pulse sent during power-down
+    probe = [(0, "0"), (PROBE, "0"), (PROBE + EDGE, "{vdd}"), (2 * PROBE, "{vdd}"), (2 * PROBE + EDGE, "0")]
+    deck, saved = compose(f"* Release of rst at {corner}", header, netlist, {1: probe}, RELEASE + SETTLE_LIMIT,
+                          link_text)
+    found = waves.read(run(folder, "release", deck), saved)
+    rst = rst_release(found, 1)
+    buffer = first_crossing(found["time"], found["v(din1)"], found["v(vdd)"] / 2, 1) - PROBE - EDGE / 2
+    print(f"enable_phase: rst released {(rst - RELEASE) / NS:.2f} ns after pd, Din buffer {buffer / NS:.3f} ns",
+          file=sys.stderr)
+
+    # Raise Din at each phase before that release, then send 1010
+    stop = rst + AFTER_RST
+    copies = {copy: pattern(rst - phase * NS - EDGE / 2 - buffer, stop) for copy, phase in enumerate(PHASES, 1)}
+    deck, saved = compose(f"* Din phases before the release of rst at {corner}", header, netlist, copies, stop,
+                          link_text)
+    found = waves.read(run(folder, "phases", deck), saved)
+    released = first_crossing(found["time"], found["v(pd)"], found["v(vdd_rx)"] / 2, -1)
+    results = judge(found, PHASES, released)
+    for result in results:
+        if result["phase"] <= 0:
+            raise MeasureError(f"Din rose {-result['phase'] / NS:.2f} ns after the release of rst")
+        print(f"enable_phase: Din {result['phase'] / NS:5.2f} ns before rst: first edge "
+              f"{result['first_edge'] / NS:.2f} ns, early high {result['early_high'] / NS:.2f} ns", file=sys.stderr)
+    return results
+
+
+def main():
+    try:
+        results = measure()
+    except MeasureError as problem:
+        print(f"Error: {problem}", file=sys.stderr)
+        sys.exit(1)
+    first_edge, early_high = worst(results)
+    print(f"first_edge_ns = {first_edge / NS:.3f}")
+    print(f"early_high_ns = {early_high / NS:.3f}")
+
+
+if __name__ == "__main__":
+    main()
