@@ -46,19 +46,19 @@ def data_run(folder, name, bit, bits, start=200 * NS, with_stress=True):
         print(f"stress_v = {stress(found):.4f}")
 
 
-def enable_run(folder, copies=4):
+def enable_run(folder, copies=4, name="enable"):
     """First correct edge and early-high time, worst of the phase copies."""
     names = ["v(pd)", "v(vdd)", "v(vdd_rx)"]
     for copy in range(1, copies + 1):
         names += [f"v(din{copy})", f"v(dout{copy})"]
-    found = waves.read(Path(folder) / "enable.dat", names)
+    found = waves.read(Path(folder) / f"{name}.dat", names)
     time = found["time"]
     released = first_crossing(time, found["v(pd)"], found["v(vdd_rx)"] / 2, -1)
     first, early = [], []
     for copy in range(1, copies + 1):
         figures = enable.figures(time, found[f"v(din{copy})"], found[f"v(dout{copy})"], found["v(vdd)"] / 2,
                                  found["v(vdd_rx)"] / 2, released, 20 * NS)
-        print(f"enable: phase {copy}: first edge {figures['first_edge'] / NS:.2f} ns, "
+        print(f"{name}: phase {copy}: first edge {figures['first_edge'] / NS:.2f} ns, "
               f"early high {figures['early_high'] / NS:.2f} ns", file=sys.stderr)
         first.append(figures["first_edge"])
         early.append(figures["early_high"])
@@ -115,9 +115,29 @@ def idle_run(folder):
     print(f"pwd_ns = {worst_pwd / NS:.4f}")
 
 
+def groundlow_run(folder):
+    """Peak substrate current and Dout's time high while vdd_rx ramps with vss_rx 1 V below the substrate."""
+    names = ["v(dout,vss_rx)", "v(vdd_rx,vss_rx)", "v(vdd_rx)", "i(vsubstrate)"]
+    found = waves.read(Path(folder) / "groundlow.dat", names)
+    time, dout, supply = found["time"], found["v(dout,vss_rx)"], found["v(vdd_rx,vss_rx)"]
+    level = supply[-1] / 2
+    if level <= 0:
+        raise MeasureError("the receive supply never ramps")
+    current = np.abs(found["i(vsubstrate)"])
+    peak = int(np.argmax(current))
+    print(f"groundlow: peak substrate current at {time[peak] / NS:.0f} ns, vdd_rx {found['v(vdd_rx)'][peak]:.3f} V "
+          f"against the substrate", file=sys.stderr)
+    high = dout > level
+    widths = np.diff(time) * high[:-1]
+    print(f"well_current_ua = {current[peak] / UA:.3f}")
+    print(f"dout_peak_v = {dout.max():.4f}")
+    print(f"dout_high_ns = {widths.sum() / NS:.3f}")
+
+
 def main():
     parser = argparse.ArgumentParser(prog="python3 -m measure")
-    parser.add_argument("bench", choices=["link", "swing", "fast", "enable", "supply", "powerdown", "idle"])
+    parser.add_argument("bench", choices=["link", "swing", "fast", "enable", "enable_short", "supply", "powerdown",
+                                                          "idle", "groundlow"])
     parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR", "."))
     args = parser.parse_args()
     try:
@@ -129,10 +149,14 @@ def main():
             data_run(args.folder, "fast", 10 * NS, 127, with_stress=False)
         elif args.bench == "enable":
             enable_run(args.folder)
+        elif args.bench == "enable_short":
+            enable_run(args.folder, copies=1, name="enable_short")
         elif args.bench == "supply":
             supply_run(args.folder)
         elif args.bench == "powerdown":
             powerdown_run(args.folder)
+        elif args.bench == "groundlow":
+            groundlow_run(args.folder)
         else:
             idle_run(args.folder)
     except MeasureError as error:

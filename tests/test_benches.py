@@ -90,3 +90,58 @@ def test_powerdown_garbled_record_fails(tmp_path):
     (tmp_path / "powerdown.dat").write_text("time v(pd)\n0 0\n1e-9 garbage\n")
     with pytest.raises(MeasureError):
         benches.powerdown_run(tmp_path)
+
+
+def figures_of(printed):
+    return {name: float(value) for name, value in (line.split(" = ") for line in printed.splitlines())}
+
+
+def ground_low_record(path, dout_from, dout_to, current_ua):
+    time = np.linspace(0, 12000 * NS, 6001)
+    supply = np.clip(time / (10000 * NS), 0, 1) * 1.8
+    dout = np.where((time > dout_from) & (time < dout_to), supply, 0.0)
+    current = -current_ua * 1e-6 * np.exp(-(((time - 3000 * NS) / (500 * NS)) ** 2))
+    write(path, {"time": time, "v(dout,vss_rx)": dout, "v(vdd_rx,vss_rx)": supply, "v(vdd_rx)": supply - 1,
+                 "i(vsubstrate)": current})
+
+
+def test_ground_low_peak_current_and_time_high(tmp_path, capsys):
+    # Dout follows the supply from 6 to 7 us, above 0.9 V only after 5 us of ramp
+    ground_low_record(tmp_path / "groundlow.dat", 6000 * NS, 7000 * NS, 35.0)
+    benches.groundlow_run(tmp_path)
+    found = figures_of(capsys.readouterr().out)
+    assert found["well_current_ua"] == pytest.approx(35.0, rel=0.01)
+    assert found["dout_high_ns"] == pytest.approx(1000, abs=5)
+    assert found["dout_peak_v"] == pytest.approx(1.26, abs=0.01)
+
+
+def test_ground_low_quiet_dout(tmp_path, capsys):
+    ground_low_record(tmp_path / "groundlow.dat", 0, 0, 2.0)
+    benches.groundlow_run(tmp_path)
+    found = figures_of(capsys.readouterr().out)
+    assert found["dout_high_ns"] == 0 and found["well_current_ua"] == pytest.approx(2.0, rel=0.01)
+
+
+def test_ground_low_missing_or_flat_record_fails(tmp_path):
+    with pytest.raises(MeasureError):
+        benches.groundlow_run(tmp_path)
+    time = np.linspace(0, 1000 * NS, 11)
+    flat = np.zeros_like(time)
+    write(tmp_path / "groundlow.dat", {"time": time, "v(dout,vss_rx)": flat, "v(vdd_rx,vss_rx)": flat,
+                                       "v(vdd_rx)": flat - 1, "i(vsubstrate)": flat})
+    with pytest.raises(MeasureError):
+        benches.groundlow_run(tmp_path)
+
+
+def test_short_enable_reads_its_single_copy(tmp_path, capsys):
+    time = np.arange(0, 440 * NS, 0.05 * NS)
+    pd = np.where(time < 200 * NS, 1.8, 0.0)
+    din = np.where((time > 220 * NS) & (((time - 220 * NS) // (20 * NS)) % 2 == 0), 1.8, 0.0)
+    # Dout answers from the rising edge at 300 ns, 4 ns late
+    late = np.where((time > 304 * NS) & (((time - 304 * NS) // (20 * NS)) % 2 == 0), 1.8, 0.0)
+    write(tmp_path / "enable_short.dat", {"time": time, "v(pd)": pd, "v(vdd)": np.full_like(time, 1.8),
+                                          "v(vdd_rx)": np.full_like(time, 1.8), "v(din1)": din, "v(dout1)": late})
+    benches.enable_run(tmp_path, copies=1, name="enable_short")
+    found = figures_of(capsys.readouterr().out)
+    assert found["first_edge_ns"] == pytest.approx(104, abs=0.2)
+    assert found["early_high_ns"] == 0
