@@ -1,7 +1,7 @@
 PYTHON ?= python3
 CONFIG = signoff/link.toml
 
-.PHONY: all deps patterns test pytest signoff link clean
+.PHONY: all deps patterns test pytest signoff link crossings loaded clean
 
 all: patterns
 
@@ -16,6 +16,14 @@ patterns: deps
 # The link at typical, printing its figures
 link: patterns
 	signoff sim $(CONFIG) link --corner tt --out build/link
+
+# Each block's shortest bench at the crossings of the ranges, written to doc/crossings.rst
+crossings: patterns
+	$(PYTHON) scripts/crossings.py
+
+# The link and idle benches with 15 fF more on each latch output, at the five corners
+loaded: patterns
+	$(PYTHON) scripts/loaded.py --extra-ff 15
 
 pytest: deps
 	$(PYTHON) -m pytest -q tests

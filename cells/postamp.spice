@@ -33,10 +33,18 @@ xr1 x selfbias vss_rx sky130_fd_pr__res_high_po w=0.35 l=8 $ common-mode sense
 xr2 y selfbias vss_rx sky130_fd_pr__res_high_po w=0.35 l=8 $ common-mode sense
 xmpu selfbias pdb vdd_rx vdd_rx sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ precharge high
 
+* Compare x with y
+* x and y cross near the top of their swing, and x falls slowly below it behind the latch's rising output. An inverter on x alone then delayed rising edges by 1.7 ns more than falling ones at ss_cold, so the pair decides where x and y cross.
+xmcx mx x tail2 vss_rx sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ input pair
+xmcy ob y tail2 vss_rx sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ input pair
+xmcm mx mx vdd_rx vdd_rx sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ mirror
+xmco ob mx vdd_rx vdd_rx sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ mirror
+xmct tail2 pdb vss_rx vss_rx sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ about 20 uA at tt
+
 * Restore levels
 xmhh vhead pd vdd_rx vdd_rx sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ header stacks the off pair
-xmhp hi x vhead vdd_rx sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ trip near midpoint
-xmhn hi x vss_rx vss_rx sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ trip near midpoint
+xmhp hi ob vhead vdd_rx sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ trip near midpoint
+xmhn hi ob vss_rx vss_rx sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ trip near midpoint
 xmlp lo y vhead vdd_rx sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matches x load
 xmln lo y vss_rx vss_rx sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ matches x load
 
