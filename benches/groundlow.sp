@@ -5,9 +5,14 @@
 
 * Supplies, with the receive ground 1 V below the substrate
 vvdd vdd 0 {vdd}
-vvss_rx vss_rx 0 -1
-vvdd_rx vdd_rx vss_rx pwl(0 0 10u {vdd_rx})
 vbuffer vbuf 0 {vdd}
+vvss_rx vss_rx_source 0 -1
+vvdd_rx vdd_rx_source vss_rx_source pwl(0 0 10u {vdd_rx})
+
+* Feed the receive side through 10 Ohm on each rail
+* The deep n-well diode starts 1 V forward-biased, where an ideal source would drive kiloamperes through its model.
+rvss_rx vss_rx vss_rx_source 10
+rvdd_rx vdd_rx vdd_rx_source 10
 
 * Read the substrate current of the link
 vsubstrate substrate 0 0

@@ -67,3 +67,8 @@ ff_cold  0.13 ns             0.13 ns             0.27 ns             0.44 ns
 =======  ==================  ==================  ==================  ==================
 
 The largest delay with the extra load is 4.63 ns (link bench, ss_cold), against 3.28 ns without it.
+
+The hold-low gate closed at slow, cold corners with low passives
+----------------------------------------------------------------
+
+The first run of `make crossings` lost every rising edge of the idle bench at ss, -40 C, 1.62 V with low passives, after the post-amplifier had been given its differential stage. A probe run of the same deck showed en falling from 1.62 V to 0 V while the latch flipped high. The gate then stayed closed until the latch read low again, and the next rising flip closed it once more. The old post-amplifier held en at 1.62 V through the same flips. The pull-up of the inverter that drives en was the long 0.42 um device kept for leakage. It is now 1.5 um wide at the same length, and en stays within 5 mV of vdd_rx at that crossing.
