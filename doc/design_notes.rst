@@ -52,9 +52,9 @@ Pulse-width distortion came from the post-amplifier
 
 The first cut had 1.89 ns of pulse-width distortion at ss_cold on the link bench and 1.94 ns on the idle bench, against 2 ns. A probe run of the link bench at ss_cold timed each stage of the rising and the falling path. The transmitter edges and the latch flip were alike in both directions (out_p - out_n crossed zero 1.74 ns after a rising Din edge and 1.71 ns after a falling one), and so was the crossing of the Bazes outputs x and y. The difference lay in the inverter that restored x alone. x and y crossed at about 1.09 V, near the top of their 0.21 V to 1.22 V swing, and x falls slowly below that point because its pull-down follows the latch's slow rising output. The inverter therefore switched 1.19 ns after the crossing on a rising edge and 0.50 ns before it on a falling edge. The output stage added another 0.2 ns. With 15 fF more on each latch output the same run gave 2.73 ns.
 
-A differential stage now takes the decision where x and y cross. It is an NMOS pair with a PMOS mirror and a tail of about 20 uA, switched off by pdb, and it drives the old restoring inverter. The supply current at tt rose from 199 uA to 219 uA, and the power-down current at ff_hot stayed at 0.97 uA.
+A differential stage now takes the decision where x and y cross. It is an NMOS pair with a PMOS mirror and a tail of about 20 uA, switched off by pdb, and it drives the old restoring inverter. The supply current at tt rose from 199 uA to 219 uA, and the power-down current at ff_hot stayed at 0.97 uA (supply and powerdown benches, `signoff sim` at every corner, schematic). The enable, swing, fast and startup benches still pass at every corner in the same run.
 
-The loaded design run is `make loaded` (scripts/loaded.py). It runs the link and idle benches through `signoff sim` at the five corners, then reruns each deck with 15 fF more from out_p and from out_n to vss_rx inside the link subcircuit. The figures below are from the schematic.
+The loaded design run is `make loaded` (scripts/loaded.py). It runs the link and idle benches through `signoff sim` at the five corners, then reruns each deck with 15 fF more from out_p and from out_n to vss_rx inside the link subcircuit. The figures below are from the schematic, in the run made after the change to en that the next section describes.
 
 =======  ==================  ==================  ==================  ==================
 corner   link pwd, plain     link pwd, +15 fF    idle pwd, plain     idle pwd, +15 fF
