@@ -77,7 +77,7 @@ In the link run at ff_cold, the largest input-pair stress comes just after pd is
 | powerdown | pd asserted at 500 ns after a short 1010 run, Din then high, low or toggling in three copies, averaged 1 to 2 us after pd | current_ua, stress_v |
 | idle | Din low for 10 us, a 20 ns high bit, high for 10 us, a 20 ns low bit | delay_ns, pwd_ns |
 | enable_short | one link, pd held for 200 ns and released with Din low, 1010 started 20 ns later, 20 mismatch seeds at ss_cold and ff_cold | first_edge_ns, early_high_ns |
-| enable_phase | command bench: a first run finds the release of rst, then six links get Din rising edges 0.5, 1, 2, 4, 8 and 12 ns before it, followed by 1010 | first_edge_ns, early_high_ns |
+| enable_phase | command bench: a first run finds the release of rst, then six links get Din rising edges placed 0.5, 1, 2, 4, 8 and 12 ns before it, followed by 1010. rst falls 0.3 to 0.4 ns later in the six-link run, so the phases measured against each copy's own rst run from about 0.8 to 12.3 ns | first_edge_ns, early_high_ns |
 | ramp | 0.1 mV/ns ramp of +-170 mV through vcm_p and vcm_n at the nominal codes | rise_mv, fall_mv, error_mv |
 | trim | command bench at tt: a binary search of each code by holds at the target, then ramps at the two last candidates and at the nominal codes, 20 mismatch seeds | error_mv, untrimmed_error_mv, both codes |
 | loop | .ac of the beta multiplier with its loop broken at the gates of the K devices, taken from the bias subcircuit that is simulated | bias_margin_db |
