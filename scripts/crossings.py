@@ -10,7 +10,7 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
-CONFIG = "signoff/crossings.toml"
+CONFIG = "scripts/crossings.toml"
 LIMITS = ["signoff/link.toml", "signoff/link.limits.toml"]
 
 # Crossing, its corners and the benches run there
