@@ -1,7 +1,7 @@
 Design review
 =============
 
-Each finding of the reviews of the plan is listed with its failing case, its severity, the fix and the test or run that covers it. R1 to R10 come from the first review, S1 to S5 from a second reading of the plan. Where the test or run belongs to a part not built yet, the row says so, and the part is on the pending list (signoff/pending).
+Each finding of the reviews of the plan is listed with its failing case, its severity, the fix and the test or run that covers it. R1 to R10 come from the first review, S1 to S5 from a second reading of the plan, and R11 to R15 from the review of the revised plan, which draws the front end and holds the trimmed threshold at every corner. Where the test or run belongs to a part not built yet, the row says so, and the part is on the pending list (signoff/pending).
 
 .. list-table::
    :header-rows: 1
@@ -20,7 +20,7 @@ Each finding of the reviews of the plan is listed with its failing case, its sev
      - high
      - input device gate stress above 1.98 V at high supply and high passives
      - coupling ratio near 0.25, vcm from an open-loop replica of the input pair, pd pulls vcm and the preamp outputs low
-     - own rows stress, stress_swing and stress_powerdown from the link, swing and powerdown benches at every corner; the supply crossings belong to make crossings, not built yet
+     - own rows stress, stress_swing and stress_powerdown from the link, swing and powerdown benches at every corner; the supplies-crossed cases of make crossings (doc/crossings.rst)
    * - R3
      - medium
      - trim reads up to 4 mV of quantisation and the kickback after the flip, and a ramp with no flip keeps an old value
@@ -50,7 +50,7 @@ Each finding of the reviews of the plan is listed with its failing case, its sev
      - low
      - the deep n-well is forward-biased when vss_rx is at -1 V during the vdd_rx ramp
      - power-up order stated in the README
-     - crossing run in make crossings, not built yet
+     - the ground-low case of make crossings (groundlow bench, doc/crossings.rst)
    * - R9
      - low
      - Din toggling in power-down adds about 1 uA a plate
@@ -60,7 +60,7 @@ Each finding of the reviews of the plan is listed with its failing case, its sev
      - low
      - the trimmed threshold drifts over corners, so pulse rules set against 40 mV are wrong
      - pulse rule set against the largest threshold at any corner
-     - ramp bench at every corner with the nominal codes (own row threshold_corners, see S2); the model's characterisation is not built yet
+     - ramp bench at every corner with the nominal codes (own row threshold_corners, see S2 and R12); the model's characterisation is not built yet
    * - S1
      - medium
      - after a long idle the Bazes self-bias node sits at a point that PRBS-7 never reaches, so the next edge can be late or its pulse short
@@ -69,13 +69,13 @@ Each finding of the reviews of the plan is listed with its failing case, its sev
    * - S2
      - medium
      - the threshold is the DAC current over the input pair's gm, so a code trimmed at tt drifts beyond 10 mV at the other corners
-     - not fixed yet; idac would have to track the input pair's gm over temperature
-     - ramp bench, own row threshold_corners at every corner, pending with its figures
+     - each threshold is set by a replica of the input pair across code x I_u x R_T (R11, R12)
+     - ramp bench, own row threshold_corners at every corner
    * - S3
      - medium
      - rst holds the latch low, so the hold-low gate could open at once on release while an old pulse still flips the latch
      - rst is released about 10 ns before ready, and the gate opens only on a low reading after ready
-     - enable bench at four phases; a run that places a Din edge just before the release of rst at each corner is not built yet (pending item enable_phase)
+     - enable bench at four phases; enable_phase command bench with Din rising 0.5 to 12 ns before the release of rst at each corner, own rows enable_phase_time and enable_phase_quiet
    * - S4
      - high
      - in the finished link nothing can apply the slow threshold ramp, so the part cannot be trimmed
@@ -86,3 +86,28 @@ Each finding of the reviews of the plan is listed with its failing case, its sev
      - without pd the front end cannot pull its outputs low without a path from vdd_rx, and Din toggling in power-down overstresses the input pair
      - pd port on the front end, PMOS header in series with the load, output pull-downs kept
      - powerdown bench with Din toggling in one copy, own row stress_powerdown
+   * - R11
+     - high
+     - replica gates on a tap of vdd_rx leave the replica tail about 40 mV at ss_cold and push the difference mirror out of saturation at ff_hot, and no tap ratio serves both
+     - each replica's gates are centred on vcm through R_T, with an equal source and sink at its two ends so that only their mismatch reaches vcm; the replica's drains are loaded like the latch outputs and the difference is taken through copies of those loads
+     - trim command bench at every corner (row threshold_trimmed); the operating-point table of the replica's headroom per corner in the design notes (section "Threshold over corners")
+   * - R12
+     - high
+     - a trim code far from nominal meets the pair's compression and a supply-referenced V_T, which sum to 11.2 mV at the worst seed
+     - one replica a threshold, so that the pair's transfer cancels at every code; I_u is a PTAT plus CTAT voltage over a resistor matched to R_T; the DAC units' drains are cascoded from vcm; the latch loads are low-threshold devices, so that the on-side input device stays saturated at ss_cold
+     - row threshold_trimmed (20 seeds at every corner) and own row threshold_corners; the attempts table in the design notes
+   * - R13
+     - medium
+     - a resistor string across vdd_rx with no switch draws about 5.5 uA at ff_hot in power-down
+     - the CTAT branch and every replica head are cut by pd, and no new resistor sits across the supply
+     - row powerdown_current
+   * - R14
+     - high
+     - extraction loads the latch outputs at ss_cold, where the distortion was already 1.89 to 1.94 ns of 2 ns, and dropping all of the front end's wire loads would also drop the routes between blocks and the MIM bottom plate
+     - the post-amplifier decides where its x and y outputs cross, which gives at most 0.44 ns on the schematic with 15 fF more on each latch output; only the loads inside the front end left cells/link.spice, and the routes between blocks and the bottom-plate estimate stay
+     - make loaded (recorded in the design notes); rows pulse_width_distortion and idle_pulse_width_distortion on the extracted front end
+   * - R15
+     - low
+     - the untrimmed mismatch run at ss_cold misses the corner where the pulse is smallest together with the widest threshold and slowest latch
+     - the 10-seed link run at the nominal codes goes to ss_hot and ss_cold
+     - own rows function_seeds, delay_seeds and pulse_width_distortion_seeds of the link bench
