@@ -6,12 +6,17 @@
 .subckt frontend tx_p tx_n in_p in_n vcm_p vcm_n out_p out_n itail idac rst pd trim_rise[4] trim_rise[3] trim_rise[2] trim_rise[1] trim_rise[0] trim_fall[4] trim_fall[3] trim_fall[2] trim_fall[1] trim_fall[0] vdd_rx vss_rx
 
 * Couple the pulses across the barrier
-xcouple_p in_p tx_p sky130_fd_pr__cap_mim_m3_1 w=6.9 l=6.9 $ 100 fF, bottom plate on the transmit side
-xcouple_n in_n tx_n sky130_fd_pr__cap_mim_m3_1 w=6.9 l=6.9
+* Each capacitor is two units, drawn ABBA in a row, with the area and perimeter of the former single 6.9 um square.
+xcouple_p0 in_p tx_p sky130_fd_pr__cap_mim_m3_1 w=4.82 l=4.82 $ 50 fF unit, bottom plate on the transmit side
+xcouple_p1 in_p tx_p sky130_fd_pr__cap_mim_m3_1 w=4.82 l=4.82
+xcouple_n0 in_n tx_n sky130_fd_pr__cap_mim_m3_1 w=4.82 l=4.82
+xcouple_n1 in_n tx_n sky130_fd_pr__cap_mim_m3_1 w=4.82 l=4.82
 
 * Load the inputs for a coupling ratio near 0.25
-xload_p in_p vss_rx sky130_fd_pr__cap_mim_m3_1 w=11.9 l=11.9 $ 290 fF with the gate makes three times the coupling cap
-xload_n in_n vss_rx sky130_fd_pr__cap_mim_m3_1 w=11.9 l=11.9
+xload_p0 in_p vss_rx sky130_fd_pr__cap_mim_m3_1 w=8.36 l=8.36 $ two 146 fF units with the gate make three times the coupling cap
+xload_p1 in_p vss_rx sky130_fd_pr__cap_mim_m3_1 w=8.36 l=8.36
+xload_n0 in_n vss_rx sky130_fd_pr__cap_mim_m3_1 w=8.36 l=8.36
+xload_n1 in_n vss_rx sky130_fd_pr__cap_mim_m3_1 w=8.36 l=8.36
 
 * Bias the inputs and set the pulse decay
 xbias_p in_p vcm_p vss_rx sky130_fd_pr__res_high_po w=0.69 l=8.8 $ 4.5 kOhm for a 1.75 ns decay
