@@ -1,7 +1,7 @@
 PYTHON ?= python3
 CONFIG = signoff/link.toml
 
-.PHONY: all deps patterns test pytest signoff link clean
+.PHONY: all deps patterns test pytest signoff link layout layout-png clean
 
 all: patterns
 
@@ -16,6 +16,16 @@ patterns: deps
 # The link at typical, printing its figures
 link: patterns
 	signoff sim $(CONFIG) link --corner tt --out build/link
+
+# Front end layout from the Magic script
+MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+layout:
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/frontend.tcl </dev/null
+	@test -s build/layout/frontend.gds && echo "wrote build/layout/frontend.gds"
+
+# Picture of the layout for the documents
+layout-png: layout
+	$(PYTHON_EXE) scripts/layout_png.py build/layout/frontend.gds doc/frontend_layout.png
 
 pytest: deps
 	$(PYTHON) -m pytest -q tests
