@@ -9,7 +9,7 @@ set input_l       0.5
 set diode_w       2.0   ;# two fingers make each 4 um diode load
 set cross_w       2.4   ;# two fingers make each 4.8 um cross-coupled load
 set load_l        0.25
-set head_w        8.0
+set head_w        2.0   ;# four fingers make the 8 um header, to keep the PMOS row short
 set head_l        0.5
 set tail_w        8.0
 set tail_l        1.0
@@ -255,14 +255,25 @@ proc route_channels {row_box y_top} {
     return [expr {$y_track}]
 }
 
-# Put the latch outputs on the tracks nearest the row, so their stubs are the shortest
+# Put the latch outputs on the tracks nearest the row, with another net between them
 proc prefer {nets} {
-    set first {}
+    set outputs {}
+    set supplies {}
     set rest {}
     foreach net $nets {
-        if {$net in {out_p out_n}} {lappend first $net} else {lappend rest $net}
+        if {$net in {out_p out_n}} {
+            lappend outputs $net
+        } elseif {$net in {vss_rx vdd_rx}} {
+            lappend supplies $net
+        } else {
+            lappend rest $net
+        }
     }
-    return [concat [lsort $first] $rest]
+    set others [concat $supplies $rest]
+    if {[llength $outputs] == 2 && [llength $others] > 0} {
+        return [concat out_p [lindex $others 0] out_n [lrange $others 1 end]]
+    }
+    return [concat [lsort $outputs] $others]
 }
 
 proc via1 {x y} {
@@ -300,7 +311,10 @@ set pmos_row [list \
     [list $p $cross_w $load_l out_p out_n load] \
     [list $p $cross_w $load_l out_n out_p load] \
     [list $p $diode_w $load_l $vdd $vdd $vdd] \
-    [list $p $head_w $head_l pd $vdd load]]
+    [list $p $head_w $head_l pd $vdd load] \
+    [list $p $head_w $head_l pd load $vdd] \
+    [list $p $head_w $head_l pd $vdd load] \
+    [list $p $head_w $head_l pd load $vdd]]
 
 set input_row [list \
     [list $n $input_w $input_l $vss $vss $vss] \
@@ -332,9 +346,10 @@ set switch_row [list \
     [list $n $off_w $off_l pd $vss out_n] \
     [list $n $off_w $off_l pd itail $vss] \
     [list $n $off_w $off_l pd $vss idac]]
+set dac_switch_row {}
 foreach dac {rise fall} {
     for {set bit 0} {$bit < 5} {incr bit} {
-        lappend switch_row [list $n [lindex $switch_w $bit] $switch_l trim_${dac}\[$bit\] hold_$dac ${dac}_sink$bit]
+        lappend dac_switch_row [list $n [lindex $switch_w $bit] $switch_l trim_${dac}\[$bit\] hold_$dac ${dac}_sink$bit]
     }
 }
 
@@ -389,7 +404,7 @@ load frontend -force
 box values 0 0 0 0
 
 set rows [list [list res $res_row ""] [list pmos $pmos_row $vdd] [list input $input_row $vss] \
-    [list switch $switch_row $vss] [list mirror $mirror_row $vss]]
+    [list switch $switch_row $vss] [list mirror $mirror_row $vss] [list dac_switch $dac_switch_row $vss]]
 foreach row $dac_rows_list {
     lappend rows [list dac $row $vss]
 }
@@ -536,9 +551,9 @@ set sheet_right [expr {[lindex $load_centres 5 1] + ($px2 - $px1) / 2}]
 rect m3 $sheet_left [expr {$cap_y - $cap_pitch_y + $py1}] $sheet_right [expr {$cap_y + $cap_pitch_y + $py2}]
 lappend trunk_extra [list $vss $cap_y [lindex $load_centres 5 0] m4]
 
-# Order the trunks, the latch outputs nearest the rows with a supply trunk between them
+# Order the trunks, the latch outputs nearest the rows with a free slot beside each
 set nets {}
-foreach net {out_p vss_rx out_n vdd_rx load tail in_p in_n hold_rise hold_fall itail idac} {
+foreach net {out_p out_n vss_rx vdd_rx load tail in_p in_n hold_rise hold_fall itail idac} {
     lappend nets $net
 }
 foreach t $tracks {
@@ -554,6 +569,9 @@ if {[llength $nets] > $trunk_count} {
 set index 0
 foreach net $nets {
     set trunk_x($net) [expr {-1.5 - $index * $trunk_pitch - 0.2}]
+    if {$net in {out_p out_n}} {
+        incr index
+    }
     set trunk_low($net) 1e9
     set trunk_high($net) -1e9
     incr index
