@@ -34,11 +34,11 @@ xlink din dout pd r4 r3 r2 r1 r0 f4 f3 f2 f1 f0 vcm vcm vcm vdd 0 vdd_rx vss_rx 
 cload dout vss_rx 100f
 
 .tran 20p 2.8u 0 100p
-.save v(din) v(dout) v(vss_rx) v(vdd) v(vdd_rx) v(xlink.in_p) v(xlink.in_n) v(xlink.out_p) v(xlink.out_n) v(xlink.xfe.xlatch.tail)
+.save v(din) v(dout) v(vss_rx) v(vdd) v(vdd_rx) v(xlink.in_p) v(xlink.in_n) v(xlink.out_p) v(xlink.out_n) v(xlink.xfe.xlatch_tail)
 .control
 set wr_singlescale
 set wr_vecnames
 run
-wrdata link.dat v(din) v(dout,vss_rx) v(vdd) v(vdd_rx,vss_rx) v(xlink.in_p) v(xlink.in_n) v(xlink.out_p) v(xlink.out_n) v(xlink.xfe.xlatch.tail)
+wrdata link.dat v(din) v(dout,vss_rx) v(vdd) v(vdd_rx,vss_rx) v(xlink.in_p) v(xlink.in_n) v(xlink.out_p) v(xlink.out_n) v(xlink.xfe.xlatch_tail)
 .endc
 .end

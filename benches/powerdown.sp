@@ -50,16 +50,16 @@ cload_toggling dout_toggling vss_rx 100f
 
 .tran 20p 2.6u 0 200p
 .save v(pd) v(vdd_rx) i(vvdd_high) i(vvdd_rx_high) i(vvdd_low) i(vvdd_rx_low)
-+ v(xhigh.in_p) v(xhigh.in_n) v(xhigh.out_p) v(xhigh.out_n) v(xhigh.xfe.xlatch.tail)
-+ v(xlow.in_p) v(xlow.in_n) v(xlow.out_p) v(xlow.out_n) v(xlow.xfe.xlatch.tail)
-+ v(xtoggling.in_p) v(xtoggling.in_n) v(xtoggling.out_p) v(xtoggling.out_n) v(xtoggling.xfe.xlatch.tail)
++ v(xhigh.in_p) v(xhigh.in_n) v(xhigh.out_p) v(xhigh.out_n) v(xhigh.xfe.xlatch_tail)
++ v(xlow.in_p) v(xlow.in_n) v(xlow.out_p) v(xlow.out_n) v(xlow.xfe.xlatch_tail)
++ v(xtoggling.in_p) v(xtoggling.in_n) v(xtoggling.out_p) v(xtoggling.out_n) v(xtoggling.xfe.xlatch_tail)
 .control
 set wr_singlescale
 set wr_vecnames
 run
 wrdata powerdown.dat v(pd) v(vdd_rx) i(vvdd_high) i(vvdd_rx_high) i(vvdd_low) i(vvdd_rx_low)
-+ v(xhigh.in_p) v(xhigh.in_n) v(xhigh.out_p) v(xhigh.out_n) v(xhigh.xfe.xlatch.tail)
-+ v(xlow.in_p) v(xlow.in_n) v(xlow.out_p) v(xlow.out_n) v(xlow.xfe.xlatch.tail)
-+ v(xtoggling.in_p) v(xtoggling.in_n) v(xtoggling.out_p) v(xtoggling.out_n) v(xtoggling.xfe.xlatch.tail)
++ v(xhigh.in_p) v(xhigh.in_n) v(xhigh.out_p) v(xhigh.out_n) v(xhigh.xfe.xlatch_tail)
++ v(xlow.in_p) v(xlow.in_n) v(xlow.out_p) v(xlow.out_n) v(xlow.xfe.xlatch_tail)
++ v(xtoggling.in_p) v(xtoggling.in_n) v(xtoggling.out_p) v(xtoggling.out_n) v(xtoggling.xfe.xlatch_tail)
 .endc
 .end

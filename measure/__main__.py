@@ -19,12 +19,12 @@ INPUT_PAIR = [("in_p", "out_n"), ("in_n", "out_p")]
 
 def stress_names(copy="xlink"):
     """Node names whose differences give the input pair's gate voltages."""
-    return [f"v({copy}.{node})" for node in ("in_p", "in_n", "out_p", "out_n", "xfe.xlatch.tail")]
+    return [f"v({copy}.{node})" for node in ("in_p", "in_n", "out_p", "out_n", "xfe.xlatch_tail")]
 
 
 def stress(found, copy="xlink"):
     """Largest |vgs| or |vgd| of either preamp input device over the run."""
-    tail = found[f"v({copy}.xfe.xlatch.tail)"]
+    tail = found[f"v({copy}.xfe.xlatch_tail)"]
     differences = []
     for gate, drain in INPUT_PAIR:
         differences += [found[f"v({copy}.{gate})"] - tail, found[f"v({copy}.{gate})"] - found[f"v({copy}.{drain})"]]

@@ -15,7 +15,7 @@ def pair_record(gate_p, gate_n, drain_p, drain_n, tail):
     """Node voltages of the preamp input pair as a record."""
     return {"v(xlink.in_p)": np.array(gate_p), "v(xlink.in_n)": np.array(gate_n),
             "v(xlink.out_p)": np.array(drain_p), "v(xlink.out_n)": np.array(drain_n),
-            "v(xlink.xfe.xlatch.tail)": np.array(tail)}
+            "v(xlink.xfe.xlatch_tail)": np.array(tail)}
 
 
 def test_stress_takes_gate_to_drain_of_the_right_device():
@@ -73,7 +73,7 @@ def test_powerdown_takes_the_worse_copy_in_both_orders(tmp_path, capsys):
         columns = {"time": time, "v(pd)": pd, "v(vdd_rx)": np.full_like(time, 1.8)}
         for copy in ("high", "low", "toggling"):
             for node, level in (("in_p", 0.9), ("in_n", 0.9), ("out_p", 1.0), ("out_n", 1.0),
-                                ("xfe.xlatch.tail", 0.2)):
+                                ("xfe.xlatch_tail", 0.2)):
                 columns[f"v(x{copy}.{node})"] = np.full_like(time, level)
         columns["i(vvdd_high)"] = np.full_like(time, high / 2)
         columns["i(vvdd_rx_high)"] = np.full_like(time, high / 2)
