@@ -24,15 +24,16 @@ xdnw vss vdd_rx sky130_fd_pr__model__parasitic__diode_ps2dn area=10800 perim=420
 xpw vss_rx vdd_rx sky130_fd_pr__model__parasitic__diode_pw2dn area=9000 perim=380
 
 * Estimated wire loads
-* The MIM model has no bottom-plate parasitic, so 10 fF of it is added on each transmit net.
+* The front end's own wiring comes from its extraction, so only the routes between blocks are left here, about 2 fF for each 50 um route.
+* The MIM bottom plate to substrate is kept at its 10 fF estimate on each transmit net, because the extraction finds only 3.5 fF there.
 ctx_p tx_p vss 14f
 ctx_n tx_n vss 14f
-cout_p out_p vss_rx 4f
-cout_n out_n vss_rx 4f
-citail itail vss_rx 8f
-cidac idac vss_rx 8f
+cout_p out_p vss_rx 2f
+cout_n out_n vss_rx 2f
+citail itail vss_rx 2f
+cidac idac vss_rx 2f
 cvcm vcm vss_rx 20f
-crst rst vss_rx 6f
+crst rst vss_rx 2f
 cready ready vss_rx 6f
-cpd pd vss_rx 10f
+cpd pd vss_rx 6f
 .ends link
