@@ -46,3 +46,25 @@ The startup bench's current rang
 --------------------------------
 
 The startup bench reads the tail current through a 0 V source between the bias block and the front end's mirror. Under trapezoidal integration that reading alternated by up to 3 uA from one step to the next once the new start-up's sharper edges were in, while the core's nodes had settled to 10 uV, so the settling time read 344 ns at tt. The bench now integrates with Gear.
+
+The layout script drew over its last run
+----------------------------------------
+
+The first LVS of the drawn front end found out_p, out_n, itail and idac shorted, and the extraction held transistors 0.125 um wide. layout/frontend.tcl loaded the front end that its previous run had saved and placed every device a second time, offset from the first. The script now deletes its Magic work folder before it draws.
+
+The DAC rows were too long for their taps
+-----------------------------------------
+
+Magic's full rules found 80 diffusions more than 15 um from a tap in the deep n-well (LU.2.1), because each 57 um DAC row had a tap at its ends only. A tap is now placed every 10 um along each row.
+
+The transmit buses sat too close to the MIM capacitors
+------------------------------------------------------
+
+The tx_p and tx_n buses in metal 3 ran 0.8 um from the next unit's capacitor, under the 1.34 um of capm.11. They now run 1.6 um from it.
+
+The extracted latch outputs slowed the rising edge
+--------------------------------------------------
+
+With the first drawn front end, out_p carried 29 fF of wiring and out_n 25 fF, and the idle bench's pulse-width distortion at ss_cold grew from 1.32 ns on the schematic to 4.09 ns. Removing only the capacitors on out_p and out_n from the extraction brought the rising Din to Dout delay of the pulse bench back from 6.5 ns to 3.4 ns, so those two nets carry the loss. The header is now four fingers, which shortens the PMOS row, the latch's steering devices have a row of their own beside the input pair, and each channel puts out_p and out_n on the tracks nearest the devices with another net between them. out_p now carries 18 fF and out_n 23 fF, and the distortion is 3.28 ns (link and idle benches, ss_cold, extracted), still over the 2 ns limit.
+
+The schematic alone does not leave the margin that the layout needs. With 15 fF more on each latch output it gives 2.03 ns at ss_cold (idle bench, schematic), against the 1.4 ns that the design review asked for before drawing. The latch's current or its load devices must change for the drawn front end to pass, and the case is left open.

@@ -24,9 +24,17 @@ This hard macro carries a 50 Mb/s NRZ stream from the 1.8 V logic domain into a 
 
 The receive supply must be up before the receive ground moves below the substrate, because the deep n-well sits at vdd_rx.
 
+## Layout
+
+The front end is drawn by layout/frontend.tcl in Magic from the kit's device generators, and `make layout` writes build/layout/frontend.gds. `make layout-png` draws doc/frontend_layout.png from it. The coupling and load capacitors sit over the substrate on the left, each pair as two units a side in ABBA order with a ring of dummy units, and the tx_p and tx_n bottom plates face away from the receiver. Every receive device sits in the isolated p-well of the deep n-well on the right, whose n-well ring is tied to vdd_rx. Each net runs in metal 2 from its row to a metal 3 trunk at the left edge of the well, where the ports are labelled.
+
+![Front end layout](doc/frontend_layout.png)
+
+`signoff run signoff/frontend.toml` judges the drawn block alone: both DRC decks, LVS against cells/frontend.spice, and the input pulse row at tt, ss_cold and ff_hot. Every bench of signoff/link.toml simulates the front end from its extraction.
+
 ## Results
 
-Every figure below is from the schematic (no layout is extracted yet), made by `signoff run signoff/link.toml` at the five corners, the run that CI makes. signoff writes the same table to build/signoff/link/spec/table.md. Only the threshold drift over corners is missed, and the model's rows are not measured because the model is not built yet. Both are on the pending list.
+Every figure below is from the schematic, made before the front end was drawn, by `signoff run signoff/link.toml` at the five corners, the run that CI makes. signoff writes the same table to build/signoff/link/spec/table.md. Only the threshold drift over corners is missed, and the model's rows are not measured because the model is not built yet. Both are on the pending list.
 
 | row | limit | worst | where | bench | status |
 |---|---|---|---|---|---|
