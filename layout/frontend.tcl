@@ -126,7 +126,7 @@ proc res_geometry {name} {
     return [dict create diff $body outline $body top [bbox $top] bottom [bbox $bottom]]
 }
 
-# Terminals wait here for their channels: net x y direction width
+# Collect each terminal as net, x, y, direction and width until its row is routed
 set terminals {}
 set tracks {}
 set trunk_extra {}
@@ -206,7 +206,7 @@ proc tap_strip {body x y_base} {
 array set tap_type {vss_rx {psd psc} vdd_rx {nsd nsc}}
 
 # Run the waiting terminals into tracks above and below a row
-# Tracks run in metal 2 toward the trunks on the left; stubs are metal 1.
+# Tracks run in metal 2 toward the trunks on the left, and stubs are metal 1.
 proc route_channels {row_box y_top} {
     global terminals tracks track_pitch row_gap
     lassign $row_box x1 bottom_edge x2 top_edge
@@ -446,7 +446,7 @@ set y_bottom $y_top
 rect nwell {*}$pmos_box
 
 # Coupling and load capacitors
-# Each array is ABBA in a row with a ring of dummy units; top plates on metal 4, bottom plates on metal 3.
+# Each array is ABBA in a row with a ring of dummy units. Top plates are wired in metal 4 and bottom plates in metal 3.
 set couple_cell [device_cell cap_mim_m3_1 w $couple_unit l $couple_unit]
 set load_cell [device_cell cap_mim_m3_1 w $load_unit l $load_unit]
 proc cap_geometry {name} {
@@ -493,7 +493,7 @@ proc cap_array {cell geometry left pitch y_centre pitch_y} {
     return $centres
 }
 
-# Wire one array: top plates to the in_p bus above and in_n below
+# Wire the top plates to the in_p bus above and the in_n bus below
 proc cap_tops {centres geometry y_centre bus_offset} {
     lassign [dict get $geometry top] tx1 ty1 tx2 ty2
     foreach column {1 4} {
@@ -517,7 +517,7 @@ set in_p_y [expr {$cap_y + $bus_offset}]
 set in_n_y [expr {$cap_y - $bus_offset}]
 lappend trunk_extra [list in_p $in_p_y $bus_left m4] [list in_n $in_n_y $bus_left m4]
 
-# Join the bottom plates of the coupling capacitors: tx_p below, tx_n above
+# Join the coupling capacitors' bottom plates, tx_p below and tx_n above
 lassign [dict get $couple_geometry plate] px1 py1 px2 py2
 set tx_p_y [expr {$cap_y + $py1 - 1.8}]
 set tx_n_y [expr {$cap_y + $py2 + 1.8}]
