@@ -40,9 +40,23 @@ xptail1 itail vp vdd_rx vdd_rx sky130_fd_pr__pfet_01v8 w=2.0 l=1.0 ad=0.58 as=0.
 xptail2 itail vp vdd_rx vdd_rx sky130_fd_pr__pfet_01v8 w=2.0 l=1.0 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ four units give 10 uA
 xptail3 itail vp vdd_rx vdd_rx sky130_fd_pr__pfet_01v8 w=2.0 l=1.0 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ four units give 10 uA
 xptail4 itail vp vdd_rx vdd_rx sky130_fd_pr__pfet_01v8 w=2.0 l=1.0 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ four units give 10 uA
-* Source the threshold current
-xpdac1 idac vp vdd_rx vdd_rx sky130_fd_pr__pfet_01v8 w=2.0 l=1.0 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ two units give 5 uA
-xpdac2 idac vp vdd_rx vdd_rx sky130_fd_pr__pfet_01v8 w=2.0 l=1.0 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ two units give 5 uA
+* Copy a gate-source voltage onto a resistor
+* ctat carries the gate-source voltage of xnctat over three core resistor units, about 6 uA at tt.
+xpctatbias ctatgate vp vdd_rx vdd_rx sky130_fd_pr__pfet_01v8 w=2.0 l=1.0 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ one mirror unit biases the sensing device
+xnctat ctatgate ctat vss_rx vss_rx sky130_fd_pr__nfet_01v8 w=8.0 l=1.0 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ core unit, weak inversion
+xnctatfollow ctatload ctatgate ctat vss_rx sky130_fd_pr__nfet_01v8 w=8.0 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ wide, so ctatgate keeps the bias device saturated
+xrctat1 ctat ctatr1 vss_rx sky130_fd_pr__res_high_po w=0.69 l=62.0 $ core resistor unit
+xrctat2 ctatr1 ctatr2 vss_rx sky130_fd_pr__res_high_po w=0.69 l=62.0 $ core resistor unit
+xrctat3 ctatr2 vss_rx vss_rx sky130_fd_pr__res_high_po w=0.69 l=62.0 $ core resistor unit
+xpctatdiode ctatload ctatload vdd_rx vdd_rx sky130_fd_pr__pfet_01v8_lvt w=16.0 l=4.0 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ low threshold, so that the follower keeps its drain headroom at ss_cold
+xnctatoff ctatgate pd vss_rx vss_rx sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ cuts the resistor current in power-down
+xcctat ctatgate vss_rx sky130_fd_pr__cap_mim_m3_1 w=4.0 l=4.0 $ dominant pole of the follower loop
+
+* Source the unit reference current
+* idac times one core resistor unit is flat over temperature: the core's PTAT share plus the CTAT share, in the
+* ratio that cancels their slopes at 27 C. The front end divides idac by 16 for the DAC unit.
+xpdacptat idac vp vdd_rx vdd_rx sky130_fd_pr__pfet_01v8 w=0.47 l=1.0 ad=0.1363 as=0.1363 pd=1.52 ps=1.52 $ PTAT share
+xpdacctat idac ctatload vdd_rx vdd_rx sky130_fd_pr__pfet_01v8_lvt w=6.2 l=4.0 ad=1.798 as=1.798 pd=13.98 ps=13.98 $ CTAT share
 * Replicate the input pair for vcm
 xpvcm1 vcm vp vdd_rx vdd_rx sky130_fd_pr__pfet_01v8 w=1.0 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ short L gives about 4.4 uA each on little gate area
 xpvcm2 vcm vp vdd_rx vdd_rx sky130_fd_pr__pfet_01v8 w=1.0 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ short L gives about 4.4 uA each on little gate area

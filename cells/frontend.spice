@@ -3,7 +3,7 @@
 .include preamp.spice
 .include trimdac.spice
 
-.subckt frontend tx_p tx_n in_p in_n vcm_p vcm_n out_p out_n itail idac rst pd trim_rise[4] trim_rise[3] trim_rise[2] trim_rise[1] trim_rise[0] trim_fall[4] trim_fall[3] trim_fall[2] trim_fall[1] trim_fall[0] vdd_rx vss_rx
+.subckt frontend tx_p tx_n in_p in_n vcm_p vcm_n vcm out_p out_n itail idac rst pd trim_rise[4] trim_rise[3] trim_rise[2] trim_rise[1] trim_rise[0] trim_fall[4] trim_fall[3] trim_fall[2] trim_fall[1] trim_fall[0] vdd_rx vss_rx
 
 * Couple the pulses across the barrier
 xcouple_p in_p tx_p sky130_fd_pr__cap_mim_m3_1 w=6.9 l=6.9 $ 100 fF, bottom plate on the transmit side
@@ -22,19 +22,41 @@ xtail_ref itail itail vss_rx vss_rx sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2
 xtail_off itail pd vss_rx vss_rx sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ holds the mirror off in power-down
 
 * Take the trim reference
-xdac_ref0 idac idac vss_rx vss_rx sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 6 units give a step of idac/6
+xdac_ref0 idac idac vss_rx vss_rx sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 28 units make the DAC unit 4 mV over R_T
 xdac_ref1 idac idac vss_rx vss_rx sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xdac_ref2 idac idac vss_rx vss_rx sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xdac_ref3 idac idac vss_rx vss_rx sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xdac_ref4 idac idac vss_rx vss_rx sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xdac_ref5 idac idac vss_rx vss_rx sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdac_ref6 idac idac vss_rx vss_rx sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdac_ref7 idac idac vss_rx vss_rx sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdac_ref8 idac idac vss_rx vss_rx sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdac_ref9 idac idac vss_rx vss_rx sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdac_ref10 idac idac vss_rx vss_rx sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdac_ref11 idac idac vss_rx vss_rx sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdac_ref12 idac idac vss_rx vss_rx sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdac_ref13 idac idac vss_rx vss_rx sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdac_ref14 idac idac vss_rx vss_rx sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdac_ref15 idac idac vss_rx vss_rx sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdac_ref16 idac idac vss_rx vss_rx sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdac_ref17 idac idac vss_rx vss_rx sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdac_ref18 idac idac vss_rx vss_rx sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdac_ref19 idac idac vss_rx vss_rx sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdac_ref20 idac idac vss_rx vss_rx sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdac_ref21 idac idac vss_rx vss_rx sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdac_ref22 idac idac vss_rx vss_rx sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdac_ref23 idac idac vss_rx vss_rx sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdac_ref24 idac idac vss_rx vss_rx sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdac_ref25 idac idac vss_rx vss_rx sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdac_ref26 idac idac vss_rx vss_rx sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdac_ref27 idac idac vss_rx vss_rx sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xdac_off idac pd vss_rx vss_rx sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * Latch the pulses
 xlatch in_p in_n out_p out_n itail hold_rise hold_fall rst pd vdd_rx vss_rx preamp
 
 * Set the rising and falling thresholds
-xtrim_rise hold_rise idac trim_rise[4] trim_rise[3] trim_rise[2] trim_rise[1] trim_rise[0] vss_rx trimdac
-xtrim_fall hold_fall idac trim_fall[4] trim_fall[3] trim_fall[2] trim_fall[1] trim_fall[0] vss_rx trimdac
+xtrim_rise hold_rise idac vcm itail pd trim_rise[4] trim_rise[3] trim_rise[2] trim_rise[1] trim_rise[0] vdd_rx vss_rx trimdac
+xtrim_fall hold_fall idac vcm itail pd trim_fall[4] trim_fall[3] trim_fall[2] trim_fall[1] trim_fall[0] vdd_rx vss_rx trimdac
 
 .ends frontend

@@ -12,7 +12,7 @@
 xtx din tx_p tx_n vdd vss tx
 
 * Receive side in the deep n-well
-xfe tx_p tx_n in_p in_n vcm_p vcm_n out_p out_n itail idac rst pd
+xfe tx_p tx_n in_p in_n vcm_p vcm_n vcm out_p out_n itail idac rst pd
 + trim_rise[4] trim_rise[3] trim_rise[2] trim_rise[1] trim_rise[0]
 + trim_fall[4] trim_fall[3] trim_fall[2] trim_fall[1] trim_fall[0] vdd_rx vss_rx frontend
 xpost out_p out_n dout pd ready vdd_rx vss_rx postamp

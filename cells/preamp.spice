@@ -3,7 +3,7 @@
 .subckt preamp in_p in_n out_p out_n tail_bias hold_rise hold_fall rst pd vdd_rx vss_rx
 
 * Steer the tail current with the input pair
-xin_p out_n in_p tail vss_rx sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ gm near 0.2 mS sets the threshold per DAC step
+xin_p out_n in_p tail vss_rx sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ the trim replica copies this device at a sixth of the width
 xin_n out_p in_n tail vss_rx sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * Mirror the tail from the itail reference three times
 xtail0 tail tail_bias vss_rx vss_rx sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ unit of the reference diode
@@ -14,11 +14,11 @@ xtail2 tail tail_bias vss_rx vss_rx sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2
 xhead load pd vdd_rx vdd_rx sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ L 0.5 for leakage in power-down
 
 * Load with diodes and a stronger cross-coupled pair
-* The cross-coupled devices are 1.2 times the diodes, which leaves a window of a few mV without trim current.
+* The cross-coupled devices are 1.1 times the diodes, which leaves the latch about 2 mV of hysteresis of its own.
 xdiode_p out_p out_p load vdd_rx sky130_fd_pr__pfet_01v8 w=4 l=0.25 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xdiode_n out_n out_n load vdd_rx sky130_fd_pr__pfet_01v8 w=4 l=0.25 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xcross_p out_p out_n load vdd_rx sky130_fd_pr__pfet_01v8 w=4.8 l=0.25 ad=1.392 as=1.392 pd=10.18 ps=10.18
-xcross_n out_n out_p load vdd_rx sky130_fd_pr__pfet_01v8 w=4.8 l=0.25 ad=1.392 as=1.392 pd=10.18 ps=10.18
+xcross_p out_p out_n load vdd_rx sky130_fd_pr__pfet_01v8 w=4.4 l=0.25 ad=1.276 as=1.276 pd=9.38 ps=9.38
+xcross_n out_n out_p load vdd_rx sky130_fd_pr__pfet_01v8 w=4.4 l=0.25 ad=1.276 as=1.276 pd=9.38 ps=9.38
 
 * Steer the rise trim current onto out_p in the low state
 * The low output sits a PMOS gate drop below vdd_rx, too high to cut off a single holding device, so each trim current is steered by a pair and dumped into the load node in the other state.
