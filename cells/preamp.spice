@@ -22,12 +22,12 @@ xcross_n out_n out_p load vdd_rx sky130_fd_pr__pfet_01v8 w=4.4 l=0.25 ad=1.276 a
 
 * Steer the rise trim current onto out_p in the low state
 * The low output sits a PMOS gate drop below vdd_rx, too high to cut off a single holding device, so each trim current is steered by a pair and dumped into the load node in the other state.
-xhold_low out_p out_n hold_rise vss_rx sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xdump_rise load out_p hold_rise vss_rx sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xhold_low out_p out_n hold_rise vss_rx sky130_fd_pr__nfet_01v8 w=4 l=0.25 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xdump_rise load out_p hold_rise vss_rx sky130_fd_pr__nfet_01v8 w=4 l=0.25 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * Steer the fall trim current onto out_n in the high state
-xhold_high out_n out_p hold_fall vss_rx sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xdump_fall load out_n hold_fall vss_rx sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xhold_high out_n out_p hold_fall vss_rx sky130_fd_pr__nfet_01v8 w=4 l=0.25 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xdump_fall load out_n hold_fall vss_rx sky130_fd_pr__nfet_01v8 w=4 l=0.25 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * Force the low state on reset
 xreset out_p rst vss_rx vss_rx sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
