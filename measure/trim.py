@@ -31,6 +31,20 @@ FAILURE = re.compile(r"\berror\b|abort|timestep too small|not parsed", re.IGNORE
 
 EDGES = {"rise": +1, "fall": -1}
 
+TYPICAL_TEMP = 27
+TYPICAL_SUPPLY = 1.8
+
+# Kit files of the typical process, resistors and capacitors, in place of the corner's
+KIT_FILES = [
+    (re.compile(r"(/continuous/parameters_fet_)\w+(\.spice)"), r"\g<1>tt\g<2>"),
+    (re.compile(r"(/continuous/parameters_res_)\w+(\.spice)"), r"\g<1>nom\g<2>"),
+    (re.compile(r"(/continuous/parameters_cap_)\w+(\.spice)"), r"\g<1>nom\g<2>"),
+    (re.compile(r"(/corners/)\w+(\.spice)"), r"\g<1>tt\g<2>"),
+    (re.compile(r"(/corners/)\w+(/specialized_cells\.spice)"), r"\g<1>tt\g<2>"),
+    (re.compile(r"(/rescap/)res_\w+?__cap_\w+?(__lin)?(\.spice)"), r"\g<1>res_typical__cap_typical\g<2>\g<3>"),
+]
+SUPPLY_PARAMETERS = ("vdd", "vdd_rx")
+
 
 def search(flips, bits=BITS):
     """Largest code at which the latch still flips at the target, found from the top bit down."""
@@ -69,6 +83,35 @@ def levels(code, bits=BITS):
     return [(code >> bit) & 1 for bit in reversed(range(bits))]
 
 
+def typical(header):
+    """The corner's header moved to 27 C, typical process and 1.8 V, keeping its seed and mismatch switches."""
+    files = [0] * len(KIT_FILES)
+    lines, found = [], {"temp": 0, **{name: 0 for name in SUPPLY_PARAMETERS}}
+    for line in header.splitlines():
+        words = line.split()
+        word = words[0].lower() if words else ""
+        if word == ".include":
+            for index, (pattern, replacement) in enumerate(KIT_FILES):
+                line, count = pattern.subn(replacement, line)
+                files[index] += count
+        elif word == ".temp":
+            line = f".temp {TYPICAL_TEMP}"
+            found["temp"] += 1
+        elif word == ".param":
+            match = re.fullmatch(r"\.param\s+(\w+)\s*=\s*\S+\s*", line, re.IGNORECASE)
+            if match and match[1].lower() in SUPPLY_PARAMETERS:
+                line = f".param {match[1]}={TYPICAL_SUPPLY:g}"
+                found[match[1].lower()] += 1
+        lines.append(line)
+
+    # Fail on a header whose corner can't be moved
+    missing = [name for name, count in found.items() if not count]
+    missing += [pattern.pattern for (pattern, _), count in zip(KIT_FILES, files) if count < 1]
+    if missing:
+        raise MeasureError("the header sets no " + ", ".join(missing) + " to move to the typical corner")
+    return "\n".join(lines) + "\n"
+
+
 def compose(fixture, link, header, netlist, title):
     """The search deck: the fixture of the ramp bench around the link, on signoff's models and cells."""
     lines = [title, f".include {header}", f".include {netlist}"]
@@ -100,9 +143,9 @@ def check_output(lines):
 class Simulator:
     """One ngspice process in pipe mode, which keeps its circuit and so its mismatch draw across runs."""
 
-    def __init__(self, deck, folder):
+    def __init__(self, deck, folder, log="trim.log"):
         self.folder = Path(folder)
-        self.log = open(self.folder / "trim.log", "w")
+        self.log = open(self.folder / log, "w")
         try:
             self.process = subprocess.Popen(["ngspice", "-p", deck], cwd=self.folder, stdin=subprocess.PIPE,
                                             stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
@@ -214,35 +257,63 @@ def setting(name):
     return value
 
 
+def sample(deck, folder, vdd_rx, log):
+    """A bench of the holds and ramps of this sample on one deck."""
+    return Bench(Simulator(deck, folder, log), vdd_rx)
+
+
 def measure():
     """Figures of one sample: both codes, the trimmed and the untrimmed thresholds and their errors."""
     folder = Path(setting("SIGNOFF_DIR"))
-    title = f"* Trim search at {setting('SIGNOFF_CORNER')}, seed {os.environ.get('SIGNOFF_SEED') or 'none'}"
-    deck = compose(FIXTURE.read_text(), LINK.read_text(), setting("SIGNOFF_HEADER"), setting("SIGNOFF_NETLIST"), title)
-    (folder / "trim.sp").write_text(deck)
+    corner = setting("SIGNOFF_CORNER")
+    seed = os.environ.get("SIGNOFF_SEED") or "none"
+    header = Path(setting("SIGNOFF_HEADER"))
     try:
         vdd_rx = float(setting("SIGNOFF_VDD_RX"))
     except ValueError:
         raise MeasureError("SIGNOFF_VDD_RX is not a number") from None
-
-    simulator = Simulator("trim.sp", folder)
     try:
-        bench = Bench(simulator, vdd_rx)
+        original = header.read_text()
+    except OSError as problem:
+        raise MeasureError(f"the header can't be read: {problem}") from None
+    moved = typical(original)
+    (folder / "typical.spice").write_text(moved)
 
-        # Trim the rising edge first, and the falling edge with the rising code in place
-        # The rising threshold is taken at the nominal falling code. Each step of the falling code moves it by
-        # about 0.1 mV, because the falling DAC's current is dumped into the shared load node in the low state.
+    # Write the search deck at the typical corner and the reading deck at this corner
+    fixture, link, netlist = FIXTURE.read_text(), LINK.read_text(), setting("SIGNOFF_NETLIST")
+    (folder / "search.sp").write_text(compose(fixture, link, folder / "typical.spice", netlist,
+                                              f"* Trim search at 27 C, typical process, 1.8 V, seed {seed}"))
+    (folder / "trim.sp").write_text(compose(fixture, link, header, netlist, f"* Trim reading at {corner}, seed {seed}"))
+
+    # Search the rising code first, and the falling code with the rising code in place
+    # The rising threshold is taken at the nominal falling code. Each step of the falling code moves it by
+    # about 0.1 mV, because the falling DAC's current is dumped into the shared load node in the low state.
+    print(f"search at 27 C, typical process, {TYPICAL_SUPPLY:g} V", file=sys.stderr)
+    bench = sample("search.sp", folder, TYPICAL_SUPPLY, "search.log")
+    try:
         figures, codes = {}, {edge: NOMINAL for edge in EDGES}
         for edge, sense in EDGES.items():
-            code, figures[f"{edge}_mv"] = trim(sense, lambda trial: bench.hold(edge, {**codes, edge: trial}),
-                                              lambda trial: bench.sweep(edge, {**codes, edge: trial}))
+            code, figures[f"typical_{edge}_mv"] = trim(sense, lambda trial: bench.hold(edge, {**codes, edge: trial}),
+                                                      lambda trial: bench.sweep(edge, {**codes, edge: trial}))
             codes[edge] = figures[f"{edge}_code"] = code
-
-        # Take both thresholds at the nominal codes
-        nominal = {edge: bench.sweep(edge, {name: NOMINAL for name in EDGES}) for edge in EDGES}
         print(f"{bench.holds} holds and {len(bench.readings)} ramps", file=sys.stderr)
+    except BaseException:
+        bench.simulator.close()
+        raise
+
+    # Read both thresholds at the corner with the codes found and with the nominal codes
+    # At the typical corner itself the search deck is the reading deck, so its ramps are taken again from it.
+    if moved.strip() != original.strip():
+        bench.simulator.close()
+        print(f"reading at {corner}", file=sys.stderr)
+        bench = sample("trim.sp", folder, vdd_rx, "trim.log")
+    try:
+        for edge in EDGES:
+            figures[f"{edge}_mv"] = bench.sweep(edge, codes)
+        nominal = {edge: bench.sweep(edge, {name: NOMINAL for name in EDGES}) for edge in EDGES}
+        print(f"{len(bench.readings)} ramps", file=sys.stderr)
     finally:
-        simulator.close()
+        bench.simulator.close()
 
     figures["error_mv"] = ramp.error(figures["rise_mv"], figures["fall_mv"])
     figures["untrimmed_rise_mv"], figures["untrimmed_fall_mv"] = nominal["rise"], nominal["fall"]
@@ -258,7 +329,8 @@ def main():
         sys.exit(1)
     for edge in EDGES:
         print(f"{edge}_code = {figures[edge + '_code']}")
-    for name in ("rise_mv", "fall_mv", "error_mv", "untrimmed_rise_mv", "untrimmed_fall_mv", "untrimmed_error_mv"):
+    for name in ("typical_rise_mv", "typical_fall_mv", "rise_mv", "fall_mv", "error_mv", "untrimmed_rise_mv",
+                 "untrimmed_fall_mv", "untrimmed_error_mv"):
         print(f"{name} = {figures[name] / MV:.3f}")
 
 

@@ -250,3 +250,52 @@ def test_trim_command_fails_outside_signoff(tmp_path):
     done = subprocess.run([sys.executable, "-m", "measure.trim"], cwd=ROOT, env=environment,
                           capture_output=True, text=True)
     assert done.returncode != 0 and "=" not in done.stdout
+
+
+# Typical header of the search
+CORNER_HEADER = ROOT / "tests" / "cases" / "header_ss_cold.spice"
+
+
+def changed_lines(before, after):
+    pairs = list(zip(before.splitlines(), after.splitlines()))
+    assert len(pairs) == len(before.splitlines()) == len(after.splitlines())
+    return {old: new for old, new in pairs if old != new}
+
+
+def test_typical_header_moves_only_process_temperature_and_supplies():
+    header = CORNER_HEADER.read_text()
+    changed = changed_lines(header, trim.typical(header))
+    print("\n".join(f"{old} -> {new}" for old, new in changed.items()))
+    kit = "/opt/pdk/sky130A/libs.tech/combined/"
+    assert changed == {
+        f".include {kit}continuous/parameters_fet_ss.spice": f".include {kit}continuous/parameters_fet_tt.spice",
+        f".include {kit}continuous/parameters_res_high.spice": f".include {kit}continuous/parameters_res_nom.spice",
+        f".include {kit}continuous/parameters_cap_high.spice": f".include {kit}continuous/parameters_cap_nom.spice",
+        f".include {kit}corners/ss.spice": f".include {kit}corners/tt.spice",
+        f".include {kit}corners/ss/specialized_cells.spice": f".include {kit}corners/tt/specialized_cells.spice",
+        f".include {kit}rescap/res_high__cap_high.spice": f".include {kit}rescap/res_typical__cap_typical.spice",
+        f".include {kit}rescap/res_high__cap_high__lin.spice":
+            f".include {kit}rescap/res_typical__cap_typical__lin.spice",
+        ".temp -40": ".temp 27",
+        ".param vdd=1.62": ".param vdd=1.8",
+        ".param vdd_rx=1.62": ".param vdd_rx=1.8",
+    }
+
+
+def test_typical_header_keeps_the_seed_and_the_mismatch_switches():
+    moved = trim.typical(CORNER_HEADER.read_text()).splitlines()
+    assert ".param MC_MM_SWITCH=1" in moved and ".param MC_PR_SWITCH=0" in moved
+    assert any(line.strip() == ".option seed=1" for line in moved)
+
+
+def test_typical_header_of_the_typical_corner_is_unchanged():
+    moved = trim.typical(CORNER_HEADER.read_text())
+    assert trim.typical(moved) == moved
+
+
+@pytest.mark.parametrize("line", [".temp -40", ".param vdd_rx=1.62",
+                                  ".include /opt/pdk/sky130A/libs.tech/combined/corners/ss.spice"])
+def test_header_without_a_corner_line_fails(line):
+    header = "\n".join(kept for kept in CORNER_HEADER.read_text().splitlines() if kept != line)
+    with pytest.raises(MeasureError):
+        trim.typical(header)
