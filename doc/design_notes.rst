@@ -46,3 +46,81 @@ The startup bench's current rang
 --------------------------------
 
 The startup bench reads the tail current through a 0 V source between the bias block and the front end's mirror. Under trapezoidal integration that reading alternated by up to 3 uA from one step to the next once the new start-up's sharper edges were in, while the core's nodes had settled to 10 uV, so the settling time read 344 ns at tt. The bench now integrates with Gear.
+
+Threshold over corners
+----------------------
+
+Each threshold is set by its own replica of the input pair in the trim DAC cell. The DAC sinks code times I_u, a lvt PMOS mirror returns the same current as a source at the top of R_T and as a sink at its bottom, and the midpoint of R_T sits on vcm, so only the mismatch of the two currents reaches the shared vcm node. R_T is four core resistor units (two in parallel on each side), so the replica sees V_T = code x I_u x R_T. The replica (two nfet_01v8 of w=1.33, l=0.5) runs on one tail unit, a third of the latch's tail at the same current density. The difference of its drain currents is taken through PMOS diodes and an NMOS turn-around, and three units of the difference sink the latch's holding current.
+
+I_u comes from idac, which the bias block sources as the sum of a PTAT share (a narrow copy of the core mirror) and a CTAT share (the gate-source voltage of a weak-inversion core unit copied onto three core resistor units by a follower loop). The front end divides idac by 28 for the DAC unit, which makes the LSB 4.2 mV at tt. The nominal code is 10 (01010).
+
+The table gives idac times one core resistor unit from a characterisation deck of the bias block alone (schematic, idac held at 0.5 V), relative to 110.5 mV at tt.
+
+===============  =======
+case             change
+===============  =======
+tt at 1.62 V     -1.0%
+tt at 1.98 V     +0.9%
+ss_cold          -1.1%
+ss_hot           -2.2%
+ff_hot           +4.2%
+ff_cold          +1.8%
+===============  =======
+
+At tt the same figure moves by +0.5% at -40 C and +1.5% at 125 C. In the link the replica's V_T at code 10 reads 42.2 mV at tt, 39.5 at ss_cold, 40.7 at ss_hot, 45.8 at ff_hot and 44.1 at ff_cold (operating point at 560 ns of the ramp bench, schematic), because the weak-inversion DAC units sit at a drain voltage that follows the supply while the reference diode does not.
+
+Attempts
+~~~~~~~~
+
+Thresholds in mV are from the ramp bench at the nominal codes without mismatch (schematic, `signoff sim ... ramp`).
+
+===  =============================================  ====  =======  ======  ======  =======
+run  change                                         tt    ss_cold  ss_hot  ff_hot  ff_cold
+===  =============================================  ====  =======  ======  ======  =======
+1    first cut of the scheme, replica at a sixth    31.5  15.8     30.6    41.0
+2    longer mirrors, lvt code diode                 32.5  17.0             41.9
+3    replica on one full tail unit (a third)        34.3  19.6             42.8
+5    replica drains loaded like the latch outputs   38.3  24.6             45.6
+10   n-side load w=0.67 l=0.25, ratio 1.1           41.8  27.2     40.4    49.2    43.7
+13   ratio 1.15, steering pair as in the first cut  44.0  28.1     43.4    52.9    45.0
+===  =============================================  ====  =======  ======  ======  =======
+
+Run 13 is the committed netlist. Rising and falling thresholds agree within 0.5 mV at every corner, so the table gives the rising one. The unit current was 0.13 uA at tt in every run. The latch's own hysteresis, from a standalone preamp deck with no hold current and no current dumped into the load node, is 4.1 mV at tt and 2.2 mV at ss_cold with the ratio of 1.15 (2.3 and 1.3 mV with 1.1).
+
+Headroom of run 13 (operating point at 560 ns of the ramp bench, rising DAC, schematic):
+
+=======  ==============  =============  ==============  ===============  ===========
+corner   replica tail    replica tail   hold unit vds   hold unit vdsat  hold (uA)
+         vds (V)         vdsat (V)      (V)             (V)
+=======  ==============  =============  ==============  ===============  ===========
+tt       0.167           0.102          0.579           0.108            8.7
+ss_cold  0.131           0.073          0.317           0.080            7.0
+ss_hot   0.202           0.135          0.484           0.132            7.4
+ff_hot   0.227           0.149          0.844           0.150            10.9
+ff_cold  0.150           0.082          0.700           0.092            10.7
+=======  ==============  =============  ==============  ===============  ===========
+
+Every device of the difference mirror stays saturated at every corner. The main pair does not: at ss_cold its on-side device (drain out_p at 0.33 V, tail at 0.17 V) sits at a drain-source voltage of about 0.16 V while the latch holds low, and this is where the replica stops tracking.
+
+Unmet after three recorded attempts
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The row threshold_corners stays unmet with its best figure of 12.8 mV at ss_cold (run 10) and 12.98 mV at ff_hot (run 13). The row threshold_trimmed is met at tt and missed at ss_cold (see the trim runs below), and its other corners have not been run.
+
+Trim runs
+~~~~~~~~~
+
+`signoff sim signoff/link.toml trim --corner CORNER --samples 3` on run 13 (schematic) finds the same codes for the same seed at every corner, because the search deck is the same: rising codes 4 to 19 and falling codes 7 to 13. The trimmed error is 1.4 to 2.5 mV at tt and 16.0 to 20.0 mV at ss_cold, where the rising threshold reads 20.0 to 33.1 mV and the falling one -23.0 to -24.4 mV. Before trim the rising threshold spreads from 9.6 to 68.0 mV at tt, much wider than the falling one (-30.3 to -48.9 mV), so the DAC's range of 0 to 31 must still be checked on all 20 seeds.
+
+Design failures met on the way
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The CTAT branch had no headroom. A standard PMOS diode on top of the follower drops about 1.2 V at 6 uA, so at ss_cold the follower's drain fell to its source. The diode and its output copy are now pfet_01v8_lvt of l=4, which also keeps the copy's drain-voltage error to about 1% over the supply range.
+
+The replica on half a tail unit ran at a tail ratio of 6.5 or 6.8 instead of 6, because a narrow unit does not mirror in proportion. It now takes one whole unit of the latch's three.
+
+The latch flips well before the replica's V_T at ss_cold. Its on-side input device is close to triode there, and the hold current also falls as the hold node follows the steering device's source down near the flip. Loading the replica's n-side drain with a small diode, so that it sits low like out_p, recovered about 5 mV at ss_cold.
+
+Cascoding the DAC units from a follower on the reference bank lifted idac to 1.26 V at tt and 1.41 V at ss_cold, which starved the bias block's PTAT output and cut V_T by 11% at ss_cold. The change was dropped.
+
+With the cross-coupled ratio at 1.1, the link bench at ss_cold lost one pulse (9 bit errors, 62 Dout edges for 64 Din edges), because the latch regenerated too slowly. The ratio is now 1.15, which gives no error and 1.885 ns of pulse-width distortion there.

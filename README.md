@@ -77,7 +77,7 @@ In the link run at ff_cold, the largest input-pair stress comes just after pd is
 | powerdown | pd asserted at 500 ns after a short 1010 run, Din then high, low or toggling in three copies, averaged 1 to 2 us after pd | current_ua, stress_v |
 | idle | Din low for 10 us, a 20 ns high bit, high for 10 us, a 20 ns low bit | delay_ns, pwd_ns |
 | ramp | 0.1 mV/ns ramp of +-170 mV through vcm_p and vcm_n at the nominal codes | rise_mv, fall_mv, error_mv |
-| trim | command bench at tt: a binary search of each code by holds at the target, then ramps at the two last candidates and at the nominal codes, 20 mismatch seeds | error_mv, untrimmed_error_mv, both codes |
+| trim | command bench at every corner, 20 mismatch seeds: a binary search of each code by holds at the target and ramps at the two last candidates, at 27 C, typical process and 1.8 V, then ramps at the corner with the codes found and with the nominal codes | error_mv, untrimmed_error_mv, both codes |
 | loop | .ac of the beta multiplier with its loop broken at the gates of the K devices, taken from the bias subcircuit that is simulated | bias_margin_db |
 | startup | vdd_rx ramped over 10 us with pd low, pd held for 1 us and released, and the post-amplifier alone with its inputs at the preamp's output common mode through 10 kOhm | bias_ns, postamp_ns |
 
