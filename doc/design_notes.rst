@@ -105,12 +105,12 @@ Every device of the difference mirror stays saturated at every corner. The main 
 Unmet after three recorded attempts
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The row threshold_corners stays unmet with its best figure of 12.8 mV at ss_cold (run 10) and 12.98 mV at ff_hot (run 13). The row threshold_trimmed is met at tt and missed at ss_cold (see the trim runs below), and its other corners have not been run.
+The row threshold_corners stays unmet with its best figure of 12.8 mV at ss_cold (run 10) and 12.98 mV at ff_hot (run 13). The row threshold_trimmed, run on 3 of its 20 seeds, is met at tt, ss_hot and ff_cold and missed at ss_cold and ff_hot (see the trim runs below).
 
 Trim runs
 ~~~~~~~~~
 
-`signoff sim signoff/link.toml trim --corner CORNER --samples 3` on run 13 (schematic) finds the same codes for the same seed at every corner, because the search deck is the same: rising codes 4 to 19 and falling codes 7 to 13. The trimmed error is 1.4 to 2.5 mV at tt and 16.0 to 20.0 mV at ss_cold, where the rising threshold reads 20.0 to 33.1 mV and the falling one -23.0 to -24.4 mV. Before trim the rising threshold spreads from 9.6 to 68.0 mV at tt, much wider than the falling one (-30.3 to -48.9 mV), so the DAC's range of 0 to 31 must still be checked on all 20 seeds.
+`signoff sim signoff/link.toml trim --corner CORNER --samples 3` on run 13 (schematic) finds the same codes for the same seed at every corner, because the search deck is the same: rising codes 4 to 19 and falling codes 7 to 13. The trimmed error is 1.4 to 2.5 mV at tt, 1.6 to 3.4 mV at ss_hot, 1.8 to 4.1 mV at ff_cold, 6.0 to 15.2 mV at ff_hot and 16.0 to 20.0 mV at ss_cold, where the rising threshold reads 20.0 to 33.1 mV and the falling one -23.0 to -24.4 mV. Before trim the rising threshold spreads from 9.6 to 68.0 mV at tt, much wider than the falling one (-30.3 to -48.9 mV), so the DAC's range of 0 to 31 must still be checked on all 20 seeds.
 
 Design failures met on the way
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
