@@ -1,7 +1,7 @@
 PYTHON ?= python3
 CONFIG = signoff/link.toml
 
-.PHONY: all deps patterns test pytest signoff link layout layout-png clean
+.PHONY: all deps patterns test pytest signoff link crossings loaded layout layout-png clean
 
 all: patterns
 
@@ -17,6 +17,14 @@ patterns: deps
 link: patterns
 	signoff sim $(CONFIG) link --corner tt --out build/link
 
+# Each block's shortest bench at the crossings of the ranges, written to doc/crossings.rst
+crossings: patterns
+	$(PYTHON) scripts/crossings.py
+
+# The link and idle benches with 15 fF more on each latch output, at the five corners
+loaded: patterns
+	$(PYTHON) scripts/loaded.py --extra-ff 15
+
 # Front end layout from the Magic script
 MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 layout:
@@ -25,7 +33,7 @@ layout:
 
 # Picture of the layout for the documents
 layout-png: layout
-	$(PYTHON_EXE) scripts/layout_png.py build/layout/frontend.gds doc/frontend_layout.png
+	$(PYTHON) scripts/layout_png.py build/layout/frontend.gds doc/frontend_layout.png
 
 pytest: deps
 	$(PYTHON) -m pytest -q tests

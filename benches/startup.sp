@@ -7,7 +7,7 @@ Bias and post-amplifier start-up
 * vsense reads the tail mirror output where it enters the front end's mirror device.
 .subckt receiver pd out_p out_n vdd vss vdd_rx vss_rx
 xtx vss tx_p tx_n vdd vss tx
-xfe tx_p tx_n in_p in_n vcm vcm out_p out_n itail_fe idac rst pd
+xfe tx_p tx_n in_p in_n vcm vcm vcm out_p out_n itail_fe idac rst pd
 + r4 r3 r2 r1 r0 f4 f3 f2 f1 f0 vdd_rx vss_rx frontend
 xpost out_p out_n dout pd ready vdd_rx vss_rx postamp
 xbias pd itail idac vcm rst ready vdd_rx vss_rx bias
@@ -25,17 +25,8 @@ rf2 f2 vss_rx 1k
 rf1 f1 vdd_rx 1k
 rf0 f0 vss_rx 1k
 
-* Add the wire loads of the top level and the Dout load
-ctx_p tx_p vss 14f
-ctx_n tx_n vss 14f
-cout_p out_p vss_rx 4f
-cout_n out_n vss_rx 4f
-citail itail vss_rx 8f
-cidac idac vss_rx 8f
-cvcm vcm vss_rx 20f
-crst rst vss_rx 6f
-cready ready vss_rx 6f
-cpd pd vss_rx 10f
+* Add the link's own wire loads and the Dout load
+xwires tx_p tx_n out_p out_n itail idac vcm rst ready pd vss vdd_rx vss_rx link_wires
 cdout dout vss_rx 100f
 .ends receiver
 

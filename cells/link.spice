@@ -12,11 +12,19 @@
 xtx din tx_p tx_n vdd vss tx
 
 * Receive side in the deep n-well
-xfe tx_p tx_n in_p in_n vcm_p vcm_n out_p out_n itail idac rst pd
+xfe tx_p tx_n in_p in_n vcm_p vcm_n vcm out_p out_n itail idac rst pd
 + trim_rise[4] trim_rise[3] trim_rise[2] trim_rise[1] trim_rise[0]
 + trim_fall[4] trim_fall[3] trim_fall[2] trim_fall[1] trim_fall[0] vdd_rx vss_rx frontend
 xpost out_p out_n dout pd ready vdd_rx vss_rx postamp
 xbias pd itail idac vcm rst ready vdd_rx vss_rx bias
+
+* Well diodes and wire loads
+xwires tx_p tx_n out_p out_n itail idac vcm rst ready pd vss vdd_rx vss_rx link_wires
+.ends link
+
+* Top-level parasitics of the link
+* The startup bench places the same loads around its own receivers, so they live in one subcircuit.
+.subckt link_wires tx_p tx_n out_p out_n itail idac vcm rst ready pd vss vdd_rx vss_rx
 
 * Well diodes
 * The deep n-well of about 120 um by 90 um carries the displacement current of the ground swing.
@@ -36,4 +44,4 @@ cvcm vcm vss_rx 20f
 crst rst vss_rx 2f
 cready ready vss_rx 6f
 cpd pd vss_rx 6f
-.ends link
+.ends link_wires
