@@ -7,13 +7,13 @@ set bias_res_l    8.8   ;# res_high_po 0.69 um wide, 4.5 kOhm
 set input_w       2.0   ;# two fingers make each 4 um input device
 set input_l       0.5
 set diode_w       2.0   ;# two fingers make each 4 um diode load
-set cross_w       2.4   ;# two fingers make each 4.8 um cross-coupled load
+set cross_w       2.3   ;# two fingers make each 4.6 um cross-coupled load
 set load_l        0.25
 set head_w        2.0   ;# four fingers make the 8 um header, to keep the PMOS row short
 set head_l        0.5
 set tail_w        8.0
 set tail_l        1.0
-set steer_w       2.0
+set steer_w       1.0   ;# two fingers make each 2 um steering device
 set steer_l       0.5
 set reset_w       1.0
 set off_w         0.42
@@ -22,11 +22,26 @@ set unit_w        1.0
 set unit_l        2.0
 set switch_l      0.15
 set switch_w      {0.42 0.42 0.84 1.68 3.36}
+set ref_units     28
+set replica_w     0.665 ;# two fingers make each 1.33 um replica device
+set trim_res_l    62.0
+set mirror_w      4.0   ;# code current mirror, low threshold
+set mirror_l      4.0
+set fold_w        2.0
+set fold_l        4.0
+set replica_load_w 2.0  ;# low-threshold load and copy of the replica's drain_p
+set replica_load_l 1.0
+set small_load_w  0.67  ;# load and copy of the replica's drain_n
+set small_load_l  0.25
+set difference_w  4.0
+set difference_l  2.0
+set replica_head_w 2.0  ;# two fingers make each 4 um replica header
 
 # Layout pitches (um)
 set gap           0.4   ;# diffusion to diffusion inside a row
 set track_pitch   0.9   ;# wider than the rules ask, to keep coupling off the latch outputs
 set trunk_pitch   1.0
+set trunk_count   64
 set row_gap       0.8
 set tap_every     10.0  ;# keeps every diffusion within the 15 um latch-up reach of a tap
 
@@ -316,13 +331,28 @@ set pmos_row [list \
     [list $p $head_w $head_l pd $vdd load] \
     [list $p $head_w $head_l pd load $vdd]]
 
-set input_row [list \
-    [list $n $input_w $input_l $vss $vss $vss] \
-    [list $n $input_w $input_l in_p out_n tail] \
-    [list $n $input_w $input_l in_n out_p tail] \
-    [list $n $input_w $input_l in_n tail out_p] \
-    [list $n $input_w $input_l in_p tail out_n] \
-    [list $n $input_w $input_l $vss $vss $vss]]
+# Input pair with each threshold's replica pair on either side
+proc replica_pair {dac} {
+    global n vss replica_w input_l
+    return [list \
+        [list $n $replica_w $input_l ${dac}_gate_p ${dac}_drain_p ${dac}_rtail] \
+        [list $n $replica_w $input_l ${dac}_gate_n ${dac}_drain_n ${dac}_rtail] \
+        [list $n $replica_w $input_l ${dac}_gate_n ${dac}_rtail ${dac}_drain_n] \
+        [list $n $replica_w $input_l ${dac}_gate_p ${dac}_rtail ${dac}_drain_p] \
+        [list $n $replica_w $input_l $vss $vss $vss]]
+}
+set input_row [concat \
+    [list [list $n $replica_w $input_l $vss $vss $vss]] \
+    [replica_pair rise] \
+    [list \
+        [list $n $input_w $input_l $vss $vss $vss] \
+        [list $n $input_w $input_l in_p out_n tail] \
+        [list $n $input_w $input_l in_n out_p tail] \
+        [list $n $input_w $input_l in_n tail out_p] \
+        [list $n $input_w $input_l in_p tail out_n] \
+        [list $n $input_w $input_l $vss $vss $vss]] \
+    [list [list $n $replica_w $input_l $vss $vss $vss]] \
+    [replica_pair fall]]
 
 set res_row [list \
     [list res 0.69 $bias_res_l $vss $vss] \
@@ -330,17 +360,60 @@ set res_row [list \
     [list res 0.69 $bias_res_l in_n vcm_n] \
     [list res 0.69 $bias_res_l $vss $vss]]
 
+# Tail mirror with the replica tails at its ends
 set mirror_row [list \
+    [list $n $tail_w $tail_l itail rise_rtail $vss] \
     [list $n $tail_w $tail_l itail tail $vss] \
     [list $n $tail_w $tail_l itail $vss tail] \
     [list $n $tail_w $tail_l itail itail $vss] \
-    [list $n $tail_w $tail_l itail $vss tail]]
+    [list $n $tail_w $tail_l itail $vss tail] \
+    [list $n $tail_w $tail_l itail $vss fall_rtail]]
+
+# Replica loads, difference mirrors and the code current mirrors of both DACs
+set replica_pmos_row [list [list $p $replica_load_w $replica_load_l $vdd $vdd $vdd]]
+set replica_nmos_row [list [list $n $difference_w $difference_l $vss $vss $vss]]
+foreach dac {rise fall} {
+    lappend replica_pmos_row \
+        [list ${p}_lvt $mirror_w $mirror_l ${dac}_code ${dac}_code $vdd] \
+        [list ${p}_lvt $mirror_w $mirror_l ${dac}_code $vdd ${dac}_gate_p] \
+        [list ${p}_lvt $mirror_w $mirror_l ${dac}_code ${dac}_fold $vdd] \
+        [list $p $replica_head_w $head_l pd $vdd ${dac}_rload] \
+        [list $p $replica_head_w $head_l pd ${dac}_rload $vdd] \
+        [list ${p}_lvt $replica_load_w $replica_load_l ${dac}_drain_p ${dac}_drain_p ${dac}_rload] \
+        [list ${p}_lvt $replica_load_w $replica_load_l ${dac}_drain_p ${dac}_rload ${dac}_diff] \
+        [list $p $small_load_w $small_load_l ${dac}_drain_n ${dac}_drain_n ${dac}_rload] \
+        [list $p $small_load_w $small_load_l ${dac}_drain_n ${dac}_rload ${dac}_turn] \
+        [list $p $replica_load_w $replica_load_l $vdd $vdd $vdd]
+    lappend replica_nmos_row \
+        [list $n $fold_w $fold_l ${dac}_fold ${dac}_fold $vss] \
+        [list $n $fold_w $fold_l ${dac}_fold $vss ${dac}_gate_n] \
+        [list $n $difference_w $difference_l ${dac}_turn ${dac}_turn $vss] \
+        [list $n $difference_w $difference_l ${dac}_turn $vss ${dac}_diff] \
+        [list $n $difference_w $difference_l ${dac}_diff ${dac}_diff $vss] \
+        [list $n $difference_w $difference_l ${dac}_diff hold_$dac $vss] \
+        [list $n $difference_w $difference_l ${dac}_diff $vss hold_$dac] \
+        [list $n $difference_w $difference_l ${dac}_diff hold_$dac $vss] \
+        [list $n $difference_w $difference_l $vss $vss $vss]
+}
+
+# Threshold resistors R_T, each half two units from gate_p or gate_n down to vcm
+set trim_res_row [list [list res 0.69 $trim_res_l $vss $vss]]
+foreach dac {rise fall} {
+    foreach side {p n p n} {
+        lappend trim_res_row [list res 0.69 $trim_res_l ${dac}_gate_$side vcm]
+    }
+}
+lappend trim_res_row [list res 0.69 $trim_res_l $vss $vss]
 
 set switch_row [list \
     [list $n $steer_w $steer_l out_n out_p hold_rise] \
+    [list $n $steer_w $steer_l out_n hold_rise out_p] \
     [list $n $steer_w $steer_l out_p hold_rise load] \
+    [list $n $steer_w $steer_l out_p load hold_rise] \
     [list $n $steer_w $steer_l out_p out_n hold_fall] \
+    [list $n $steer_w $steer_l out_p hold_fall out_n] \
     [list $n $steer_w $steer_l out_n hold_fall load] \
+    [list $n $steer_w $steer_l out_n load hold_fall] \
     [list $n $reset_w $off_l rst out_p $vss] \
     [list $n $off_w $off_l pd out_p $vss] \
     [list $n $off_w $off_l pd $vss out_n] \
@@ -349,14 +422,14 @@ set switch_row [list \
 set dac_switch_row {}
 foreach dac {rise fall} {
     for {set bit 0} {$bit < 5} {incr bit} {
-        lappend dac_switch_row [list $n [lindex $switch_w $bit] $switch_l trim_${dac}\[$bit\] hold_$dac ${dac}_sink$bit]
+        lappend dac_switch_row [list $n [lindex $switch_w $bit] $switch_l trim_${dac}\[$bit\] ${dac}_code ${dac}_sink$bit]
     }
 }
 
 # Spread the DAC unit sinks around the reference diode
 # Positions nearest the centre are filled first, one unit of each DAC at a time, so every bit is spread.
-set dac_columns 17
-set dac_rows 4
+set dac_columns 18
+set dac_rows 5
 set bit_sequence {}
 set counts {16 8 4 2 1}
 set credit {0 0 0 0 0}
@@ -380,10 +453,10 @@ for {set r 0} {$r < $dac_rows} {incr r} {
 set slots [lsort -real -index 2 $slots]
 array set dac_slot {}
 set index 0
-foreach slot [lrange $slots 0 5] {
+foreach slot [lrange $slots 0 [expr {$ref_units - 1}]] {
     set dac_slot([lindex $slot 0],[lindex $slot 1]) [list $n $unit_w $unit_l idac idac $vss]
 }
-foreach slot [lrange $slots 6 end] {
+foreach slot [lrange $slots $ref_units end] {
     set bit [lindex $bit_sequence [expr {$index / 2}]]
     set dac [expr {$index % 2 ? "fall" : "rise"}]
     set dac_slot([lindex $slot 0],[lindex $slot 1]) [list $n $unit_w $unit_l idac $vss ${dac}_sink$bit]
@@ -404,7 +477,8 @@ load frontend -force
 box values 0 0 0 0
 
 set rows [list [list res $res_row ""] [list pmos $pmos_row $vdd] [list input $input_row $vss] \
-    [list switch $switch_row $vss] [list mirror $mirror_row $vss] [list dac_switch $dac_switch_row $vss]]
+    [list switch $switch_row $vss] [list mirror $mirror_row $vss] [list replica_pmos $replica_pmos_row $vdd] \
+    [list replica_nmos $replica_nmos_row $vss] [list trim_res $trim_res_row ""] [list dac_switch $dac_switch_row $vss]]
 foreach row $dac_rows_list {
     lappend rows [list dac $row $vss]
 }
@@ -412,7 +486,7 @@ foreach row $dac_rows_list {
 # Estimate each row's height from its channel, then place and route it
 set y_top 0.0
 set x_rows 0.0
-set pmos_box {}
+set nwell_boxes {}
 foreach item $rows {
     lassign $item label entries body
     set up {}
@@ -434,16 +508,18 @@ foreach item $rows {
     if {$label eq "input"} {
         set input_y $y_base
     }
-    if {$label eq "pmos"} {
+    if {$body eq $vdd} {
         lassign $row_box a b c d
-        set pmos_box [list [expr {$a - 0.6}] [expr {$y_base - 1.0}] [expr {$c + 0.6}] [expr {$d + 0.6}]]
+        lappend nwell_boxes [list [expr {$a - 0.6}] [expr {$y_base - 1.0}] [expr {$c + 0.6}] [expr {$d + 0.6}]]
     }
     set y_top [expr {$y_next - $row_gap}]
 }
 set y_bottom $y_top
 
-# Cover the PMOS row with its n-well
-rect nwell {*}$pmos_box
+# Cover the PMOS rows with their n-wells
+foreach box $nwell_boxes {
+    rect nwell {*}$box
+}
 
 # Coupling and load capacitors
 # Each array is ABBA in a row with a ring of dummy units. Top plates are wired in metal 4 and bottom plates in metal 3.
@@ -465,7 +541,6 @@ set rows_extent $extent
 set couple_pitch [expr {[lindex [dict get $couple_geometry plate] 2] - [lindex [dict get $couple_geometry plate] 0] + 1.2}]
 set load_pitch [expr {[lindex [dict get $load_geometry plate] 2] - [lindex [dict get $load_geometry plate] 0] + 1.2}]
 set cap_y [grid $input_y]
-set trunk_count 40
 set spine_left [expr {-1.5 - $trunk_count * $trunk_pitch}]
 set load_right [expr {$spine_left - 8.0}]
 set load_left [expr {$load_right - 6 * $load_pitch}]
@@ -560,7 +635,7 @@ foreach t $tracks {
     set net [lindex $t 0]
     if {[lsearch $nets $net] < 0} {lappend nets $net}
 }
-foreach net {vcm_p vcm_n rst pd} {
+foreach net {vcm vcm_p vcm_n rst pd} {
     if {[lsearch $nets $net] < 0} {lappend nets $net}
 }
 if {[llength $nets] > $trunk_count} {
@@ -610,19 +685,29 @@ foreach {x1 y1 x2 y2} [list \
     [expr {$dnw_right - 1.6}] [expr {$dnw_bottom - 0.4}] [expr {$dnw_right + 0.4}] [expr {$dnw_top + 0.4}]] {
     rect nwell $x1 $y1 $x2 $y2
 }
+# Tap the ring on all four sides, because Magic wants every part of a long ring near a tap
+proc ring_tap {x1 y1 x2 y2} {
+    rect nsd [expr {$x1 - 0.205}] [expr {$y1 - 0.205}] [expr {$x2 + 0.205}] [expr {$y2 + 0.205}]
+    rect nsc [expr {$x1 - 0.085}] [expr {$y1 - 0.085}] [expr {$x2 + 0.085}] [expr {$y2 + 0.085}]
+    rect li [expr {$x1 - 0.165}] [expr {$y1 - 0.165}] [expr {$x2 + 0.165}] [expr {$y2 + 0.165}]
+    rect mcon [expr {$x1 - 0.085}] [expr {$y1 - 0.085}] [expr {$x2 + 0.085}] [expr {$y2 + 0.085}]
+    rect m1 [expr {$x1 - 0.145}] [expr {$y1 - 0.145}] [expr {$x2 + 0.145}] [expr {$y2 + 0.145}]
+}
 set ring_y [expr {$dnw_top - 0.6}]
-rect nsd [expr {$dnw_left + 0.5}] [expr {$ring_y - 0.205}] [expr {$dnw_right - 0.5}] [expr {$ring_y + 0.205}]
-rect nsc [expr {$dnw_left + 0.8}] [expr {$ring_y - 0.085}] [expr {$dnw_right - 0.8}] [expr {$ring_y + 0.085}]
-rect li [expr {$dnw_left + 0.72}] [expr {$ring_y - 0.085}] [expr {$dnw_right - 0.72}] [expr {$ring_y + 0.085}]
-rect mcon [expr {$dnw_left + 0.8}] [expr {$ring_y - 0.085}] [expr {$dnw_right - 0.8}] [expr {$ring_y + 0.085}]
-rect m1 [expr {$dnw_left + 0.74}] [expr {$ring_y - 0.145}] [expr {$dnw_right - 0.74}] [expr {$ring_y + 0.145}]
+set ring_bottom [expr {$dnw_bottom + 0.6}]
+set ring_left [expr {$dnw_left + 0.6}]
+set ring_right [expr {$dnw_right - 0.6}]
+ring_tap $ring_left $ring_y $ring_right $ring_y
+ring_tap $ring_left $ring_bottom $ring_right $ring_bottom
+ring_tap $ring_left $ring_bottom $ring_left $ring_y
+ring_tap $ring_right $ring_bottom $ring_right $ring_y
 set x $trunk_x($vdd)
 via1 $x $ring_y
 via2 $x $ring_y
 set trunk_high($vdd) [expr {max($trunk_high($vdd), $ring_y)}]
 
 # Draw the trunks and label the ports on them
-set ports {in_p in_n vcm_p vcm_n out_p out_n itail idac rst pd
+set ports {in_p in_n vcm_p vcm_n vcm out_p out_n itail idac rst pd
     trim_rise[4] trim_rise[3] trim_rise[2] trim_rise[1] trim_rise[0]
     trim_fall[4] trim_fall[3] trim_fall[2] trim_fall[1] trim_fall[0] vdd_rx vss_rx}
 foreach net $nets {
