@@ -13,8 +13,10 @@ set head_w        2.0   ;# four fingers make the 8 um header, to keep the PMOS r
 set head_l        0.5
 set tail_w        8.0
 set tail_l        1.0
-set steer_w       1.0   ;# two fingers make each 2 um steering device
+set steer_kind    nfet_01v8
+set steer_w       2.0
 set steer_l       0.5
+set steer_fingers 1     ;# one finger keeps the latch outputs' tracks short
 set reset_w       1.0
 set off_w         0.42
 set off_l         0.5
@@ -165,7 +167,7 @@ proc place_row {x0 y_base entries body} {
             set name [device_cell res_high_po_0p69 w $w l $l guard 0 nx 1]
             set geometry [res_geometry $name]
         } else {
-            set type [expr {$kind eq "nfet_01v8" ? "n" : "p"}]
+            set type [expr {[string match nfet* $kind] ? "n" : "p"}]
             set name [device_cell $kind w $w l $l nf 1 guard 0 topc 0 botc 1]
             set geometry [mos_geometry $name $type]
         }
@@ -331,7 +333,7 @@ set pmos_row [list \
     [list $p $head_w $head_l pd $vdd load] \
     [list $p $head_w $head_l pd load $vdd]]
 
-# Input pair with each threshold's replica pair on either side
+# Input pair nearest the trunks, then the replica pair of each threshold
 proc replica_pair {dac} {
     global n vss replica_w input_l
     return [list \
@@ -342,8 +344,6 @@ proc replica_pair {dac} {
         [list $n $replica_w $input_l $vss $vss $vss]]
 }
 set input_row [concat \
-    [list [list $n $replica_w $input_l $vss $vss $vss]] \
-    [replica_pair rise] \
     [list \
         [list $n $input_w $input_l $vss $vss $vss] \
         [list $n $input_w $input_l in_p out_n tail] \
@@ -352,6 +352,7 @@ set input_row [concat \
         [list $n $input_w $input_l in_p tail out_n] \
         [list $n $input_w $input_l $vss $vss $vss]] \
     [list [list $n $replica_w $input_l $vss $vss $vss]] \
+    [replica_pair rise] \
     [replica_pair fall]]
 
 set res_row [list \
@@ -405,20 +406,30 @@ foreach dac {rise fall} {
 }
 lappend trim_res_row [list res 0.69 $trim_res_l $vss $vss]
 
-set switch_row [list \
-    [list $n $steer_w $steer_l out_n out_p hold_rise] \
-    [list $n $steer_w $steer_l out_n hold_rise out_p] \
-    [list $n $steer_w $steer_l out_p hold_rise load] \
-    [list $n $steer_w $steer_l out_p load hold_rise] \
-    [list $n $steer_w $steer_l out_p out_n hold_fall] \
-    [list $n $steer_w $steer_l out_p hold_fall out_n] \
-    [list $n $steer_w $steer_l out_n hold_fall load] \
-    [list $n $steer_w $steer_l out_n load hold_fall] \
-    [list $n $reset_w $off_l rst out_p $vss] \
-    [list $n $off_w $off_l pd out_p $vss] \
-    [list $n $off_w $off_l pd $vss out_n] \
-    [list $n $off_w $off_l pd itail $vss] \
-    [list $n $off_w $off_l pd $vss idac]]
+# Split a device into fingers that share their source
+proc fingers {count kind w l gate drain source} {
+    set entries {}
+    for {set i 0} {$i < $count} {incr i} {
+        if {$i % 2} {
+            lappend entries [list $kind $w $l $gate $source $drain]
+        } else {
+            lappend entries [list $kind $w $l $gate $drain $source]
+        }
+    }
+    return $entries
+}
+
+set switch_row [concat \
+    [fingers $steer_fingers $steer_kind $steer_w $steer_l out_n out_p hold_rise] \
+    [fingers $steer_fingers $steer_kind $steer_w $steer_l out_p load hold_rise] \
+    [fingers $steer_fingers $steer_kind $steer_w $steer_l out_p out_n hold_fall] \
+    [fingers $steer_fingers $steer_kind $steer_w $steer_l out_n load hold_fall] \
+    [list \
+        [list $n $reset_w $off_l rst out_p $vss] \
+        [list $n $off_w $off_l pd out_p $vss] \
+        [list $n $off_w $off_l pd $vss out_n] \
+        [list $n $off_w $off_l pd itail $vss] \
+        [list $n $off_w $off_l pd $vss idac]]]
 set dac_switch_row {}
 foreach dac {rise fall} {
     for {set bit 0} {$bit < 5} {incr bit} {
