@@ -65,12 +65,12 @@ xrtail rtail tail_bias vss_rx vss_rx sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=
 
 * Load the replica drains with diodes
 xhead rload pd vdd_rx vdd_rx sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ half the latch's head device for half its current, cut in power-down
-xload_p drain_p drain_p rload vdd_rx sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xload_n drain_n drain_n rload vdd_rx sky130_fd_pr__pfet_01v8_lvt w=0.67 l=1 ad=0.1943 as=0.1943 pd=1.92 ps=1.92 $ low threshold as the latch diodes, long for the copy's accuracy
+xload_p drain_p drain_p rload vdd_rx sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xload_n drain_n drain_n rload vdd_rx sky130_fd_pr__pfet_01v8_lvt w=1.33 l=2 ad=0.3857 as=0.3857 pd=3.24 ps=3.24 $ low threshold as the latch diodes, long for the copy's accuracy
 
 * Take the difference of the drain currents
-xcopy_p diff drain_p rload vdd_rx sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xcopy_n turn drain_n rload vdd_rx sky130_fd_pr__pfet_01v8_lvt w=0.67 l=1 ad=0.1943 as=0.1943 pd=1.92 ps=1.92
+xcopy_p diff drain_p rload vdd_rx sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xcopy_n turn drain_n rload vdd_rx sky130_fd_pr__pfet_01v8_lvt w=1.33 l=2 ad=0.3857 as=0.3857 pd=3.24 ps=3.24
 xturndiode turn turn vss_rx vss_rx sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xturnsink diff turn vss_rx vss_rx sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xdiffdiode diff diff vss_rx vss_rx sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
