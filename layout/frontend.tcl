@@ -6,17 +6,18 @@ set load_unit     8.36  ;# two units a side make the 290 fF load capacitor
 set bias_res_l    8.8   ;# res_high_po 0.69 um wide, 4.5 kOhm
 set input_w       2.0   ;# two fingers make each 4 um input device
 set input_l       0.5
-set diode_w       2.0   ;# two fingers make each 4 um diode load
-set cross_w       2.3   ;# two fingers make each 4.6 um cross-coupled load
-set load_l        0.25
-set head_w        2.0   ;# four fingers make the 8 um header, to keep the PMOS row short
+set load_kind     pfet_01v8_lvt
+set diode_w       1.0   ;# two fingers make each 2 um diode load
+set cross_w       1.15  ;# two fingers make each 2.3 um cross-coupled load
+set load_l        0.5
+set head_w        4.0   ;# four fingers make the 16 um header, to keep the PMOS row short
 set head_l        0.5
 set tail_w        8.0
 set tail_l        1.0
-set steer_kind    nfet_01v8
-set steer_w       2.0
+set steer_kind    nfet_01v8_lvt
+set steer_w       4.0
 set steer_l       0.5
-set steer_fingers 1     ;# one finger keeps the latch outputs' tracks short
+set steer_fingers 2     ;# two fingers make each 8 um steering device
 set reset_w       1.0
 set off_w         0.42
 set off_l         0.5
@@ -31,13 +32,15 @@ set mirror_w      4.0   ;# code current mirror, low threshold
 set mirror_l      4.0
 set fold_w        2.0
 set fold_l        4.0
-set replica_load_w 2.0  ;# low-threshold load and copy of the replica's drain_p
-set replica_load_l 1.0
-set small_load_w  0.67  ;# load and copy of the replica's drain_n
-set small_load_l  0.25
+set replica_load_w 4.0  ;# low-threshold load and copy of the replica's drain_p
+set replica_load_l 2.0
+set small_load_w  1.33  ;# low-threshold load and copy of the replica's drain_n
+set small_load_l  2.0
+set cascode_w     4.0   ;# low-threshold cascode of the DAC units, gate on vcm
+set cascode_l     0.5
 set difference_w  4.0
 set difference_l  2.0
-set replica_head_w 2.0  ;# two fingers make each 4 um replica header
+set replica_head_w 4.0  ;# two fingers make each 8 um replica header
 
 # Layout pitches (um)
 set gap           0.4   ;# diffusion to diffusion inside a row
@@ -318,16 +321,16 @@ set vss vss_rx
 set vdd vdd_rx
 
 set pmos_row [list \
-    [list $p $diode_w $load_l $vdd $vdd $vdd] \
-    [list $p $diode_w $load_l out_p load out_p] \
-    [list $p $diode_w $load_l out_n load out_n] \
-    [list $p $diode_w $load_l out_n out_n load] \
-    [list $p $diode_w $load_l out_p out_p load] \
-    [list $p $cross_w $load_l out_n load out_p] \
-    [list $p $cross_w $load_l out_p load out_n] \
-    [list $p $cross_w $load_l out_p out_n load] \
-    [list $p $cross_w $load_l out_n out_p load] \
-    [list $p $diode_w $load_l $vdd $vdd $vdd] \
+    [list $load_kind $diode_w $load_l $vdd $vdd $vdd] \
+    [list $load_kind $diode_w $load_l out_p load out_p] \
+    [list $load_kind $diode_w $load_l out_n load out_n] \
+    [list $load_kind $diode_w $load_l out_n out_n load] \
+    [list $load_kind $diode_w $load_l out_p out_p load] \
+    [list $load_kind $cross_w $load_l out_n load out_p] \
+    [list $load_kind $cross_w $load_l out_p load out_n] \
+    [list $load_kind $cross_w $load_l out_p out_n load] \
+    [list $load_kind $cross_w $load_l out_n out_p load] \
+    [list $load_kind $diode_w $load_l $vdd $vdd $vdd] \
     [list $p $head_w $head_l pd $vdd load] \
     [list $p $head_w $head_l pd load $vdd] \
     [list $p $head_w $head_l pd $vdd load] \
@@ -382,8 +385,8 @@ foreach dac {rise fall} {
         [list $p $replica_head_w $head_l pd ${dac}_rload $vdd] \
         [list ${p}_lvt $replica_load_w $replica_load_l ${dac}_drain_p ${dac}_drain_p ${dac}_rload] \
         [list ${p}_lvt $replica_load_w $replica_load_l ${dac}_drain_p ${dac}_rload ${dac}_diff] \
-        [list $p $small_load_w $small_load_l ${dac}_drain_n ${dac}_drain_n ${dac}_rload] \
-        [list $p $small_load_w $small_load_l ${dac}_drain_n ${dac}_rload ${dac}_turn] \
+        [list ${p}_lvt $small_load_w $small_load_l ${dac}_drain_n ${dac}_drain_n ${dac}_rload] \
+        [list ${p}_lvt $small_load_w $small_load_l ${dac}_drain_n ${dac}_rload ${dac}_turn] \
         [list $p $replica_load_w $replica_load_l $vdd $vdd $vdd]
     lappend replica_nmos_row \
         [list $n $fold_w $fold_l ${dac}_fold ${dac}_fold $vss] \
@@ -432,8 +435,9 @@ set switch_row [concat \
         [list $n $off_w $off_l pd $vss idac]]]
 set dac_switch_row {}
 foreach dac {rise fall} {
+    lappend dac_switch_row [list ${n}_lvt $cascode_w $cascode_l vcm ${dac}_code ${dac}_switched]
     for {set bit 0} {$bit < 5} {incr bit} {
-        lappend dac_switch_row [list $n [lindex $switch_w $bit] $switch_l trim_${dac}\[$bit\] ${dac}_code ${dac}_sink$bit]
+        lappend dac_switch_row [list $n [lindex $switch_w $bit] $switch_l trim_${dac}\[$bit\] ${dac}_switched ${dac}_sink$bit]
     }
 }
 
@@ -685,7 +689,8 @@ foreach t $trunk_extra {
 
 # Deep n-well with its n-well ring, tied to vdd_rx along the top
 set dnw_left [expr {$spine_left - 2.6}]
-set dnw_right [expr {[lindex $rows_extent 2] + 2.6}]
+# Keep a PMOS row's n-well 1.3 um from the ring on the right, over the 1.27 um of nwell.2a
+set dnw_right [expr {[lindex $rows_extent 2] + 2.9}]
 set dnw_bottom [expr {[lindex $rows_extent 1] - 2.6}]
 set dnw_top [expr {[lindex $rows_extent 3] + 2.6}]
 rect dnwell $dnw_left $dnw_bottom $dnw_right $dnw_top
