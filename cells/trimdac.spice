@@ -64,7 +64,7 @@ xrep_n drain_n gate_n rtail vss_rx sky130_fd_pr__nfet_01v8 w=1.33 l=0.5 ad=0.385
 xrtail rtail tail_bias vss_rx vss_rx sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ one tail unit of the three in the latch
 
 * Load the replica drains with diodes
-xhead rload pd vdd_rx vdd_rx sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ half the latch's head device for half its current, cut in power-down
+xhead rload pd vdd_rx vdd_rx sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ half the latch's head device, cut in power-down
 xload_p drain_p drain_p rload vdd_rx sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xload_n drain_n drain_n rload vdd_rx sky130_fd_pr__pfet_01v8_lvt w=1.33 l=2 ad=0.3857 as=0.3857 pd=3.24 ps=3.24 $ low threshold as the latch diodes, long for the copy's accuracy
 
