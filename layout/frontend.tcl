@@ -15,9 +15,9 @@ set head_l        0.5
 set tail_w        8.0
 set tail_l        1.0
 set steer_kind    nfet_01v8_lvt
-set steer_w       4.0
+set steer_w       8.0
 set steer_l       0.5
-set steer_fingers 2     ;# two fingers make each 8 um steering device
+set steer_fingers 1     ;# one finger keeps the latch outputs' tracks short
 set reset_w       1.0
 set off_w         0.42
 set off_l         0.5
