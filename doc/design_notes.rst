@@ -136,9 +136,21 @@ The cascaded DAC units' drains sit at 0.39 V at tt, 0.32 V at ss_cold, 0.46 V at
 Trim runs
 ~~~~~~~~~
 
-`signoff sim signoff/link.toml trim --corner CORNER --samples 3` on run 39 (schematic) finds the same codes for the same seed at every corner, because the search deck is the same: rising codes 6 to 12 and falling codes 9 to 13. The trimmed error is 0.2 to 1.3 mV at tt, 3.0 to 4.9 mV at ss_cold and 1.2 to 9.4 mV at ff_hot. The worst seed at ff_hot reads 30.6 mV rising, because the gain from V_T to the threshold at ff_hot is about 0.91 of that at tt and the seed's offset needs a low code.
+`signoff sim signoff/link.toml trim --corner CORNER --samples 20` on run 39 (schematic) finds the same codes for the same seed at every corner, because the search deck is the same: rising codes 6 to 17 and falling codes 2 to 14, well inside the DAC's range of 0 to 31. The row threshold_trimmed is met at every corner.
 
-On run 13 the same bench gave 1.4 to 2.5 mV at tt, 1.6 to 3.4 mV at ss_hot, 1.8 to 4.1 mV at ff_cold, 6.0 to 15.2 mV at ff_hot and 16.0 to 20.0 mV at ss_cold.
+=======  ====================
+corner   trimmed error (mV)
+=======  ====================
+tt       0.23 to 1.84
+ss_cold  0.45 to 7.93
+ss_hot   0.72 to 3.69
+ff_hot   1.19 to 9.42
+ff_cold  0.24 to 2.48
+=======  ====================
+
+The worst seed at ff_hot reads 30.6 mV rising, because the gain from V_T to the threshold at ff_hot is about 0.91 of that at tt and the seed's offset needs a low code. The margin there is 0.6 mV.
+
+On run 13 the same bench with 3 seeds gave 1.4 to 2.5 mV at tt, 1.6 to 3.4 mV at ss_hot, 1.8 to 4.1 mV at ff_cold, 6.0 to 15.2 mV at ff_hot and 16.0 to 20.0 mV at ss_cold.
 
 Other benches on run 39
 ~~~~~~~~~~~~~~~~~~~~~~~
