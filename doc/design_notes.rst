@@ -168,7 +168,7 @@ startup    ss_cold  bias settled at 74.9 ns, ready at 74.5 ns
 enable     ss_cold  first correct edge at 112.2 ns, no early high
 =========  =======  ==========================================================
 
-The supply current at tt rose from 219 uA to 280 uA with the lvt latch loads. The pulse-width distortion at ss_cold rose from 0.10 ns to 1.10 ns, because the latch's outputs now swing from a higher low level.
+Against the netlist of the post-amplifier work, the supply current at tt rose from 219 uA to 280 uA and the pulse-width distortion at ss_cold from 0.10 ns to 1.10 ns. Neither the share of each block in the current nor the stage timing was measured again.
 
 Design failures met on the way
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
