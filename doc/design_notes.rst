@@ -231,4 +231,13 @@ The extracted latch outputs slowed the rising edge
 
 With the first drawn front end, out_p carried 29 fF of wiring and out_n 25 fF, and the idle bench's pulse-width distortion at ss_cold grew from 1.32 ns on the schematic to 4.09 ns. Removing only the capacitors on out_p and out_n from the extraction brought the rising Din to Dout delay of the pulse bench back from 6.5 ns to 3.4 ns, so those two nets carry the loss. The header is now four fingers, which shortens the PMOS row, the latch's steering devices have a row of their own beside the input pair, and each channel puts out_p and out_n on the tracks nearest the devices with another net between them. out_p now carries 18 fF and out_n 23 fF, and the distortion is 3.28 ns (link and idle benches, ss_cold, extracted), still over the 2 ns limit.
 
-The schematic alone does not leave the margin that the layout needs. With 15 fF more on each latch output it gives 2.03 ns at ss_cold (idle bench, schematic), against the 1.4 ns that the design review asked for before drawing. The latch's current or its load devices must change for the drawn front end to pass, and the case is left open.
+The post-amplifier now takes its decision where x and y cross (see Pulse-width distortion came from the post-amplifier), which removes most of the loss, as the next section shows.
+
+The latch outputs grew again with the replica circuit
+------------------------------------------------------
+
+The first drawing of the replica threshold circuit (threshold run 13) put the rising replica pair left of the input pair and drew each steering device in two fingers. out_p then carried 22.1 fF of wiring and out_n 28.8 fF, and the link bench at ss_cold gave 1.82 ns of pulse-width distortion (extracted). The input pair now sits nearest the trunks with both replica pairs to its right, and each steering device is one finger, which brought the wiring to 19.1 and 24.5 fF and the distortion to 1.61 ns (link bench, ss_cold, extracted).
+
+Threshold run 39 made the steering devices 8 um wide and the header 16 um. Drawn in two fingers of 4 um, the steering devices left out_p with 25.2 fF and out_n with 32.0 fF, and the distortion at ss_cold was 1.44 ns on the link bench and 1.09 ns on the idle bench (extracted). One finger of 8 um gives 24.8 and 29.7 fF. The figures of that drawing are given in the Layout section of Capacitive data link.
+
+The PMOS rows of the replica loads then reached the right side of the deep n-well ring, 1.0 um from its n-well, under the 1.27 um of nwell.2a in both decks. The ring now sits 2.9 um right of the rows instead of 2.6 um. Magic's nwell.4 rule also wants taps along the whole ring, so the ring is tapped on all four sides.

@@ -26,11 +26,46 @@ The receive supply must be up before the receive ground moves below the substrat
 
 ## Layout
 
-The front end is drawn by layout/frontend.tcl in Magic from the kit's device generators, and `make layout` writes build/layout/frontend.gds. `make layout-png` draws doc/frontend_layout.png from it. The coupling and load capacitors sit over the substrate on the left, each pair as two units a side in ABBA order with a ring of dummy units, and the tx_p and tx_n bottom plates face away from the receiver. Every receive device sits in the isolated p-well of the deep n-well on the right, whose n-well ring is tied to vdd_rx. Each net runs in metal 2 from its row to a metal 3 trunk at the left edge of the well, where the ports are labelled.
+The front end is drawn by layout/frontend.tcl in Magic from the kit's device generators, and `make layout` writes build/layout/frontend.gds. `make layout-png` draws doc/frontend_layout.png from it. The coupling and load capacitors sit over the substrate on the left, each pair as two units a side in ABBA order with a ring of dummy units, and the tx_p and tx_n bottom plates face away from the receiver. Every receive device sits in the isolated p-well of the deep n-well on the right, whose n-well ring is tied to vdd_rx and tapped on all four sides. Each net runs in metal 2 from its row to a metal 3 trunk at the left edge of the well, where the ports are labelled.
+
+The rows of the well are placed from the top in this order:
+
+| row | contents |
+|---|---|
+| input resistors | the two 4.5 kOhm bias resistors between dummies |
+| latch loads | diodes, cross-coupled pair and the header in four fingers |
+| input | the input pair nearest the trunks, then the replica pairs of the rising and the falling threshold |
+| switches | steering pairs, reset and power-down devices |
+| tail mirror | the three tail units and the reference, with a replica tail at each end |
+| replica loads | code current mirrors, replica headers, loads and copies of both DACs |
+| difference mirrors | fold, turn and difference mirrors and the three hold units of both DACs |
+| R_T | four core resistor units per DAC, centred on vcm |
+| DAC switches | the five binary-weighted switches of each DAC |
+| DAC units | five rows of units spread around the 28 reference units |
+
+Device sizes are set at the top of the script and must follow cells/frontend.spice, cells/preamp.spice and cells/trimdac.spice. Keep out_p and out_n on the tracks nearest their rows and their devices near the trunks, because their wiring sets the pulse-width distortion at ss_cold.
 
 ![Front end layout](doc/frontend_layout.png)
 
-`signoff run signoff/frontend.toml` judges the drawn block alone: both DRC decks, LVS against cells/frontend.spice, and the input pulse row at tt, ss_cold and ff_hot. Every bench of signoff/link.toml simulates the front end from its extraction.
+`signoff run signoff/frontend.toml` judges the drawn block alone: both DRC decks, LVS against cells/frontend.spice, the input pulse row at tt, ss_cold and ff_hot, and the planted layout fault. Every bench of signoff/link.toml simulates the front end from its extraction.
+
+The drawn front end covers 84,339 um2 (frontend.area_um2 of `signoff run signoff/frontend.toml`), and that run passes both DRC decks, LVS, the input pulse row (649 mV at ss_cold, extracted) and the planted fault, which LVS catches. out_p carries 24.8 fF of drawn wiring and out_n 29.7 fF. The figures below come from `signoff sim signoff/link.toml BENCH --corner CORNER` with the front end extracted from this layout on threshold run 39.
+
+| bench | corner | figure | extracted | limit |
+|---|---|---|---|---|
+| link | ss_cold | bit errors | 0 | 0 |
+| link | ss_cold | delay | 4.88 ns | 8 ns |
+| link | ss_cold | pulse-width distortion | 1.46 ns | 2 ns |
+| link, 10 seeds | ss_cold | pulse-width distortion | 0.98 to 2.87 ns, 6 seeds over | 2 ns |
+| link, 10 seeds | ss_cold | bit errors | 0 to 4, 3 seeds over | 0 |
+| idle | ss_cold | delay | 4.92 ns | 8 ns |
+| idle | ss_cold | pulse-width distortion | 1.09 ns | 2 ns |
+| ramp | ss_cold | rising and falling threshold | +38.97 and -38.46 mV | |
+| ramp | ss_cold | threshold error | 1.55 mV | 10 mV |
+| ramp | tt | rising and falling threshold | +42.13 and -41.81 mV | |
+| ramp | tt | threshold error | 2.13 mV | 10 mV |
+
+The other benches and corners have not been run on the extraction of this layout.
 
 ## Results
 
