@@ -170,6 +170,8 @@ enable     ss_cold  first correct edge at 112.2 ns, no early high
 
 Against the netlist of the post-amplifier work, the supply current at tt rose from 219 uA to 280 uA and the pulse-width distortion at ss_cold from 0.10 ns to 1.10 ns. Neither the share of each block in the current nor the stage timing was measured again.
 
+The link bench with 10 mismatch seeds at the nominal codes (`--samples 10`) gave bit errors on 6 seeds at ss_cold (1 to 9 bits) and on 7 seeds at ss_hot (up to 9 bits), where run 13 had 2 and 1 failing seeds. Pulse-width distortion reached 2.063 ns on one seed at ss_cold. The failing pulses have not been analysed yet, so both rows stay open.
+
 Design failures met on the way
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
