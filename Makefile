@@ -1,7 +1,7 @@
 PYTHON ?= python3
 CONFIG = signoff/link.toml
 
-.PHONY: all deps patterns test pytest signoff link crossings loaded clean
+.PHONY: all deps patterns test pytest signoff link crossings loaded layout layout-png clean
 
 all: patterns
 
@@ -24,6 +24,16 @@ crossings: patterns
 # The link and idle benches with 15 fF more on each latch output, at the five corners
 loaded: patterns
 	$(PYTHON) scripts/loaded.py --extra-ff 15
+
+# Front end layout from the Magic script
+MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+layout:
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/frontend.tcl </dev/null
+	@test -s build/layout/frontend.gds && echo "wrote build/layout/frontend.gds"
+
+# Picture of the layout for the documents
+layout-png: layout
+	$(PYTHON) scripts/layout_png.py build/layout/frontend.gds doc/frontend_layout.png
 
 pytest: deps
 	$(PYTHON) -m pytest -q tests
