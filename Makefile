@@ -38,7 +38,9 @@ layout-png: layout
 pytest: deps
 	$(PYTHON) -m pytest -q tests
 
-signoff: patterns
+# The drawn front end first, then the whole link with its extraction
+signoff: patterns layout
+	signoff run signoff/frontend.toml
 	signoff run $(CONFIG)
 
 test: pytest signoff
