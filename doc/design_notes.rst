@@ -1,7 +1,7 @@
 Design notes
 ============
 
-Each design failure met while joining and simulating the link is kept here with its cause and its fix. Figures are from the schematic, in the run named.
+Each design failure met while joining, simulating and drawing the link is kept here with its cause and its fix. Each figure names its run and whether it comes from the schematic or the extracted layout.
 
 The first edge was lost at ss_cold
 ----------------------------------
