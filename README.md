@@ -69,44 +69,44 @@ The other benches and corners have not been run on the extraction of this layout
 
 ## Results
 
-Every figure below is from the schematic, made before the front end was drawn, by `signoff run signoff/link.toml` at the five corners, the run that CI makes. signoff writes the same table to build/signoff/link/spec/table.md. Only the threshold drift over corners is missed, and the model's rows are not measured because the model is not built yet. Both are on the pending list.
+Every transistor figure below comes from `signoff run signoff/link.toml`, the whole run that .ci/run made in a fresh clone, with the front end simulated from its extraction (capacitance only) and the transmitter, post-amplifier and bias block from their schematics. signoff writes the same table to build/signoff/link/spec/table.md. The rows on the pending list (signoff/pending) are missed or not built, and the model's rows are not measured because the model is not built yet.
 
 | row | limit | worst | where | bench | status |
 |---|---|---|---|---|---|
-| function_tt | 0 bits | 0 | tt | link | met, schematic |
-| function | 0 bits | 0 | every corner | link | met, schematic |
-| delay | 8 ns | 3.85 ns | ss_cold | link | met, schematic |
-| pulse_width_distortion | 2 ns | 1.89 ns | ss_cold | link | met, schematic |
-| ground_swing | 0 bits | 0 | every corner | swing | met, schematic |
-| enable_time | 150 ns | 117.4 ns | ss_hot | enable | met, schematic |
-| enable_quiet | 0 ns | 0 | every corner | enable | met, schematic |
-| threshold_trimmed | 10 mV | 2.09 mV | tt, 20 seeds | trim | met, schematic |
-| threshold_untrimmed (reported) | none | 1.5 to 22.1 mV | tt, 20 seeds | trim | reported, schematic |
-| supply_current | 400 uA | 198.6 uA | tt | supply | met, schematic |
-| powerdown_current | 2 uA | 0.97 uA | ff_hot | powerdown | met, schematic |
-| bias_loop | at least 3 dB | 8.79 dB | ss_cold | loop | met, schematic |
-| bias_startup | 100 ns | 76.5 ns | ss_cold | startup | met, schematic |
-| postamp_startup | 100 ns | 4.2 ns | ss_cold | startup | met, schematic |
-| rate_100mbps (stretch) | 0 bits | 0 | every corner | fast | met, schematic |
+| function_tt | 0 bits | 0 | tt | link | met, extracted |
+| function | 0 bits | 0 | every corner | link | met, extracted |
+| delay | 8 ns | 4.88 ns | ss_cold | link | met, extracted |
+| pulse_width_distortion | 2 ns | 1.46 ns | ss_cold | link | met, extracted |
+| ground_swing | 0 bits | 0 | every corner | swing | met, extracted |
+| enable_time | 150 ns | 118.3 ns | ss_cold | enable | met, extracted |
+| enable_quiet | 0 ns | 0 | every corner | enable | met, extracted |
+| threshold_trimmed | 10 mV | 2.48 mV | tt, 20 seeds | trim | met, extracted |
+| threshold_untrimmed (reported) | none | 3.3 to 26.9 mV | tt, 20 seeds | trim | reported, extracted |
+| supply_current | 400 uA | 281.3 uA | tt | supply | met, extracted |
+| powerdown_current | 2 uA | 1.02 uA | ff_hot | powerdown | met, extracted |
+| bias_loop | at least 3 dB | 8.79 dB | ss_cold | loop | met, schematic (bias block alone) |
+| bias_startup | 100 ns | 71.8 ns | ss_cold | startup | met, extracted |
+| postamp_startup | 100 ns | 2.83 ns | ss_cold | startup | met, schematic (post-amplifier alone) |
+| rate_100mbps (stretch) | 0 bits | 0 | every corner | fast | met, extracted |
 | model_delay, model_record | 15 %, 0 bits | not measured | | | pending, the model is not built |
-| stress (own) | 1.98 V | 1.81 V | ff_cold | link | met, schematic |
-| stress_swing (own) | 1.98 V | 1.81 V | ff_cold | swing | met, schematic |
-| stress_powerdown (own) | 1.98 V | 1.81 V | ff_cold | powerdown | met, schematic |
-| idle_delay (own) | 8 ns | 3.97 ns | ss_cold | idle | met, schematic |
-| idle_pulse_width_distortion (own) | 2 ns | 1.94 ns | ss_cold | idle | met, schematic |
-| threshold_corners (own) | 10 mV | 23.5 mV | ff_hot | ramp | missed, schematic, pending |
+| threshold_trimmed_corners (own) | 10 mV | 10.44 mV | ff_hot, 1 of 80 seeds | trim | missed, extracted, pending |
+| threshold_corners (own) | 10 mV | 3.58 mV | ff_hot | ramp | met, extracted |
+| stress (own) | 1.98 V | 1.88 V | ff_cold | link | met, extracted |
+| stress_swing (own) | 1.98 V | 1.88 V | ff_cold | swing | met, extracted |
+| stress_powerdown (own) | 1.98 V | 1.88 V | ff_cold | powerdown | met, extracted |
+| idle_delay (own) | 8 ns | 4.92 ns | ss_cold | idle | met, extracted |
+| idle_pulse_width_distortion (own) | 2 ns | 1.09 ns | ss_cold | idle | met, extracted |
+| enable_phase_time (own) | 150 ns | 111.7 ns | ss_hot | enable_phase | met, extracted |
+| enable_phase_quiet (own) | 0 ns | 0 | every corner | enable_phase | met, extracted |
+| enable_time_seeds (own) | 150 ns | 181.6 ns | ff_cold, 1 of 40 seeds | enable_short | missed, extracted, pending |
+| enable_quiet_seeds (own) | 0 ns | 53.5 ns | ff_cold, 1 of 40 seeds | enable_short | missed, extracted, pending |
+| function_seeds (own) | 0 bits | 5 bits | ss_hot, 6 of 20 runs | link | missed, extracted, pending |
+| delay_seeds (own) | 8 ns | 6.00 ns | ss_cold | link | met, extracted |
+| pulse_width_distortion_seeds (own) | 2 ns | 2.87 ns | ss_cold, 6 of 20 runs | link | missed, extracted, pending |
 
-Thresholds at the nominal codes (01010) over corners, from the ramp bench on the schematic:
+The seed rows run at the nominal codes, before trim. The locked threshold_trimmed row names no corners, so signoff runs its 20 seeds at tt alone. The own row threshold_trimmed_corners holds the same figure at the other four corners.
 
-| corner | rising (mV) | falling (mV) |
-|---|---|---|
-| tt | +44.7 | -44.7 |
-| ss_cold | +23.0 | -23.0 |
-| ss_hot | +54.5 | -54.5 |
-| ff_hot | +63.5 | -63.5 |
-| ff_cold | +37.1 | -37.1 |
-
-In the link run at ff_cold, the largest input-pair stress comes just after pd is released, while vcm is still low and one preamp output is already near vdd_rx. The pulse-width distortion at ss_cold (1.89 ns on PRBS-7, 1.94 ns after a long idle) has little margin to its 2 ns limit.
+signoff labels every value of its table "on the schematic", even where the deck simulated the front end's extraction. The notes of the same run list the blocks simulated from their schematics (the transmitter, the post-amplifier and the bias block), and the front end is not among them.
 
 ## Benches
 
