@@ -206,7 +206,7 @@ ff_hot   0.23 ns             0.24 ns             0.19 ns             0.33 ns
 ff_cold  0.13 ns             0.13 ns             0.27 ns             0.44 ns
 =======  ==================  ==================  ==================  ==================
 
-The largest delay with the extra load is 4.63 ns (link bench, ss_cold), against 3.28 ns without it.
+The largest delay with the extra load is 4.63 ns (link bench, ss_cold), against 3.28 ns without it. The loaded run was made before threshold run 39, whose low-threshold latch loads regenerate more slowly (1.10 ns on the plain link bench at ss_cold, schematic), and it was not repeated. The extracted front end of run 39 gives 1.46 ns on the link bench and 1.09 ns on the idle bench at ss_cold in the whole run of the README's Results.
 
 The hold-low gate closed at slow, cold corners with low passives
 ----------------------------------------------------------------

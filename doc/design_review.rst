@@ -104,8 +104,8 @@ Each finding of the reviews of the plan is listed with its failing case, its sev
    * - R14
      - high
      - extraction loads the latch outputs at ss_cold, where the distortion was already 1.89 to 1.94 ns of 2 ns, and dropping all of the front end's wire loads would also drop the routes between blocks and the MIM bottom plate
-     - the post-amplifier decides where its x and y outputs cross, which gives at most 0.44 ns on the schematic with 15 fF more on each latch output; only the loads inside the front end left cells/link.spice, and the routes between blocks and the bottom-plate estimate stay
-     - make loaded (recorded in the design notes); rows pulse_width_distortion and idle_pulse_width_distortion on the extracted front end
+     - the post-amplifier decides where its x and y outputs cross, which gave at most 0.44 ns on the schematic with 15 fF more on each latch output, before the latch loads became the low-threshold devices of the final threshold circuit; only the loads inside the front end left cells/link.spice, and the routes between blocks and the bottom-plate estimate stay
+     - make loaded (recorded in the design notes, not rerun on the final threshold circuit); rows pulse_width_distortion (1.46 ns) and idle_pulse_width_distortion (1.09 ns) at ss_cold on the extracted front end, in the whole run of the README's Results
    * - R15
      - low
      - the untrimmed mismatch run at ss_cold misses the corner where the pulse is smallest together with the widest threshold and slowest latch
