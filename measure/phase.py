@@ -9,7 +9,7 @@ import numpy as np
 
 from . import MeasureError, enable, waves
 from .edges import first_crossing
-from .trim import check_output, setting
+from .trim import check_output, deck_head, setting
 
 NS = 1e-9
 
@@ -51,8 +51,7 @@ def fixture(copies, stop):
 
 def compose(title, header, netlist, copies, stop, link_text):
     """A deck of the link on signoff's models and cells, around the fixture."""
-    lines = [title, f".include {header}", f".include {netlist}"]
-    lines += [line for line in link_text.splitlines() if not line.lower().startswith(".include")]
+    lines = deck_head(title, header, netlist, link_text)
     body, saved = fixture(copies, stop)
     return "\n".join(lines + body + [".end", ""]), saved
 

@@ -112,12 +112,15 @@ def typical(header):
     return "\n".join(lines) + "\n"
 
 
+def deck_head(title, header, netlist, link):
+    """Title, signoff's models and cells, and the link without the cells that it includes."""
+    lines = [title, f".include {header}", f".include {netlist}"]
+    return lines + [line for line in link.splitlines() if not line.lower().startswith(".include")]
+
+
 def compose(fixture, link, header, netlist, title):
     """The search deck: the fixture of the ramp bench around the link, on signoff's models and cells."""
-    lines = [title, f".include {header}", f".include {netlist}"]
-
-    # Take the link without the cells that it includes
-    lines += [line for line in link.splitlines() if not line.lower().startswith(".include")]
+    lines = deck_head(title, header, netlist, link)
 
     # Take the fixture without its title, cells, parameters and control block
     # The header sets the corner's supplies, so the fixture's own values must not follow it.
