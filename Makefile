@@ -21,7 +21,7 @@ link: patterns
 crossings: patterns
 	$(PYTHON) scripts/crossings.py
 
-# The link and idle benches with 15 fF more on each latch output, at the five corners
+# The link and idle benches with 15 fF more on each latch output than the extraction holds, at the five corners
 loaded: patterns
 	$(PYTHON) scripts/loaded.py --extra-ff 15
 

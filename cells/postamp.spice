@@ -51,12 +51,12 @@ xmln lo y vss_rx vss_rx sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 p
 * Gate with enable
 xmgp1 gated hi vdd_rx vdd_rx sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ nand
 xmgp2 gated en vdd_rx vdd_rx sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ nand
-xmgn1 gated hi gmid vss_rx sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ nand
-xmgn2 gmid en vss_rx vss_rx sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ nand
+xmgn1 gated hi gmid vss_rx sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ series pair, wide to pull the driver gate down fast
+xmgn2 gmid en vss_rx vss_rx sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ series pair
 
 * Drive output
-xmoh vdrive pd vdd_rx vdd_rx sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ header stacks the off driver
-xmop dout gated vdrive vdd_rx sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 100 fF load
+xmoh vdrive pd vdd_rx vdd_rx sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ header stacks the off driver
+xmop dout gated vdrive vdd_rx sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ twice the stacked width of the pull-down, to match rise and fall
 xmon dout gated vss_rx vss_rx sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ 100 fF load
 
 * Hold dout low until ready and a low reading

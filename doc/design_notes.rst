@@ -243,3 +243,23 @@ The first drawing of the replica threshold circuit (threshold run 13) put the ri
 Threshold run 39 made the steering devices 8 um wide and the header 16 um. Drawn in two fingers of 4 um, the steering devices left out_p with 25.2 fF and out_n with 32.0 fF, and the distortion at ss_cold was 1.44 ns on the link bench and 1.09 ns on the idle bench (extracted). One finger of 8 um gives 24.8 and 29.7 fF. The figures of that drawing are given in the Layout section of Capacitive data link.
 
 The PMOS rows of the replica loads then reached the right side of the deep n-well ring, 1.0 um from its n-well, under the 1.27 um of nwell.2a in both decks. The ring now sits 2.9 um right of the rows instead of 2.6 um. Magic's nwell.4 rule also wants taps along the whole ring, so the ring is tapped on all four sides.
+
+The holding currents settled after rst
+--------------------------------------
+
+The mismatch runs of the link bench at the nominal codes lost bits in 6 of 20 runs, and one enable seed at ff_cold took 181.6 ns (the whole CI run of commit 33f16a4, extracted front end). Seed 6 at ss_hot lost five bits because Dout fell 47 ns into the first run of seven ones. A probe run of that deck with the same start-up file as signoff showed why. The latch's high state decayed because the gate of the falling replica's difference mirror (xtrim_fall.diff) sat at 0.30 V, 280 mV below its settled value, from the release of rst until about 300 ns. The code mirrors and the difference mirrors of the replica run on about 1 uA into long devices, and their gates start from the rails, so they slew for some 200 ns after vcm is up. The same seed passed when run without signoff's start-up file (KLU instead of SPARSE), which shows how little margin the state had.
+
+Three changes of the bias block were tried on the failing seeds' decks, each with the extracted front end and signoff's start-up file.
+
+1. A fully-on PMOS of w=1 l=1 adds some tens of uA to idac from the release of pd until the settled state is latched (st), so that every DAC-derived current starts several times too large and settles from above after rst falls. All ten seeds at ss_hot then pass, as do seeds 3, 6 and 10 at ss_cold and the enable seed (63.4 ns). Seed 7 at ss_cold still flips high by itself 35 ns after rst falls and loses one bit. Its rising threshold at the nominal codes is +17.4 mV at ss_cold, and the rising difference mirror is still 0.2 V low when rst falls.
+2. The same kick held until ready instead of st saves seed 7, but the enable bench at ss_cold then needs 160.3 ns (limit 150 ns), because the first pulses after ready meet thresholds several times too large. It was dropped.
+3. A second kick on itail, until st or until ready, makes the latch's tail larger while its holding currents are still short, and seed 7 flips 10 ns earlier. It was dropped.
+
+The first change stays. Settling the difference mirrors before rst falls needs smaller mirror devices in the trim DAC, which is part of the drawn front end, and was not tried.
+
+At the nominal codes, seed 6 at ss_cold also gave 2.17 ns of pulse-width distortion with every edge kept. Its thresholds at the nominal codes are +46.9 and -22.6 mV, so the latch flips up 1.5 ns more slowly than down, and the post-amplifier added another 0.45 ns in the same direction on every seed at ss_cold. The output driver's pull-up was a 4 um PMOS behind a 4 um header against a 1.5 um NMOS. The driver and its header are now 8 um, and the NAND that drives them has 2 um pull-downs. Seed 6 then gives 1.80 ns, and the link bench without mismatch 0.29 ns at ss_cold and 0.08 ns at tt (probe runs of the link bench decks with the extracted front end).
+
+The trim search runs once a seed
+--------------------------------
+
+The trim bench searches each seed's codes at 27 C, typical process and 1.8 V, and reads the thresholds at the corner. The search deck is the same at every corner but for its comments, so the five corners repeated the same search. measure/trim.py now keeps each search in the bench's folder under a digest of the deck's contents (typical header, fixture, link and netlist), behind a file lock, and the other corners of the same run take the codes from there. The reading at the corner is always simulated. A changed netlist, seed or fixture gives another digest, and a kept search that can't be read fails the sample.

@@ -1,5 +1,8 @@
 """Trim search of the latch thresholds."""
 
+import fcntl
+import hashlib
+import json
 import os
 import re
 import subprocess
@@ -253,6 +256,34 @@ class Bench:
         return self.readings[key]
 
 
+def search_key(*texts):
+    """Digest of the search deck's contents, without comment lines, which name the corner and sample."""
+    digest = hashlib.sha256()
+    for text in texts:
+        kept = [line for line in text.splitlines() if not line.lstrip().startswith("*")]
+        digest.update("\n".join(kept).encode())
+        digest.update(b"\0")
+    return digest.hexdigest()
+
+
+def shared(path, compute):
+    """Result of compute, kept in path for the other corners of the run that search the same deck."""
+    path.parent.mkdir(parents=True, exist_ok=True)
+    with open(path.with_suffix(".lock"), "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        if path.exists():
+            try:
+                found = json.loads(path.read_text())
+                return found["figures"], found["codes"], True
+            except (ValueError, KeyError, TypeError) as problem:
+                raise MeasureError(f"the kept search {path} can't be read: {problem}") from None
+        figures, codes = compute()
+        partial = path.with_suffix(".part")
+        partial.write_text(json.dumps({"figures": figures, "codes": codes}))
+        partial.replace(path)
+        return figures, codes, False
+
+
 def setting(name):
     value = os.environ.get(name)
     if not value:
@@ -291,25 +322,36 @@ def measure():
     # Search the rising code first, and the falling code with the rising code in place
     # The rising threshold is taken at the nominal falling code. Each step of the falling code moves it by
     # about 0.1 mV, because the falling DAC's current is dumped into the shared load node in the low state.
-    print(f"search at 27 C, typical process, {TYPICAL_SUPPLY:g} V", file=sys.stderr)
-    bench = sample("search.sp", folder, TYPICAL_SUPPLY, "search.log")
+    def search_codes():
+        print(f"search at 27 C, typical process, {TYPICAL_SUPPLY:g} V", file=sys.stderr)
+        bench = sample("search.sp", folder, TYPICAL_SUPPLY, "search.log")
+        try:
+            figures, codes = {}, {edge: NOMINAL for edge in EDGES}
+            for edge, sense in EDGES.items():
+                code, figures[f"typical_{edge}_mv"] = trim(sense,
+                                                          lambda trial: bench.hold(edge, {**codes, edge: trial}),
+                                                          lambda trial: bench.sweep(edge, {**codes, edge: trial}))
+                codes[edge] = figures[f"{edge}_code"] = code
+            print(f"{bench.holds} holds and {len(bench.readings)} ramps", file=sys.stderr)
+        finally:
+            bench.simulator.close()
+        return figures, codes
+
+    # Take the search from another corner of this run where it searched the same deck
+    # The search deck differs between corners only in its comments, so each seed is searched once a run.
     try:
-        figures, codes = {}, {edge: NOMINAL for edge in EDGES}
-        for edge, sense in EDGES.items():
-            code, figures[f"typical_{edge}_mv"] = trim(sense, lambda trial: bench.hold(edge, {**codes, edge: trial}),
-                                                      lambda trial: bench.sweep(edge, {**codes, edge: trial}))
-            codes[edge] = figures[f"{edge}_code"] = code
-        print(f"{bench.holds} holds and {len(bench.readings)} ramps", file=sys.stderr)
-    except BaseException:
-        bench.simulator.close()
-        raise
+        cells = Path(netlist).read_text()
+    except OSError as problem:
+        raise MeasureError(f"the netlist can't be read: {problem}") from None
+    key = search_key(moved, fixture, link, cells)
+    figures, codes, kept = shared(folder.parent / "searches" / f"{key}.json", search_codes)
+    if kept:
+        print(f"search at 27 C, typical process, {TYPICAL_SUPPLY:g} V: taken from this seed's search at another "
+              f"corner, codes {codes['rise']} {codes['fall']}", file=sys.stderr)
 
     # Read both thresholds at the corner with the codes found and with the nominal codes
-    # At the typical corner itself the search deck is the reading deck, so its ramps are taken again from it.
-    if moved.strip() != original.strip():
-        bench.simulator.close()
-        print(f"reading at {corner}", file=sys.stderr)
-        bench = sample("trim.sp", folder, vdd_rx, "trim.log")
+    print(f"reading at {corner}", file=sys.stderr)
+    bench = sample("trim.sp", folder, vdd_rx, "trim.log")
     try:
         for edge in EDGES:
             figures[f"{edge}_mv"] = bench.sweep(edge, codes)

@@ -23,10 +23,10 @@ def load(deck, extra_ff, folder):
 
 
 def corner_run(corner, extra_ff, out):
-    """Both benches at one corner, as signed off and with the extra load."""
+    """Both benches at one corner, as signed off and with the extra load on top of the front end's extraction."""
     base = out / "base" / corner
     done = subprocess.run(["signoff", "sim", CONFIG, *BENCHES, "-j", "1", "--corner", corner, "--samples", "0",
-                           "--schematic", "--out", str(base)],
+                           "--out", str(base)],
                           cwd=ROOT, capture_output=True, text=True)
     figures = {("plain", name, figure): value for name, figure, value in read_plain(done.stdout)}
     for bench in BENCHES:

@@ -299,3 +299,46 @@ def test_header_without_a_corner_line_fails(line):
     header = "\n".join(kept for kept in CORNER_HEADER.read_text().splitlines() if kept != line)
     with pytest.raises(MeasureError):
         trim.typical(header)
+
+
+def test_search_key_ignores_the_comments_that_name_the_corner():
+    assert trim.search_key("* tt sample 3\n.option seed=3\n", "x") == trim.search_key("* ss_cold sample 3\n.option seed=3\n", "x")
+
+
+def test_search_key_follows_the_seed_and_the_netlist():
+    first = trim.search_key(".option seed=3\n", "netlist a")
+    assert first != trim.search_key(".option seed=4\n", "netlist a")
+    assert first != trim.search_key(".option seed=3\n", "netlist b")
+    assert trim.search_key("a", "bc") != trim.search_key("ab", "c")
+
+
+def test_shared_search_runs_once_and_is_taken_after(tmp_path):
+    calls = []
+
+    def compute():
+        calls.append(1)
+        return {"typical_rise_mv": 40.2e-3, "rise_code": 11}, {"rise": 11, "fall": 9}
+
+    path = tmp_path / "searches" / "key.json"
+    first = trim.shared(path, compute)
+    second = trim.shared(path, compute)
+    assert len(calls) == 1
+    assert first[:2] == second[:2] and (first[2], second[2]) == (False, True)
+    assert second[1] == {"rise": 11, "fall": 9}
+
+
+def test_shared_search_that_fails_keeps_nothing(tmp_path):
+    def compute():
+        raise trim.MeasureError("ngspice: error")
+
+    path = tmp_path / "key.json"
+    with pytest.raises(MeasureError):
+        trim.shared(path, compute)
+    assert not path.exists()
+
+
+def test_garbled_shared_search_fails(tmp_path):
+    path = tmp_path / "key.json"
+    path.write_text("{\"figures\": ")
+    with pytest.raises(MeasureError):
+        trim.shared(path, lambda: ({}, {}))
