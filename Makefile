@@ -1,7 +1,7 @@
 PYTHON ?= python3
 CONFIG = signoff/link.toml
 
-.PHONY: all deps patterns test pytest signoff link crossings loaded layout layout-png clean
+.PHONY: all deps patterns model test pytest signoff link crossings loaded layout layout-png clean
 
 all: patterns
 
@@ -12,6 +12,13 @@ deps:
 # Generated PRBS sources
 patterns: deps
 	$(PYTHON) scripts/patterns.py
+
+# Behavioural model for ngspice
+model: build/model/link.osdi
+
+build/model/link.osdi: model/link.va
+	mkdir -p build/model
+	openvaf $< -o $@
 
 # The link at typical, printing its figures
 link: patterns
@@ -39,7 +46,7 @@ pytest: deps
 	$(PYTHON) -m pytest -q tests
 
 # The drawn front end first, then the whole link with its extraction
-signoff: patterns layout
+signoff: patterns layout model
 	signoff run signoff/frontend.toml
 	signoff run $(CONFIG)
 
