@@ -11,10 +11,11 @@ def match(din_edges, dout_edges, limit):
     (din_times, din_sense), (dout_times, dout_sense) = din_edges, dout_edges
     pairs, start = [], 0
     for time, sense in zip(din_times, din_sense):
-        later = np.nonzero((dout_times > time) & (np.arange(len(dout_times)) >= start))[0]
-        if len(later) and dout_sense[later[0]] == sense and dout_times[later[0]] - time < limit:
-            pairs.append((time, dout_times[later[0]]))
-            start = later[0] + 1
+        # Look up the next Dout edge by bisection, which keeps a PRBS-15 record quick
+        later = max(start, int(np.searchsorted(dout_times, time, side="right")))
+        if later < len(dout_times) and dout_sense[later] == sense and dout_times[later] - time < limit:
+            pairs.append((time, dout_times[later]))
+            start = later + 1
     return np.array(pairs).reshape(-1, 2)
 
 
