@@ -33,20 +33,22 @@ module link(din, dout, pd, vdd, vss, vdd_rx, vss_rx);
     parameter real output_low = 0;
     parameter real output_resistance = 100 from (0:inf);
 
-    // Every state equation is written as a current into a 1 pF node, so that its terms keep ordinary sizes.
     real unit, supply, lag, latch_time_constant, edge_width, step_share, coupling, coupling_p, coupling_n;
     real tx, tx_p, tx_n, vin, centre, half, target, reset, settle, restore, post_time_constant, level;
 
     analog begin
+        // Every state equation is a current into a 1 pF node, so that its terms keep ordinary sizes.
         unit = 1e-12;
 
-        // Transmitter edge
-        // A first-order lag of din gives the delay, and tanh restores the edge on the lagged ramp, whose slope
-        // at mid-supply is half the supply over the lag.
-        // The supply is held above 0.1 V because the first iterations of an operating point start from zero.
+        // Hold the supply above 0.1 V
+        // The first iterations of an operating point start from zero, where the divisions below would fail.
         supply = max(V(vdd, vss), 0.1);
-        lag = transmitter_delay / ln(2);
-        edge_width = transmitter_edge * supply / (2 * lag * 2 * 1.0986);
+
+        // Transmitter edge
+        // A first-order lag of din gives the delay. tanh then restores the edge on the lagged ramp, whose slope
+        // at mid-supply is half the supply over the lag.
+        lag = transmitter_delay / `M_LN2;
+        edge_width = transmitter_edge * supply / (2 * lag * 2 * atanh(0.8));
         I(lagged) <+ unit * (V(lagged) - V(din, vss)) / lag;
         I(lagged) <+ ddt(unit * V(lagged));
         tx = tanh((V(lagged) - supply / 2) / edge_width);
@@ -91,13 +93,13 @@ module link(din, dout, pd, vdd, vss, vdd_rx, vss_rx);
         // follows the direction of the edge.
         settle = tanh(V(latch) / 0.05);
         post_time_constant = ((output_delay_rise + output_delay_fall) / 2
-                              + (output_delay_rise - output_delay_fall) / 2 * settle) / ln(2);
+                              + (output_delay_rise - output_delay_fall) / 2 * settle) / `M_LN2;
         I(post) <+ unit * (V(post) - settle) / post_time_constant;
         I(post) <+ ddt(unit * V(post));
 
         // Output levels against vss_rx
         // post crosses zero with a slope of 1 / time constant, so the tanh width sets the 10% to 90% edge.
-        restore = output_edge / (2 * 1.0986 * post_time_constant);
+        restore = output_edge / (2 * atanh(0.8) * post_time_constant);
         level = output_low + (output_high - output_low) * (1 + tanh(V(post) / restore)) / 2;
         I(dout, vss_rx) <+ (V(dout, vss_rx) - level) / output_resistance;
     end
