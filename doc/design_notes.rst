@@ -243,3 +243,82 @@ The first drawing of the replica threshold circuit (threshold run 13) put the ri
 Threshold run 39 made the steering devices 8 um wide and the header 16 um. Drawn in two fingers of 4 um, the steering devices left out_p with 25.2 fF and out_n with 32.0 fF, and the distortion at ss_cold was 1.44 ns on the link bench and 1.09 ns on the idle bench (extracted). One finger of 8 um gives 24.8 and 29.7 fF. The figures of that drawing are given in the Layout section of Capacitive data link.
 
 The PMOS rows of the replica loads then reached the right side of the deep n-well ring, 1.0 um from its n-well, under the 1.27 um of nwell.2a in both decks. The ring now sits 2.9 um right of the rows instead of 2.6 um. Magic's nwell.4 rule also wants taps along the whole ring, so the ring is tapped on all four sides.
+
+The behavioural model
+---------------------
+
+model/link.va is the link in continuous-time Verilog-A for OpenVAF, with no events. `make model` compiles it into build/model/link.osdi, and the [spice] osdi key of signoff/link.toml loads that file into every ngspice run of the configuration, so `make test` builds it before signoff runs. The module is called link and has the ports din, dout, pd, vdd, vss, vdd_rx and vss_rx. pd high resets the latch to its low state, as rst does in the circuit.
+
+Equations
+~~~~~~~~~
+
+Each state is a node of the module. Voltages of the receive side are taken against vss_rx, and u_p and u_n are the offsets of in_p and in_n from vcm.
+
+::
+
+    transmitter     lag dL/dt = v(din) - L                     lag = transmitter_delay / ln 2
+                    tx = tanh((L - vdd / 2) / w_tx)           tx_p, tx_n = vss + vdd (1 +- tx) / 2
+    coupling        tau du_p/dt + u_p = tau k_p d(tx_p - vss_rx)/dt, and u_n alike with k_n
+                    k_p, k_n = k (1 +- coupling_mismatch / 2)   k = pulse_amplitude / (2 vdd s)
+    latch           tau_L dx/dt = tanh((u_p - u_n - c + h x) / transition_width) - x
+                    c = (threshold_rise + threshold_fall) / 2   h = (threshold_rise - threshold_fall) / 2
+    post-amplifier  tau_O dy/dt = tanh(x / 0.05) - y           tau_O = output_delay / ln 2
+    output          v(dout) - v(vss_rx) = output_low + (output_high - output_low) (1 + tanh(y / w_out)) / 2
+
+tau is input_time_constant. w_tx and w_out are set so that the 10% to 90% edges of tx and Dout take transmitter_edge and output_edge. s = tau / T (1 - exp(-T / tau)), with T = 1.25 transmitter_edge, is the share of a step that a linear edge of that length reaches in the input network, so the differential peak equals pulse_amplitude. pulse_amplitude is signed against a rising Din edge. tau_L and tau_O take their rising or falling value from the direction of the flip, blended through tanh so that the equations stay smooth. The ground swing enters both inputs through the coupling term, and only the mismatch turns it into a differential input. transition_width is 0.5 mV and is not characterised. By the latch equation, a slow ramp flips the model about (transition_width / 2) (1 + ln(4 h / transition_width)) before it reaches threshold_rise or threshold_fall, 1.7 mV at tt, because the latch's own feedback starts first. No ramp was run on the model to confirm it.
+
+Characterisation
+~~~~~~~~~~~~~~~~
+
+The model bench (`python3 -m measure.model`, the [[bench]] model) characterises the blocks at each corner through the corner's header and netlist, with the front end simulated from its extraction, and writes the parameters to model_parameters.spice in the run folder.
+
+==========================  ==================================================================================
+parameter                   read from
+==========================  ==================================================================================
+threshold_rise, _fall       the ramp bench's deck at the nominal codes, read as the ramp bench reads it
+transmitter_delay           Din at vdd / 2 to the zero crossing of tx_p - tx_n, mean of every edge
+transmitter_edge            10% to 90% of the swing of tx_p - tx_n
+pulse_amplitude             peak of in_p - in_n within 4 ns of the Din edge, signed against the edge
+input_time_constant         fall of the pulse from half its peak to an eighth, taken as exponential
+coupling_mismatch           (|swing of in_p| - |swing of in_n|) / their mean, averaged over both directions
+latch_time_constant_rise    pulse at threshold_rise to the zero crossing of out_p - out_n, divided by ln 2
+latch_time_constant_fall    the same from threshold_fall
+output_delay_rise, _fall    zero crossing of out_p - out_n to Dout at vdd_rx / 2
+output_edge                 10% to 90% of Dout, mean of both directions
+output_high, output_low     Dout against vss_rx 0.5 ns before an edge, by the latch's state
+==========================  ==================================================================================
+
+The block run is the link with Din 1100 repeated five times from 200 ns, and the edges from 320 ns on are used, three rising and four falling. The first flip after enable starts from the reset state of the latch, and its held levels settle only two flips later. At ss_cold the first two latch delays were 1.1 ns and 2.2 ns against 3.0 ns from the third on, so the earlier edges are left out. Averaging the input swings over both directions cancels the difference between the two transmitter chains, whose sign follows the edge (+1.9% on falling edges and -0.8% on rising edges at tt).
+
+The model is then compared with 40 bits of PRBS-7 on transistors at the same corner. model.delay_error_pct is the worse of the rising and falling mean-delay errors in percent of the transistors' mean, with each Dout edge paired with its Din edge as the link figures pair them. Last, the model runs one period of PRBS-15 (x^15 + x^14 + 1, 32767 bits) at 50 Mb/s while vss_rx and vdd_rx swing 1 V each way at 5 V/us, with a 0.3 ns maximum step, and model.prbs15_errors counts its errors as the link bench does. model.record_seconds is the record's CPU time and no row judges it.
+
+Note that the record takes Din and vss_rx from point files through XSPICE file sources. ngspice searches a PWL line from its first point at every time step, so with the PRBS-15 pattern in a PWL line the record took 57 s at tt and was stopped after more than 6 minutes at ss_cold.
+
+Results
+~~~~~~~
+
+You can rerun one corner with `signoff sim signoff/link.toml model --corner tt`, which keeps every deck, log and the model card in its run folder. The figures below come from `signoff sim signoff/link.toml model --corner CORNER` on the code of commit e52f775, with the front end simulated from its extraction and the transmitter, post-amplifier and bias block from their schematics. The delays on the left are the transistors', those on the right the model's.
+
+=======  =====================  =====================  ===========  ============  ===========  ===========
+corner   transistors rise/fall  model rise/fall        model_delay  model_record  record (s)   bench (s)
+=======  =====================  =====================  ===========  ============  ===========  ===========
+tt       2.518 / 2.380 ns       2.659 / 2.452 ns       5.58 %       0             22.1         77
+ss_cold  4.492 / 4.305 ns       4.739 / 4.254 ns       5.51 %       0             20.9         75
+ss_hot   2.815 / 2.579 ns       2.915 / 2.585 ns       3.56 %       0             20.9
+ff_hot   1.476 / 1.280 ns       1.575 / 1.331 ns       6.65 %       0             22.7
+ff_cold  2.254 / 2.135 ns       2.387 / 2.209 ns       5.90 %       0             27.9
+=======  =====================  =====================  ===========  ============  ===========  ===========
+
+The bench time is the wall time of the whole bench at that corner, measured at tt and ss_cold only. The model's rising delay is the larger everywhere, because the transistors' first rising edge after enable comes about 1 ns early from the reset state (1.67 ns against 2.66 ns at tt in the whole run of the README's Results) and the model does not copy that state. The characterised coupling mismatch is 0.78% at tt and 1.16% at ss_cold, which turns the ground swing into a differential input of tens of microvolts, so the record shows no error at any corner.
+
+The planted fault output_header_long makes the output stage's header 15 um long. Dout then rises through a weak device (output delay 13.4 ns, 10% to 90% edge 12.0 ns and a 1.28 V high level at ss_cold, against 1.39 ns, 0.59 ns and 1.62 V), which the model's RC output cannot follow. The same bench on a patched copy gave the figures below, while the model's PRBS-15 record stayed free of errors.
+
+=======  ===========
+corner   model_delay
+=======  ===========
+tt       8.14 %
+ss_cold  18.50 %
+ss_hot   19.69 %
+ff_hot   18.42 %
+ff_cold  5.70 %
+=======  ===========

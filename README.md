@@ -53,7 +53,7 @@ The drawn front end covers 84,339 um2 (frontend.area_um2 of `signoff run signoff
 
 ## Results
 
-Every transistor figure below comes from `signoff run signoff/link.toml`, the whole run that .ci/run made in a fresh clone, with the front end simulated from its extraction (capacitance only) and the transmitter, post-amplifier and bias block from their schematics. signoff writes the same table to build/signoff/link/spec/table.md. The rows on the pending list (signoff/pending) are missed or not built, and the model's rows are not measured because the model is not built yet.
+Every transistor figure below comes from `signoff run signoff/link.toml`, the whole run that .ci/run made in a fresh clone, with the front end simulated from its extraction (capacitance only) and the transmitter, post-amplifier and bias block from their schematics. signoff writes the same table to build/signoff/link/spec/table.md. The rows on the pending list (signoff/pending) are missed or not built. That run came before the Verilog-A model, so its two model rows come from `signoff sim` of the model bench alone, at every corner, as the design notes (The behavioural model) give them.
 
 | row | limit | worst | where | bench | status |
 |---|---|---|---|---|---|
@@ -72,7 +72,8 @@ Every transistor figure below comes from `signoff run signoff/link.toml`, the wh
 | bias_startup | 100 ns | 71.8 ns | ss_cold | startup | met, extracted |
 | postamp_startup | 100 ns | 2.83 ns | ss_cold | startup | met, schematic (post-amplifier alone) |
 | rate_100mbps (stretch) | 0 bits | 0 | every corner | fast | met, extracted |
-| model_delay, model_record | 15 %, 0 bits | not measured | | | pending, the model is not built |
+| model_delay | 15 % | 6.65 % | ff_hot | model | met, model against extracted transistors, `signoff sim` only |
+| model_record | 0 bits | 0 | every corner | model | met, model, `signoff sim` only |
 | threshold_trimmed_corners (own) | 10 mV | 10.44 mV | ff_hot, 1 of 80 seeds | trim | missed, extracted, pending |
 | threshold_corners (own) | 10 mV | 3.58 mV | ff_hot | ramp | met, extracted |
 | stress (own) | 1.98 V | 1.88 V | ff_cold | link | met, extracted |
@@ -109,20 +110,22 @@ signoff labels every value of its table "on the schematic", even where the deck 
 | trim | command bench at every corner, 20 mismatch seeds: a binary search of each code by holds at the target and ramps at the two last candidates, at 27 C, typical process and 1.8 V, then ramps at the corner with the codes found and with the nominal codes | error_mv, untrimmed_error_mv, both codes |
 | loop | .ac of the beta multiplier with its loop broken at the gates of the K devices, taken from the bias subcircuit that is simulated | bias_margin_db |
 | startup | vdd_rx ramped over 10 us with pd low, pd held for 1 us and released, and the post-amplifier alone with its inputs at the preamp's output common mode through 10 kOhm | bias_ns, postamp_ns |
+| model | command bench: ramps at the nominal codes and a block run of Din 1100 characterise the Verilog-A model, which then runs the first 40 bits of PRBS-7 beside the transistors and one period of PRBS-15 while the receive ground swings | delay_error_pct, prbs15_errors, record_seconds |
 
 Every bench runs at tt, ss_cold, ss_hot, ff_hot and ff_cold, except where a row names fewer corners. Din comes from sky130_fd_sc_hd__buf_2 fed by a PWL with 100 ps edges, pd and the trim pins come through 1 kOhm, and Dout carries 100 fF. Every transient bench starts with pd asserted, except the supply-ramp case of the startup bench, because an operating point with pd low leaves the latch and the hold-low gate in any state.
 
 ## Building and testing
 
-You need the sign-off command `signoff`, with ngspice and the SKY130 kit under PDK_ROOT. The Makefile installs numpy and pytest for Python 3 if they are missing. `signoff` judges every row, and only its last line SIGNOFF PASS means signed off. SIGNOFF OPEN means that everything that failed is on the pending list, signoff/pending, where each row gives its figure and reason.
+You need the sign-off command `signoff`, with ngspice, OpenVAF and the SKY130 kit under PDK_ROOT. The Makefile installs numpy and pytest for Python 3 if they are missing. `signoff` judges every row, and only its last line SIGNOFF PASS means signed off. SIGNOFF OPEN means that everything that failed is on the pending list, signoff/pending, where each row gives its figure and reason.
 
 | command | what it does |
 |---|---|
 | `make link` | runs the link bench at the typical corner and prints its figures |
 | `make loaded` | runs the link and idle benches at the five corners, then again with 15 fF more on each latch output |
 | `make crossings` | runs each block's shortest bench at the crossings of the ranges and writes doc/crossings.rst |
+| `make model` | compiles model/link.va with OpenVAF into build/model/link.osdi, which signoff loads |
 | `make layout` | draws the front end in Magic and writes build/layout/frontend.gds |
-| `make test` | runs the pytest tests, draws the front end, then `signoff run` whole on signoff/frontend.toml and signoff/link.toml |
+| `make test` | runs the pytest tests, draws the front end, compiles the model, then `signoff run` whole on signoff/frontend.toml and signoff/link.toml |
 
 The PRBS sources in tests/cases/ are generated by scripts/patterns.py (`make patterns`).
 
