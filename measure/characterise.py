@@ -57,7 +57,7 @@ def edge(record, when, sense, thresholds):
     supply = float(np.interp(when, time, record["vdd"]))
     figures = {"time": when, "sense": sense}
 
-    # Transmitter delay and edge
+    # Time the transmitter edge
     transmitter = record["tx"]
     crossed = first(time, transmitter, 0.0, 0, when - BEFORE, until)
     if crossed is None:
@@ -69,7 +69,7 @@ def edge(record, when, sense, thresholds):
         raise MeasureError(f"the transmitter edge at {when / NS:.2f} ns does not reach 10% and 90% of its swing")
     figures["transmitter_delay"], figures["transmitter_edge"] = crossed - when, end - start
 
-    # Pulse amplitude and decay at the preamp inputs
+    # Measure the pulse at the preamp inputs
     vin = record["vin"]
     peak_time, peak, base = extreme(time, vin, when, when + PULSE_WINDOW)
     figures["amplitude"] = sense * peak
@@ -77,11 +77,11 @@ def edge(record, when, sense, thresholds):
     swings = [abs(extreme(time, record[name], when, when + PULSE_WINDOW)[1]) for name in ("in_p", "in_n")]
     figures["mismatch"] = (swings[0] - swings[1]) / (sum(swings) / 2)
 
-    # Output level held before the edge
+    # Read the output level held before the edge
     held = float(np.interp(when - BEFORE, time, record["dout"]))
     figures["held"] = (1 if np.interp(when - BEFORE, time, record["latch"]) > 0 else -1, held)
 
-    # Latch flip from the threshold crossing, then the output
+    # Time the latch flip from the threshold crossing, then the output
     polarity = 1 if peak > 0 else -1
     threshold = thresholds[0] if polarity > 0 else thresholds[1]
     reached = first(time, vin, threshold, polarity, when, until)

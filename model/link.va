@@ -44,7 +44,7 @@ module link(din, dout, pd, vdd, vss, vdd_rx, vss_rx);
         // The first iterations of an operating point start from zero, where the divisions below would fail.
         supply = max(V(vdd, vss), 0.1);
 
-        // Transmitter edge
+        // Shape the transmitter edge
         // A first-order lag of din gives the delay. tanh then restores the edge on the lagged ramp, whose slope
         // at mid-supply is half the supply over the lag.
         lag = transmitter_delay / `M_LN2;
@@ -55,7 +55,7 @@ module link(din, dout, pd, vdd, vss, vdd_rx, vss_rx);
         tx_p = V(vss) + V(vdd, vss) * (1 + tx) / 2;
         tx_n = V(vss) + V(vdd, vss) * (1 - tx) / 2;
 
-        // Coupling ratio from the pulse amplitude
+        // Scale the coupling to the pulse amplitude
         // pulse_amplitude is the peak of in_p - in_n after a rising Din edge, so a negative value inverts the link.
         // A linear edge of length T into the input network reaches tau / T * (1 - exp(-T / tau)) of its step.
         step_share = input_time_constant / (1.25 * transmitter_edge)
@@ -64,7 +64,7 @@ module link(din, dout, pd, vdd, vss, vdd_rx, vss_rx);
         coupling_p = coupling * (1 + coupling_mismatch / 2);
         coupling_n = coupling * (1 - coupling_mismatch / 2);
 
-        // High-pass into the input network
+        // Couple into the input network
         // in_p and in_n hold each input's offset from vcm. The coupling capacitors see the transmitter against
         // vss_rx, so the ground swing enters both inputs, and their mismatch turns it into a differential input.
         I(in_p) <+ unit * V(in_p) / input_time_constant;
@@ -72,7 +72,7 @@ module link(din, dout, pd, vdd, vss, vdd_rx, vss_rx);
         I(in_n) <+ unit * V(in_n) / input_time_constant;
         I(in_n) <+ ddt(unit * (V(in_n) - coupling_n * (tx_n - V(vss_rx))));
 
-        // Latch with hysteresis
+        // Switch the latch with hysteresis
         // The state runs from -1 (low) to +1 (high). Its own feedback moves the switching point from
         // threshold_rise in the low state to threshold_fall in the high state.
         vin = V(in_p) - V(in_n);
@@ -88,7 +88,7 @@ module link(din, dout, pd, vdd, vss, vdd_rx, vss_rx);
         I(latch) <+ unit * (V(latch) - target) / latch_time_constant;
         I(latch) <+ ddt(unit * V(latch));
 
-        // Post-amplifier delay
+        // Delay through the post-amplifier
         // The latch state is squared up first, so that the RC delay counts from its midpoint. The time constant
         // follows the direction of the edge.
         settle = tanh(V(latch) / 0.05);
@@ -97,7 +97,7 @@ module link(din, dout, pd, vdd, vss, vdd_rx, vss_rx);
         I(post) <+ unit * (V(post) - settle) / post_time_constant;
         I(post) <+ ddt(unit * V(post));
 
-        // Output levels against vss_rx
+        // Drive the output levels against vss_rx
         // post crosses zero with a slope of 1 / time constant, so the tanh width sets the 10% to 90% edge.
         restore = output_edge / (2 * atanh(0.8) * post_time_constant);
         level = output_low + (output_high - output_low) * (1 + tanh(V(post) / restore)) / 2;
