@@ -21,7 +21,7 @@ build/model/link.osdi: model/link.va
 	openvaf $< -o $@
 
 # The link at typical, printing its figures
-link: patterns
+link: patterns model
 	signoff sim $(CONFIG) link --corner tt --out build/link
 
 # Each block's shortest bench at the crossings of the ranges, written to doc/crossings.rst
@@ -29,7 +29,7 @@ crossings: patterns
 	$(PYTHON) scripts/crossings.py
 
 # The link and idle benches with 15 fF more on each latch output, at the five corners
-loaded: patterns
+loaded: patterns model
 	$(PYTHON) scripts/loaded.py --extra-ff 15
 
 # Front end layout from the Magic script
