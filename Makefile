@@ -1,7 +1,7 @@
 PYTHON ?= python3
 CONFIG = signoff/link.toml
 
-.PHONY: all deps patterns test pytest signoff link crossings loaded layout layout-png clean
+.PHONY: all deps patterns model test pytest signoff link crossings loaded layout layout-png clean
 
 all: patterns
 
@@ -13,8 +13,15 @@ deps:
 patterns: deps
 	$(PYTHON) scripts/patterns.py
 
+# Behavioural model for ngspice
+model: build/model/link.osdi
+
+build/model/link.osdi: model/link.va
+	mkdir -p build/model
+	openvaf $< -o $@
+
 # The link at typical, printing its figures
-link: patterns
+link: patterns model
 	signoff sim $(CONFIG) link --corner tt --out build/link
 
 # Each block's shortest bench at the crossings of the ranges, written to doc/crossings.rst
@@ -22,7 +29,7 @@ crossings: patterns
 	$(PYTHON) scripts/crossings.py
 
 # The link and idle benches with 15 fF more on each latch output than the extraction holds, at the five corners
-loaded: patterns
+loaded: patterns model
 	$(PYTHON) scripts/loaded.py --extra-ff 15
 
 # Front end layout from the Magic script
@@ -39,7 +46,7 @@ pytest: deps
 	$(PYTHON) -m pytest -q tests
 
 # The drawn front end first, then the whole link with its extraction
-signoff: patterns layout
+signoff: patterns layout model
 	signoff run signoff/frontend.toml
 	signoff run $(CONFIG)
 
