@@ -1,13 +1,19 @@
 PYTHON ?= python3
 CONFIG = signoff/link.toml
+RUN ?= build/signoff
+RUN_NAME ?=
 
-.PHONY: all deps patterns test pytest signoff link crossings loaded layout layout-png clean
+.PHONY: all deps plot-deps patterns test pytest signoff link crossings loaded layout layout-png datasheet clean
 
 all: patterns
 
 # Python packages that measure/ imports
 deps:
 	$(PYTHON) -c "import numpy, pytest" 2>/dev/null || $(PYTHON) -m pip install -q numpy pytest
+
+# Plotting package that scripts/datasheet.py imports
+plot-deps:
+	$(PYTHON) -c "import matplotlib" 2>/dev/null || $(PYTHON) -m pip install -q matplotlib
 
 # Generated PRBS sources
 patterns: deps
@@ -34,6 +40,11 @@ layout:
 # Picture of the layout for the documents
 layout-png: layout
 	$(PYTHON) scripts/layout_png.py build/layout/frontend.gds doc/frontend_layout.png
+
+# Datasheet figures and table from the records of a whole sign-off run, which this does not start
+datasheet: deps plot-deps
+	@test -n "$(RUN_NAME)" || { echo "make datasheet needs RUN_NAME, the name under which the datasheet gives the run in $(RUN)"; exit 1; }
+	$(PYTHON) scripts/datasheet.py $(RUN) --run-name "$(RUN_NAME)"
 
 pytest: deps
 	$(PYTHON) -m pytest -q tests
