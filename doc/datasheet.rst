@@ -1,0 +1,220 @@
+Capacitive data link datasheet
+==============================
+
+The capacitive data link is a hard macro in SKY130 that carries a 50 Mb/s NRZ stream from the 1.8 V logic domain into a receive domain in a deep n-well, whose ground can move by up to 1 V either way at 5 V/us. Each edge of Din is sent as a differential pulse through a pair of MIM coupling capacitors, a rising edge as a positive pulse and a falling edge as a negative one. A latching pre-amplifier flips on the pulse's polarity and holds the level until the next edge, so the link needs no carrier, clock or refresh. Two current DACs set the latch's rising and falling thresholds from the pins trim_rise[4:0] and trim_fall[4:0]. A Bazes post-amplifier restores CMOS levels on Dout, and a beta-multiplier bias block with its own start-up feeds the receiver and tells it when it is ready.
+
+.. figure:: datasheet_blocks.png
+   :width: 100%
+
+   Block diagram of the link. The picture is a drawing made by scripts/datasheet.py, not a simulation result.
+
+The transmitter and the coupling capacitors sit on the substrate, outside the deep n-well. Every receive device sits in the isolated p-well of the deep n-well, which is tied to vdd_rx. Only junction capacitance and leakage couple the two domains.
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 18 10 50
+
+   * - pin
+     - domain
+     - direction
+     - use
+   * - din
+     - vdd, vss
+     - input
+     - Data in, 50 Mb/s NRZ. Din must be low when you release pd.
+   * - dout
+     - vdd_rx, vss_rx
+     - output
+     - Data out, for a load of 100 fF. Dout is held low in power-down and until the receiver is ready and the latch reads low.
+   * - pd
+     - vdd_rx, vss_rx
+     - input
+     - Power-down, active high. It turns off every receiver bias current and holds Dout low.
+   * - trim_rise[4:0]
+     - vdd_rx, vss_rx
+     - input
+     - Code of the rising threshold, binary with trim_rise[4] as the most significant bit. The nominal code is 10 (01010), and each step is about 4 mV.
+   * - trim_fall[4:0]
+     - vdd_rx, vss_rx
+     - input
+     - Code of the falling threshold, in the same form. A larger code makes the falling threshold more negative.
+   * - vcm
+     - vdd_rx, vss_rx
+     - output
+     - Input common mode from the bias block.
+   * - vcm_p, vcm_n
+     - vdd_rx, vss_rx
+     - input
+     - Bias ends of the two 4.5 kOhm input resistors. Join both to vcm in normal use, and drive them around vcm only to trim.
+   * - vdd
+     - transmit
+     - supply
+     - Transmit supply, 1.62 to 1.98 V above vss.
+   * - vss
+     - transmit
+     - ground
+     - Transmit ground and substrate.
+   * - vdd_rx
+     - receive
+     - supply
+     - Receive supply, 1.62 to 1.98 V above vss_rx. It also biases the deep n-well.
+   * - vss_rx
+     - receive
+     - ground
+     - Receive ground, from -1 V to +1 V against vss.
+
+The trim pins and pd are levels against vss_rx. The testbenches drive them through 1 kOhm, drive Din from the kit's sky130_fd_sc_hd__buf_2 with 100 ps edges and load Dout with 100 fF.
+
+Operating conditions
+--------------------
+
+Each supply can lie anywhere from 1.62 to 1.98 V, independently of the other, over -40 to 125 C. The receive ground can swing between -1 V and +1 V against vss at up to 5 V/us while the link runs. Every figure of this datasheet comes from the five sign-off corners below, where both supplies are set together.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 14 14 14 14 28
+
+   * - corner
+     - process
+     - temperature
+     - vdd
+     - vdd_rx
+     - resistors and capacitors
+   * - tt
+     - tt
+     - 27 C
+     - 1.8 V
+     - 1.8 V
+     - typical
+   * - ss_cold
+     - ss
+     - -40 C
+     - 1.62 V
+     - 1.62 V
+     - high
+   * - ss_hot
+     - ss
+     - 125 C
+     - 1.62 V
+     - 1.62 V
+     - high
+   * - ff_hot
+     - ff
+     - 125 C
+     - 1.98 V
+     - 1.98 V
+     - low
+   * - ff_cold
+     - ff
+     - -40 C
+     - 1.98 V
+     - 1.98 V
+     - low
+
+The crossings of the ranges that these corners leave out (crossed supplies, skewed processes, low supply with fast devices and hot) were run once on the schematic of an earlier threshold circuit, as the document Crossings records. The threshold error at the nominal codes was over 10 mV at most of them, and they have not been run again on the present circuit.
+
+Electrical characteristics
+--------------------------
+
+Every value below except the model's comes from transistor-level simulation in ngspice, and the source column says which netlist each row simulated. In the link's benches the front end (coupling capacitors, input network, pre-amplifier and trim DACs) is simulated from its Magic extraction, with capacitance only, while the transmitter, the post-amplifier and the bias block are still schematics. The rows marked as own rows are figures that the design review asked to be shown beside the specification's rows. The seed rows of the link and enable benches run at the nominal codes, before trim.
+
+.. include:: datasheet_figures.rst
+   :start-after: .. datasheet-part: characteristics
+   :end-before: .. datasheet-end: characteristics
+
+The supply current is measured at tt only. The Bazes post-amplifier draws more current at the fast corners and 1.98 V, and no run has measured the current there yet.
+
+Timing
+~~~~~~
+
+Dout follows Din with the delay and pulse-width distortion of the table. The PRBS-7 runs hold one to seven equal bits, and the idle bench adds a single 20 ns bit after each 10 us of idle, so the figures include the drift of the Bazes self-bias node over a long run.
+
+.. include:: datasheet_figures.rst
+   :start-after: .. datasheet-part: waves
+   :end-before: .. datasheet-end: waves
+
+.. include:: datasheet_figures.rst
+   :start-after: .. datasheet-part: timing
+   :end-before: .. datasheet-end: timing
+
+Enable and power-down
+---------------------
+
+Hold pd high until both supplies are up, and release it with Din low. The bias core starts, vcm charges, the latch is held low by rst, and ready rises once the core current and vcm have settled. rst is released shortly before ready, and the hold-low gate of the post-amplifier opens only when the latch reads low after ready, so Dout stays low through the whole sequence. The enable time of the table runs from the release of pd to the Dout edge of the first Din rising edge that is reproduced with every later edge. Din edges that come before the receiver is ready are not reproduced. The enable bench starts 1010 at four phases, 20, 25, 30 and 35 ns after the release, in four copies of the link.
+
+.. include:: datasheet_figures.rst
+   :start-after: .. datasheet-part: enable
+   :end-before: .. datasheet-end: enable
+
+When you assert pd, every receiver bias current stops and Dout is held low. Keep Din static in power-down, because each toggling coupling capacitor draws about 1 uA at 25 MHz, and the power-down current of the table is measured with Din held high and held low.
+
+Power-up order of the deep n-well
+---------------------------------
+
+The deep n-well is tied to vdd_rx, and its junction to the substrate is reverse-biased only while vdd_rx lies above vss. While the receive ground sits 1 V below the substrate, a receive supply below about 1 V puts vdd_rx below vss and forward-biases that junction, which then injects current into the substrate beside the transmitter. You must therefore bring the receive supply up before the receive ground moves below the substrate. Once vdd_rx is at least 1.62 V above vss_rx, the well stays at least 0.62 V above the substrate over the whole swing of vss_rx. When you power down, bring vss_rx back to vss or above before you remove the receive supply.
+
+The case was run once outside sign-off, with vss_rx held at -1 V and both receive rails fed through 10 Ohm while vdd_rx ramped over 10 us (document Crossings, section Receive ground low at power-up, on the schematic of an earlier threshold circuit). The substrate current peaked at about 33 mA, and Dout stayed low. That run bounds no row, and it has not been repeated on the present circuit.
+
+Trim
+----
+
+The latch's rising threshold must be trimmed to +40 mV and its falling threshold to -40 mV, each within 10 mV at every corner. You find both codes once per part, at 27 C with both supplies at 1.8 V and vss_rx at vss, and the chip keeps them on trim_rise[4:0] and trim_fall[4:0] from then on, because the macro holds no code of its own. The coupling capacitors block a slow input, so the tester reaches the pre-amplifier inputs through vcm_p and vcm_n instead. Drive vcm_p to vcm + v/2 and vcm_n to vcm - v/2 from sources stacked on vcm. The input resistors then carry the differential input v to the latch.
+
+A hold tests one code against the target. For the rising code, the hold runs as follows:
+
+#. Assert pd, apply the codes and set v to -170 mV.
+#. Release pd and wait 580 ns, so that rst sets the latch low and the receiver is ready.
+#. Move v to +40 mV over 100 ns and hold it there for 300 ns.
+#. Read Dout at the end of the hold. Dout high means that the latch flipped, so the threshold at this code lies below the target.
+
+The rising code is found from the top bit down:
+
+#. Set trim_fall to the nominal code 10 and start with a rising code of 0.
+#. For each bit from trim_rise[4] down to trim_rise[0], set the bit in a trial code and run a hold. Keep the bit if the latch flips.
+#. Ramp the two codes that straddle the target, the code found and the next one up (30 and 31 at the top of the range). Each ramp runs v from -170 mV to +170 mV at 0.1 mV/ns from the low state, and the threshold is the value of v where the latch flips.
+#. Keep the code whose threshold lies nearer +40 mV.
+
+The falling code is then found the same way with the rising code in place, with the target at -40 mV, the far end at +170 mV and the ramps running down. The search takes 10 holds and 4 ramps a part, about 26 us of stimulus.
+
+Note that the hold-low gate of the post-amplifier keeps Dout low until the latch first reads low after ready. For the falling code, release pd with v at -170 mV, then move v to +170 mV so that the latch flips high and Dout follows it, and only then start the hold or the ramp. The testbenches set the high state through rst with v at +170 mV and read the latch outputs directly, so this sequence through Dout has not been simulated. For the same reason a tester reads each threshold at the Dout edge, while the testbenches read it when the latch output leaves its held level by 5%. At 0.1 mV/ns each nanosecond between the two adds 0.1 mV to the reading.
+
+The codes found at 27 C are judged at every corner. The figure shows the thresholds of every mismatch seed before and after trim.
+
+.. include:: datasheet_figures.rst
+   :start-after: .. datasheet-part: thresholds
+   :end-before: .. datasheet-end: thresholds
+
+Model
+-----
+
+A Verilog-A model for OpenVAF stands in for the link where a record is too long for transistors, such as PRBS-15 under ground swing. It takes its pulse amplitude, decay, thresholds and delays from block simulations at the same corner, and its delay must agree with the transistors' within 15%.
+
+.. include:: datasheet_figures.rst
+   :start-after: .. datasheet-part: model
+   :end-before: .. datasheet-end: model
+
+Layout
+------
+
+.. figure:: frontend_layout.png
+   :width: 100%
+
+   Layout of the front end, pictured by ``make layout-png`` from the GDS that ``make layout`` draws from layout/frontend.tcl. The picture is of the drawing, not of a simulation, and it is not taken from the records of the run that the table names.
+
+The coupling and load capacitors sit over the substrate on the left, each pair in common centroid with a ring of dummy units. Every receive device sits in the deep n-well on the right, whose ring is tied to vdd_rx. The drawn block alone is judged by its own sign-off run, which the table below gives.
+
+.. include:: datasheet_figures.rst
+   :start-after: .. datasheet-part: frontend
+   :end-before: .. datasheet-end: frontend
+
+Open items
+----------
+
+The rows and parts below stand on the project's pending list, and no release is cut while one of them does. A missed row keeps its worst figure and the reason as far as it is known.
+
+.. include:: datasheet_figures.rst
+   :start-after: .. datasheet-part: pending
+   :end-before: .. datasheet-end: pending
