@@ -54,9 +54,12 @@ NAMES = {"frontend": "the front end", "tx": "the transmitter", "postamp": "the p
 TRIM_KEYS = ["rise_code", "fall_code", "rise_mv", "fall_mv", "error_mv", "untrimmed_rise_mv", "untrimmed_fall_mv",
              "untrimmed_error_mv"]
 CODE_TOP = 31
+
+# values.csv and the command logs both print three decimals
 RECORD_TOLERANCE = 0.0015
 
 # Records of the model bench that the comparison figure reads
+# The model bench is not built yet. A run whose model bench writes other files fails here until these names follow it.
 MODEL_BENCH = "model"
 MODEL_CORNER = "tt"
 MODEL_WAVES = {"model": "model.dat", "transistors": "transistor.dat"}
@@ -379,7 +382,7 @@ def judge(row, values, spec, statuses):
             "status": status_text(row["name"], statuses, summary)}
 
 
-def model_records(folder, values):
+def model_records(folder):
     """None where the model's records are in the run, or the reason why the model figure is not drawn."""
     if not folder.is_dir():
         return f"the run holds no records of the model bench ({folder} does not exist)"
@@ -400,6 +403,8 @@ def collect(run, run_name):
     progress(f"reading {link / 'spec' / 'values.csv'}")
     values = read_values(link / "spec" / "values.csv", corners)
     report, statuses = read_report(link / "report.json")
+    if "verdict" not in report:
+        raise DatasheetError(f"{link / 'report.json'}: no verdict")
 
     # Summarize every row of the limits, then the project's own
     limits, own = read_toml(LIMITS, "spec"), read_toml(CONFIG, "spec")
@@ -418,6 +423,8 @@ def collect(run, run_name):
     progress(f"reading {frontend / 'spec' / 'values.csv'}")
     frontend_values = read_values(frontend / "spec" / "values.csv", corners)
     frontend_report, frontend_statuses = read_report(frontend / "report.json")
+    if "verdict" not in frontend_report:
+        raise DatasheetError(f"{frontend / 'report.json'}: no verdict")
     frontend_rows = [judge(row, frontend_values, frontend / "spec", frontend_statuses)
                      for row in read_toml(FRONTEND_CONFIG, "spec")]
     checks = frontend_report["checks"]
@@ -436,18 +443,18 @@ def collect(run, run_name):
 
     # Look for the model's records
     model_folder = link / "spec" / MODEL_BENCH
-    skipped = model_records(model_folder, values)
+    skipped = model_records(model_folder)
     if skipped:
         progress(f"model figure skipped: {skipped}")
 
     if not (ROOT / "doc" / LAYOUT_PNG).is_file():
-        raise DatasheetError(f"doc/{LAYOUT_PNG} is missing; make layout-png draws it")
+        raise DatasheetError(f"doc/{LAYOUT_PNG} is missing, and make layout-png draws it")
 
     return {"run": run, "name": run_name, "corners": corners, "values": values, "rows": rows, "trim": trim,
             "ramps": ramps, "frontend_rows": frontend_rows, "frontend_checks": checks, "area": area,
             "slowest": slowest, "latest": latest, "model_skipped": skipped, "model_folder": model_folder,
-            "pending": read_pending(PENDING), "verdict": report.get("verdict"),
-            "frontend_verdict": frontend_report.get("verdict")}
+            "pending": read_pending(PENDING), "verdict": report["verdict"],
+            "frontend_verdict": frontend_report["verdict"]}
 
 
 # Generated document
@@ -476,10 +483,11 @@ def row_words(data, name):
 
 
 def characteristics_lines(data):
-    lines = [f"The values in this table come from {rst(data['name'])}, ``signoff run`` on signoff/link.toml, whose "
-             f"records are in {rst(data['run'])}/link. The run ended SIGNOFF {data['verdict']}. Each value is read from "
-             "the run's values.csv and each status from its report. Min and max are taken over every corner and "
-             "seed that the row names, and typ is the value at tt, or the median where tt has seeds only.", ""]
+    lines = [f"The values in this table come from {rst(data['name'])}, ``signoff run`` on signoff/link.toml, "
+             f"whose records are in {rst(data['run'])}/link. The run ended SIGNOFF {data['verdict']}. Each value is "
+             "read from the run's values.csv and each status from its report. Min and max are taken over every "
+             "corner and seed that the row names, and typ is the value at tt, or the median where tt has seeds only.",
+             ""]
     header = ["parameter (row)", "conditions", "min", "typ", "max", "unit", "limit", "source", "status"]
     rows = []
     for item in data["rows"]:
@@ -514,7 +522,7 @@ def characteristics_lines(data):
 
 def frontend_lines(data):
     checks = data["frontend_checks"]
-    rows = [["drawn area", fmt(data["area"]), "um2", "none", "extracted layout", "reported"]]
+    rows = [["drawn area", fmt(data["area"]), "um2", "none", "drawn layout", "reported"]]
     for item in data["frontend_rows"]:
         row, summary = item["row"], item["summary"]
         rows.append([f"{rst(row['about'].split('.')[0])} (``{row['name']}``)",
@@ -523,10 +531,11 @@ def frontend_lines(data):
                      row["unit"], limit_text(row), item["source"], item["status"]])
     for check in ("drc", "lvs"):
         text = rst("; ".join(entry.get("text", "") for entry in checks[check].get("items", [])))
-        rows.append([check.upper(), text, "", "", "extracted layout",
+        rows.append([check.upper(), text, "", "", "drawn layout",
                      "met" if checks[check]["status"] == "pass" else checks[check]["status"]])
     lines = [f"The drawn front end alone was judged by ``signoff run`` on signoff/frontend.toml in "
-             f"{rst(data['name'])}, whose records are in {rst(data['run'])}/frontend. That run ended SIGNOFF {data['frontend_verdict']}.", ""]
+             f"{rst(data['name'])}, whose records are in {rst(data['run'])}/frontend. That run ended SIGNOFF "
+             f"{data['frontend_verdict']}.", ""]
     return lines + list_table(["item", "value", "unit", "limit", "source", "status"], rows, [30, 30, 6, 10, 12, 8])
 
 

@@ -244,11 +244,11 @@ def test_pending_list_is_read_by_key(tmp_path):
 
 
 def test_missing_model_records_are_reported_not_failed(tmp_path):
-    reason = datasheet.model_records(tmp_path / "model", {})
+    reason = datasheet.model_records(tmp_path / "model")
     assert "no records of the model bench" in reason
     (tmp_path / "model" / "tt").mkdir(parents=True)
     with pytest.raises(DatasheetError, match="wrote no model.dat, transistor.dat"):
-        datasheet.model_records(tmp_path / "model", {})
+        datasheet.model_records(tmp_path / "model")
 
 
 def test_generated_table_names_its_run_and_shows_the_missing_model(tmp_path):
