@@ -177,9 +177,9 @@ The rising code is found from the top bit down:
 #. Ramp the two codes that straddle the target, the code found and the next one up (30 and 31 at the top of the range). Each ramp runs v from -170 mV to +170 mV at 0.1 mV/ns from the low state, and the threshold is the value of v where the latch flips.
 #. Keep the code whose threshold lies nearer +40 mV.
 
-The falling code is then found the same way with the rising code in place, with the target at -40 mV, the far end at +170 mV and the ramps running down. The search takes 10 holds and 4 ramps a part, about 26 us of stimulus.
+The falling code is then found the same way with the rising code in place, with the target at -40 mV, the far end at +170 mV and the ramps running down. The search takes 10 holds and 4 ramps a part, about 26 us of stimulus before the extra step that the falling code needs (see below).
 
-Note that the hold-low gate of the post-amplifier keeps Dout low until the latch first reads low after ready. For the falling code, release pd with v at -170 mV, then move v to +170 mV so that the latch flips high and Dout follows it, and only then start the hold or the ramp. The testbenches set the high state through rst with v at +170 mV and read the latch outputs directly, so this sequence through Dout has not been simulated. For the same reason a tester reads each threshold at the Dout edge, while the testbenches read it when the latch output leaves its held level by 5%. At 0.1 mV/ns each nanosecond between the two adds 0.1 mV to the reading.
+Note that the hold-low gate of the post-amplifier keeps Dout low until the latch first reads low after ready. For the falling code, release pd with v at -170 mV, then move v to +170 mV so that the latch flips high and Dout follows it, and only then start the hold or the ramp. The testbenches set the high state through rst with v at +170 mV and read the latch outputs directly, so this sequence through Dout has not been simulated. A tester also reads each threshold at the Dout edge, while the testbenches read it when the latch output leaves its held level by 5%. At 0.1 mV/ns each nanosecond between the two adds 0.1 mV to the reading.
 
 The codes found at 27 C are judged at every corner. The figure shows the thresholds of every mismatch seed before and after trim.
 
