@@ -17,7 +17,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from measure import MeasureError, waves
+from measure import MeasureError, raw, waves
 from measure.edges import first_crossing
 
 GENERATOR = "scripts/datasheet.py"
@@ -58,12 +58,11 @@ CODE_TOP = 31
 # values.csv and the command logs both print three decimals
 RECORD_TOLERANCE = 0.0015
 
-# Records of the model bench that the comparison figure reads
-# The model bench is not built yet. A run whose model bench writes other files fails here until these names follow it.
+# Records of the model bench that the comparison figure reads: file, Din vector, Dout vector against vss_rx
 MODEL_BENCH = "model"
 MODEL_CORNER = "tt"
-MODEL_WAVES = {"model": "model.dat", "transistors": "transistor.dat"}
-MODEL_VECTORS = ["v(din)", "v(dout)"]
+MODEL_WAVES = {"model": ("model_prbs7.raw", "v(din)", "dout_rx"),
+               "transistors": ("transistors.dat", "v(din)", "v(dout,vss_rx)")}
 
 LINK_WINDOW = (180 * NS, 780 * NS)
 ZOOM = 12 * NS
@@ -386,7 +385,7 @@ def model_records(folder):
     """None where the model's records are in the run, or the reason why the model figure is not drawn."""
     if not folder.is_dir():
         return f"the run holds no records of the model bench ({folder} does not exist)"
-    missing = [name for name in MODEL_WAVES.values() if not (folder / MODEL_CORNER / name).is_file()]
+    missing = [name for name, _, _ in MODEL_WAVES.values() if not (folder / MODEL_CORNER / name).is_file()]
     if missing:
         raise DatasheetError(f"{folder / MODEL_CORNER}: the model bench wrote no {', '.join(missing)}")
     return None
@@ -614,6 +613,14 @@ def read_waves(path, names):
         raise DatasheetError(str(problem)) from None
 
 
+def read_model_waves(path, names):
+    """Text records through measure.waves, the model's binary raw file through measure.raw."""
+    try:
+        return raw.read(path, names) if path.suffix == ".raw" else waves.read(path, names)
+    except MeasureError as problem:
+        raise DatasheetError(str(problem)) from None
+
+
 def nominal(values, row, corner):
     found = [entry.value for entry in values.get(row, []) if entry.corner == corner and entry.sample is None]
     return found[0] if found else None
@@ -832,9 +839,9 @@ def plot_model(data, path):
     grid = figure.add_gridspec(2, 2, height_ratios=[1, 1.1])
     overview = figure.add_subplot(grid[0, :])
     zooms = [figure.add_subplot(grid[1, 0]), figure.add_subplot(grid[1, 1])]
-    for label, name in MODEL_WAVES.items():
-        found = read_waves(data["model_folder"] / MODEL_CORNER / name, MODEL_VECTORS)
-        time, din, dout = found["time"], found["v(din)"], found["v(dout)"]
+    for label, (name, din_vector, dout_vector) in MODEL_WAVES.items():
+        found = read_model_waves(data["model_folder"] / MODEL_CORNER / name, [din_vector, dout_vector])
+        time, din, dout = found["time"], found[din_vector], found[dout_vector]
         colour, style = (RED, "--") if label == "model" else (BLUE, "-")
 
         # Show the first bits, then zoom on the first edge of each sense

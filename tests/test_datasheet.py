@@ -247,7 +247,7 @@ def test_missing_model_records_are_reported_not_failed(tmp_path):
     reason = datasheet.model_records(tmp_path / "model")
     assert "no records of the model bench" in reason
     (tmp_path / "model" / "tt").mkdir(parents=True)
-    with pytest.raises(DatasheetError, match="wrote no model.dat, transistor.dat"):
+    with pytest.raises(DatasheetError, match="wrote no model_prbs7.raw, transistors.dat"):
         datasheet.model_records(tmp_path / "model")
 
 
