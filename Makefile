@@ -18,7 +18,7 @@ link: patterns
 	signoff sim $(CONFIG) link --corner tt --out build/link
 
 # Each block's shortest bench at the crossings of the ranges, written to doc/crossings.rst
-crossings: patterns
+crossings: patterns layout
 	$(PYTHON) scripts/crossings.py
 
 # The link and idle benches with 15 fF more on each latch output than the extraction holds, at the five corners

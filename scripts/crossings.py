@@ -43,7 +43,7 @@ def limits():
 def simulate(corner, benches, out):
     """Figures {bench: {figure: value}} of one corner, and a note for each bench that printed none."""
     folder = out / corner
-    done = subprocess.run(["signoff", "sim", CONFIG, *benches, "-j", "1", "--corner", corner, "--schematic",
+    done = subprocess.run(["signoff", "sim", CONFIG, *benches, "-j", "1", "--corner", corner,
                            "--out", str(folder)], cwd=ROOT, capture_output=True, text=True)
     (out / f"{corner}.log").write_text(done.stdout + done.stderr)
     figures = {bench: {} for bench in benches}
@@ -84,7 +84,8 @@ def table(header, rows):
 def write(results, corners, bounds, path, seconds):
     text = ["Crossings", "=========", "",
             "You generate this file with ``make crossings`` (scripts/crossings.py), so do not edit it by hand. "
-            "Each block's shortest bench runs once, on the schematic, at every crossing of the ranges that the "
+            "Each block's shortest bench runs once, with the front end simulated from its extraction (capacitance "
+            "only) and the other blocks from their schematics, at every crossing of the ranges that the "
             f"sign-off corners leave out. Every result is listed, failures included. The run took "
             f"{seconds / 60:.0f} CPU-minutes.", "",
             "A figure is judged against the rows of the link's configuration that hold it at every corner. "
