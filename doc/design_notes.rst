@@ -259,6 +259,8 @@ The first change stays. Settling the difference mirrors before rst falls needs s
 
 At the nominal codes, seed 6 at ss_cold also gave 2.17 ns of pulse-width distortion with every edge kept. Its thresholds at the nominal codes are +46.9 and -22.6 mV, so the latch flips up 1.5 ns more slowly than down, and the post-amplifier added another 0.45 ns in the same direction on every seed at ss_cold. The output driver's pull-up was a 4 um PMOS behind a 4 um header against a 1.5 um NMOS. The driver and its header are now 8 um, and the NAND that drives them has 2 um pull-downs. Seed 6 then gives 1.80 ns, and the link bench without mismatch 0.29 ns at ss_cold and 0.08 ns at tt (probe runs of the link bench decks with the extracted front end).
 
+The whole CI run of commit 27f2993, with these changes, met every seed row but one: function_seeds lost one bit at ss_cold sample 7, as the probe run had shown. The same run also met threshold_trimmed_corners at every corner (9.53 mV at ss_cold sample 13). At ff_hot sample 11 the search found the same codes as before (9 and 10), but the rising threshold read 1.1 mV higher and the error fell from 10.44 to 9.37 mV. That shift was not traced to one of the three changes.
+
 The trim search runs once a seed
 --------------------------------
 
