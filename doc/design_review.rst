@@ -44,8 +44,8 @@ Each finding of the reviews of the plan is listed with its failing case, its sev
    * - R7
      - medium
      - CI over its time aim, and a deck without a maximum step
-     - short benches, trim by holds, a maximum step in every deck
-     - CI time recorded in the README
+     - short benches, trim by holds, a maximum step in every deck, the model's PRBS-15 record at a 0.3 ns maximum step
+     - CI time and the record's run time (model.record_seconds) in the README
    * - R8
      - low
      - the deep n-well is forward-biased when vss_rx is at -1 V during the vdd_rx ramp
@@ -60,7 +60,7 @@ Each finding of the reviews of the plan is listed with its failing case, its sev
      - low
      - the trimmed threshold drifts over corners, so pulse rules set against 40 mV are wrong
      - pulse rule set against the largest threshold at any corner
-     - ramp bench at every corner with the nominal codes (own row threshold_corners, see S2 and R12); the model's characterisation is not built yet
+     - ramp bench at every corner with the nominal codes (own row threshold_corners, see S2 and R12); the model bench reads both thresholds at each corner for the model (rows model_delay and model_record)
    * - S1
      - medium
      - after a long idle the Bazes self-bias node sits at a point that PRBS-7 never reaches, so the next edge can be late or its pulse short
@@ -105,7 +105,7 @@ Each finding of the reviews of the plan is listed with its failing case, its sev
      - high
      - extraction loads the latch outputs at ss_cold, where the distortion was already 1.89 to 1.94 ns of 2 ns, and dropping all of the front end's wire loads would also drop the routes between blocks and the MIM bottom plate
      - the post-amplifier decides where its x and y outputs cross, which gave at most 0.44 ns on the schematic with 15 fF more on each latch output, before the latch loads became the low-threshold devices of the final threshold circuit; only the loads inside the front end left cells/link.spice, and the routes between blocks and the bottom-plate estimate stay
-     - make loaded (recorded in the design notes, not rerun on the final threshold circuit); rows pulse_width_distortion (1.46 ns) and idle_pulse_width_distortion (1.09 ns) at ss_cold on the extracted front end, in the whole run of the README's Results
+     - make loaded (recorded in the design notes, not rerun on the final threshold circuit); rows pulse_width_distortion and idle_pulse_width_distortion at ss_cold on the extracted front end, in the whole run of the README's Results
    * - R15
      - low
      - the untrimmed mismatch run at ss_cold misses the corner where the pulse is smallest together with the widest threshold and slowest latch
