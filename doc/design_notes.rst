@@ -333,14 +333,6 @@ ff_cold  2.254 / 2.135 ns       2.387 / 2.209 ns       5.90 %       0           
 
 The bench time is the wall time of the whole bench at that corner, measured at tt and ss_cold only. The model's rising delay is the larger everywhere, because the transistors' first rising edge after enable comes about 1 ns early from the reset state (1.67 ns against 2.66 ns at tt in the whole run of the README's Results) and the model does not copy that state. The characterised coupling mismatch is 0.78% at tt and 1.16% at ss_cold, which turns the ground swing into a differential input of tens of microvolts, so the record shows no error at any corner.
 
-The planted fault output_header_long makes the output stage's header 15 um long. Dout then rises through a weak device (output delay 13.4 ns, 10% to 90% edge 12.0 ns and a 1.28 V high level at ss_cold, against 1.39 ns, 0.59 ns and 1.62 V), which the model's RC output cannot follow. The same bench on a patched copy gave the figures below, while the model's PRBS-15 record stayed free of errors.
+The first planted fault made the output stage's header 15 um long. Dout then rose through a weak device (output delay 13.4 ns, 10% to 90% edge 12.0 ns and a 1.28 V high level at ss_cold, against 1.39 ns, 0.59 ns and 1.62 V), which the model's RC output could not follow, and model_delay reached 18.50% at ss_cold, 19.69% at ss_hot and 18.42% at ff_hot (patched copies of commit e52f775). Once the output driver and its header were widened to 8 um (The holding currents settled after rst), the same slip left twice the pull-up and gave only 3.6% to 6.3% at the five corners (`signoff run --only faults`), so it no longer failed a row.
 
-=======  ===========
-corner   model_delay
-=======  ===========
-tt       8.14 %
-ss_cold  18.50 %
-ss_hot   19.69 %
-ff_hot   18.42 %
-ff_cold  5.70 %
-=======  ===========
+The planted fault is now restore_pullup_long. It makes the pull-up of the restoring inverter that drives hi 15 um long instead of 0.15 um. At ss_cold the transistors' mean rising delay becomes 21.7 ns, and the model, characterised with that output delay, gives 35.1% on model_delay and loses 1179 bits of its PRBS-15 record (`signoff sim` of the model bench on a patched copy), so the entry names model_record. Two other slips were tried on patched copies at ss_cold and were followed by the model within 1.6% (the output pull-down 15 um long, the output driver 0.8 um wide), and a driver of the transmitter 0.2 um wide stopped ngspice, which is no catch.

@@ -9,47 +9,9 @@ This hard macro carries a 50 Mb/s NRZ stream from the 1.8 V logic domain into a 
                                                       bias: beta multiplier, start-up, vcm, ready <-- pd
 ```
 
-## Ports
+The datasheet, doc/datasheet.rst, gives the pins, operating conditions, electrical characteristics over the five corners, the trim procedure and the power-up order. The specification asks for no logic, so the project has no logic bench, no OpenROAD flow and no logic fault. The enable gating is static transistor logic inside the bias block and the post-amplifier.
 
-| port | domain | use |
-|---|---|---|
-| din | vdd, vss | data in |
-| dout | vdd_rx, vss_rx | data out, 100 fF |
-| pd | vdd_rx, vss_rx | power-down, active high |
-| trim_rise[4:0], trim_fall[4:0] | vdd_rx, vss_rx | threshold trim codes |
-| vcm | vdd_rx, vss_rx | input common mode from the bias block |
-| vcm_p, vcm_n | vdd_rx, vss_rx | bias ends of the input resistors; join both to vcm in normal use, drive them around vcm to trim |
-| vdd, vss | transmit | 1.62 to 1.98 V, vss is the substrate |
-| vdd_rx, vss_rx | receive | 1.62 to 1.98 V above vss_rx |
-
-The receive supply must be up before the receive ground moves below the substrate, because the deep n-well sits at vdd_rx.
-
-## Layout
-
-The front end is drawn by layout/frontend.tcl in Magic from the kit's device generators, and `make layout` writes build/layout/frontend.gds. `make layout-png` draws doc/frontend_layout.png from it. The coupling and load capacitors sit over the substrate on the left, each pair as two units a side in ABBA order with a ring of dummy units, and the tx_p and tx_n bottom plates face away from the receiver. Every receive device sits in the isolated p-well of the deep n-well on the right, whose n-well ring is tied to vdd_rx and tapped on all four sides. Each net runs in metal 2 from its row to a metal 3 trunk at the left edge of the well, where the ports are labelled.
-
-The rows of the well are placed from the top in this order:
-
-| row | contents |
-|---|---|
-| input resistors | the two 4.5 kOhm bias resistors between dummies |
-| latch loads | diodes, cross-coupled pair and the header in four fingers |
-| input | the input pair nearest the trunks, then the replica pairs of the rising and the falling threshold |
-| switches | steering pairs, reset and power-down devices |
-| tail mirror | the three tail units and the reference, with a replica tail at each end |
-| replica loads | code current mirrors, replica headers, loads and copies of both DACs |
-| difference mirrors | fold, turn and difference mirrors and the three hold units of both DACs |
-| R_T | four core resistor units per DAC, centred on vcm |
-| DAC switches | the five binary-weighted switches of each DAC |
-| DAC units | five rows of units spread around the 28 reference units |
-
-Device sizes are set at the top of the script and must follow cells/frontend.spice, cells/preamp.spice and cells/trimdac.spice. Keep out_p and out_n on the tracks nearest their rows and their devices near the trunks, because their wiring sets the pulse-width distortion at ss_cold.
-
-![Front end layout](doc/frontend_layout.png)
-
-`signoff run signoff/frontend.toml` judges the drawn block alone: both DRC decks, LVS against cells/frontend.spice, the input pulse row at tt, ss_cold and ff_hot, and the planted layout fault. Every bench of signoff/link.toml simulates the front end from its extraction.
-
-The drawn front end covers 84,339 um2 (frontend.area_um2 of `signoff run signoff/frontend.toml`), and that run passes both DRC decks, LVS, the input pulse row (649 mV at ss_cold, extracted) and the planted fault, which LVS catches. out_p carries 24.8 fF of drawn wiring and out_n 29.7 fF. The Results section below gives every row with the front end simulated from this extraction.
+The project is judged by the sign-off command `signoff`, which it needs beside ngspice, Magic, Netgen, OpenVAF and the SKY130 kit. Only the last line SIGNOFF PASS means signed off. SIGNOFF OPEN means that every check that failed is on the pending list, signoff/pending, where each row gives its figure and reason.
 
 ## Results
 
@@ -92,6 +54,48 @@ Every transistor figure below comes from `signoff run signoff/link.toml`, the wh
 The seed rows run at the nominal codes, before trim. The locked threshold_trimmed row names no corners, so signoff runs its 20 seeds at tt alone. The own row threshold_trimmed_corners holds the same figure at the other four corners.
 
 signoff labels every value of its table "on the schematic", even where the deck simulated the front end's extraction. The notes of the same run list the blocks simulated from their schematics (the transmitter, the post-amplifier and the bias block), and the front end is not among them.
+
+## Ports
+
+| port | domain | use |
+|---|---|---|
+| din | vdd, vss | data in |
+| dout | vdd_rx, vss_rx | data out, 100 fF |
+| pd | vdd_rx, vss_rx | power-down, active high |
+| trim_rise[4:0], trim_fall[4:0] | vdd_rx, vss_rx | threshold trim codes |
+| vcm | vdd_rx, vss_rx | input common mode from the bias block |
+| vcm_p, vcm_n | vdd_rx, vss_rx | bias ends of the input resistors; join both to vcm in normal use, drive them around vcm to trim |
+| vdd, vss | transmit | 1.62 to 1.98 V, vss is the substrate |
+| vdd_rx, vss_rx | receive | 1.62 to 1.98 V above vss_rx |
+
+The receive supply must be up before the receive ground moves below the substrate, because the deep n-well sits at vdd_rx.
+
+## Layout
+
+The front end is drawn by layout/frontend.tcl in Magic from the kit's device generators, and `make layout` writes build/layout/frontend.gds. `make layout-png` draws doc/frontend_layout.png from it. The coupling and load capacitors sit over the substrate on the left, each pair as two units a side in ABBA order with a ring of dummy units, and the tx_p and tx_n bottom plates face away from the receiver. Every receive device sits in the isolated p-well of the deep n-well on the right, whose n-well ring is tied to vdd_rx and tapped on all four sides. Each net runs in metal 2 from its row to a metal 3 trunk at the left edge of the well, where the ports are labelled.
+
+The rows of the well are placed from the top in this order:
+
+| row | contents |
+|---|---|
+| input resistors | the two 4.5 kOhm bias resistors between dummies |
+| latch loads | diodes, cross-coupled pair and the header in four fingers |
+| input | the input pair nearest the trunks, then the replica pairs of the rising and the falling threshold |
+| switches | steering pairs, reset and power-down devices |
+| tail mirror | the three tail units and the reference, with a replica tail at each end |
+| replica loads | code current mirrors, replica headers, loads and copies of both DACs |
+| difference mirrors | fold, turn and difference mirrors and the three hold units of both DACs |
+| R_T | four core resistor units per DAC, centred on vcm |
+| DAC switches | the five binary-weighted switches of each DAC |
+| DAC units | five rows of units spread around the 28 reference units |
+
+Device sizes are set at the top of the script and must follow cells/frontend.spice, cells/preamp.spice and cells/trimdac.spice. Keep out_p and out_n on the tracks nearest their rows and their devices near the trunks, because their wiring sets the pulse-width distortion at ss_cold.
+
+![Front end layout](doc/frontend_layout.png)
+
+`signoff run signoff/frontend.toml` judges the drawn block alone: both DRC decks, LVS against cells/frontend.spice, the input pulse row at tt, ss_cold and ff_hot, and the planted layout fault. Every bench of signoff/link.toml simulates the front end from its extraction.
+
+The drawn front end covers 84,339 um2 (frontend.area_um2 of `signoff run signoff/frontend.toml`), and that run passes both DRC decks, LVS, the input pulse row (649 mV at ss_cold, extracted) and the planted fault, which LVS catches. out_p carries 24.8 fF of drawn wiring and out_n 29.7 fF. The Results section gives every row with the front end simulated from this extraction.
 
 ## Benches
 
