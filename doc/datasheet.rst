@@ -114,7 +114,7 @@ Each supply can lie anywhere from 1.62 to 1.98 V, independently of the other, ov
      - 1.98 V
      - low
 
-The crossings of the ranges that these corners leave out (crossed supplies, skewed processes, low supply with fast devices and hot) were run once on the schematic of an earlier threshold circuit, as the document Crossings records. The threshold error at the nominal codes was over 10 mV at most of them, and they have not been run again on the present circuit.
+The crossings of the ranges that these corners leave out (crossed supplies, skewed processes, low supply with fast devices and hot, slow and cold with low passives) were run once with ``make crossings`` on the present circuit, with the front end from its extraction, as the document Crossings records. Each block's shortest bench met its rows at every crossing, and the largest threshold error at the nominal codes was 8.5 mV (fs, 125 C, 1.62 V). They bound no row of this datasheet's table.
 
 Electrical characteristics
 --------------------------
@@ -156,7 +156,7 @@ Power-up order of the deep n-well
 
 The deep n-well is tied to vdd_rx, and its junction to the substrate is reverse-biased only while vdd_rx lies above vss. While the receive ground sits 1 V below the substrate, a receive supply below about 1 V puts vdd_rx below vss and forward-biases that junction, which then injects current into the substrate beside the transmitter. You must therefore bring the receive supply up before the receive ground moves below the substrate. Once vdd_rx is at least 1.62 V above vss_rx, the well stays at least 0.62 V above the substrate over the whole swing of vss_rx. When you power down, bring vss_rx back to vss or above before you remove the receive supply.
 
-The case was run once outside sign-off, with vss_rx held at -1 V and both receive rails fed through 10 Ohm while vdd_rx ramped over 10 us (document Crossings, section Receive ground low at power-up, on the schematic of an earlier threshold circuit). The substrate current peaked at about 33 mA, and Dout stayed low. That run bounds no row, and it has not been repeated on the present circuit.
+The case was run once outside sign-off, with vss_rx held at -1 V and both receive rails fed through 10 Ohm while vdd_rx ramped over 10 us (document Crossings, section Receive ground low at power-up, present circuit with the front end extracted). The substrate current peaked at about 33 mA, and Dout stayed below 6 mV. That run bounds no row.
 
 Trim
 ----
