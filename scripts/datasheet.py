@@ -55,6 +55,9 @@ TRIM_KEYS = ["rise_code", "fall_code", "rise_mv", "fall_mv", "error_mv", "untrim
              "untrimmed_error_mv"]
 CODE_TOP = 31
 
+# Folder in which measure.trim keeps the searches that it shares between the corners of a run
+SHARED_SEARCHES = "searches"
+
 # values.csv and the command logs both print three decimals
 RECORD_TOLERANCE = 0.0015
 
@@ -165,6 +168,9 @@ def read_trim(folder, corners):
         raise DatasheetError(f"{folder}: no records of the trim bench")
     found = {}
     for sample in sorted(folder.iterdir()):
+        # Skip the searches that measure.trim shares between the corners of a run
+        if sample.name == SHARED_SEARCHES:
+            continue
         match = re.fullmatch(r"(\w+?)_sample_(\d+)", sample.name)
         if not sample.is_dir() or not match or match[1] not in corners:
             raise DatasheetError(f"{sample}: not a sample folder of a known corner")
