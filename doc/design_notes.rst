@@ -331,7 +331,7 @@ ff_hot   1.476 / 1.280 ns       1.575 / 1.331 ns       6.65 %       0           
 ff_cold  2.254 / 2.135 ns       2.387 / 2.209 ns       5.90 %       0             27.9
 =======  =====================  =====================  ===========  ============  ===========  ===========
 
-The bench time is the wall time of the whole bench at that corner, measured at tt and ss_cold only. The model's rising delay is the larger everywhere, because the transistors' first rising edge after enable comes about 1 ns early from the reset state (1.67 ns against 2.66 ns at tt in the whole run of the README's Results) and the model does not copy that state. The characterised coupling mismatch is 0.78% at tt and 1.16% at ss_cold, which turns the ground swing into a differential input of tens of microvolts, so the record shows no error at any corner.
+The whole CI run of commit 01ea377, after the output driver was widened, gave model_delay of 3.19% at tt, 0.93% at ss_cold, 1.03% at ss_hot, 3.05% at ff_hot and 2.78% at ff_cold, no error in any PRBS-15 record, and 21.0 to 22.1 s of CPU for each record (model against the transistors with the front end extracted). The table above is from the earlier runs. The bench time is the wall time of the whole bench at that corner, measured at tt and ss_cold only. The model's rising delay is the larger everywhere, because the transistors' first rising edge after enable comes about 1 ns early from the reset state (1.67 ns against 2.66 ns at tt in the whole run of the README's Results) and the model does not copy that state. The characterised coupling mismatch is 0.78% at tt and 1.16% at ss_cold, which turns the ground swing into a differential input of tens of microvolts, so the record shows no error at any corner.
 
 The first planted fault made the output stage's header 15 um long. Dout then rose through a weak device (output delay 13.4 ns, 10% to 90% edge 12.0 ns and a 1.28 V high level at ss_cold, against 1.39 ns, 0.59 ns and 1.62 V), which the model's RC output could not follow, and model_delay reached 18.50% at ss_cold, 19.69% at ss_hot and 18.42% at ff_hot (patched copies of commit e52f775). Once the output driver and its header were widened to 8 um (The holding currents settled after rst), the same slip left twice the pull-up and gave only 3.6% to 6.3% at the five corners (`signoff run --only faults`), so it no longer failed a row.
 
