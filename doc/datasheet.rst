@@ -125,7 +125,7 @@ Every value below except the model's comes from transistor-level simulation in n
    :start-after: .. datasheet-part: characteristics
    :end-before: .. datasheet-end: characteristics
 
-The supply current is measured at tt only. The Bazes post-amplifier draws more current at the fast corners and 1.98 V, and no run has measured the current there yet.
+The specification sets the supply current at tt, where the table gives it. The Bazes post-amplifier and the bias draw more at the fast corners and 1.98 V. The supply bench run once at the other corners with ``signoff sim`` on the circuit of commit 01ea377 (front end extracted) gave 162.2 uA at ss_cold, 235.1 uA at ss_hot, 469.2 uA at ff_hot and 396.7 uA at ff_cold. No row bounds these figures.
 
 Timing
 ~~~~~~
