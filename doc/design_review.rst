@@ -1,7 +1,7 @@
 Design review
 =============
 
-Each finding of the reviews of the plan is listed with its failing case, its severity, the fix and the test or run that covers it. R1 to R10 come from the first review, S1 to S5 from a second reading of the plan, and R11 to R15 from the review of the revised plan, which draws the front end and holds the trimmed threshold at every corner. Where the test or run belongs to a part not built yet, the row says so, and the part is on the pending list (signoff/pending).
+Each finding of the reviews of the plan is listed with its failing case, its severity, the fix and the test or run that covers it. R1 to R10 come from the first review, S1 to S5 from a second reading of the plan, and R11 to R15 from the review of the revised plan, which draws the front end and holds the trimmed threshold at every corner. Every test and run named below is built, and each runs in the whole CI run of the README's Results unless the row names a script outside CI.
 
 .. list-table::
    :header-rows: 1
