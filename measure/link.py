@@ -19,27 +19,29 @@ def match(din_edges, dout_edges, limit):
     return np.array(pairs).reshape(-1, 2)
 
 
-def figures(time, din, dout, din_level, dout_level, start, bit, bits):
-    """errors, delay and pwd (seconds) of a run of bits that begins at start."""
+def paired(time, din, dout, din_level, dout_level, start, bit, bits):
+    """Din and Dout edges (times, senses) of a run of bits that begins at start, and the pairs that match them."""
     stop = start + bits * bit
     if time[-1] < stop + bit:
         raise MeasureError("the record ends before the last bit has been answered")
-
-    din_level = np.broadcast_to(np.asarray(din_level, float), np.shape(time))
-    dout_level = np.broadcast_to(np.asarray(dout_level, float), np.shape(time))
-
-    # Find edges in the data window
     din_times, din_sense = crossings(time, din, din_level)
     dout_times, dout_sense = crossings(time, dout, dout_level)
     keep = (din_times > start - bit / 2) & (din_times < stop + bit / 2)
     din_edges = din_times[keep], din_sense[keep]
     keep = (dout_times > start - bit / 2) & (dout_times < stop + bit)
     dout_edges = dout_times[keep], dout_sense[keep]
+    return din_edges, dout_edges, match(din_edges, dout_edges, 2 * bit)
+
+
+def figures(time, din, dout, din_level, dout_level, start, bit, bits):
+    """errors, delay and pwd (seconds) of a run of bits that begins at start."""
+    din_level = np.broadcast_to(np.asarray(din_level, float), np.shape(time))
+    dout_level = np.broadcast_to(np.asarray(dout_level, float), np.shape(time))
+
+    # Find and pair the edges in the data window, and take their delays
+    din_edges, dout_edges, pairs = paired(time, din, dout, din_level, dout_level, start, bit, bits)
     if not len(din_edges[0]):
         raise MeasureError("Din has no edge in the data window")
-
-    # Pair the edges and take their delays
-    pairs = match(din_edges, dout_edges, 2 * bit)
     if not len(pairs):
         raise MeasureError("no Dout edge answers a Din edge")
     delays = pairs[:, 1] - pairs[:, 0]

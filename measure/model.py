@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import MeasureError, characterise, link, prbs, raw, waves
+from . import MeasureError, measured, characterise, link, prbs, raw, waves
 from .edges import crossings
 from .phase import PINS
 from .trim import NOMINAL, check_output, compose, deck_head, sample, setting
@@ -151,15 +151,7 @@ def din_edges(time, din, level, since, until):
 
 def mean_delays(time, din, dout, din_level, dout_level, start, bits, bit=BIT):
     """Mean Din to Dout delay of the rising and of the falling edges, paired as the link figures pair them."""
-    stop = start + bits * bit
-    if time[-1] < stop + bit:
-        raise MeasureError("the record ends before the last bit has been answered")
-    din_times, din_sense = crossings(time, din, din_level)
-    dout_times, dout_sense = crossings(time, dout, dout_level)
-    keep = (din_times > start - bit / 2) & (din_times < stop + bit / 2)
-    din_times, din_sense = din_times[keep], din_sense[keep]
-    keep = (dout_times > start - bit / 2) & (dout_times < stop + bit)
-    pairs = link.match((din_times, din_sense), (dout_times[keep], dout_sense[keep]), 2 * bit)
+    (din_times, din_sense), _, pairs = link.paired(time, din, dout, din_level, dout_level, start, bit, bits)
     sense = dict(zip(din_times, din_sense))
     means = {}
     for direction, name in ((1, "rise"), (-1, "fall")):
@@ -280,11 +272,7 @@ def measure():
 
 
 def main():
-    try:
-        figures = measure()
-    except MeasureError as problem:
-        print(f"Error: {problem}", file=sys.stderr)
-        sys.exit(1)
+    figures = measured(measure)
     for name, value in figures.items():
         print(f"{name} = {value:.4f}" if isinstance(value, float) else f"{name} = {value}")
 

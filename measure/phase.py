@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import MeasureError, enable, waves
+from . import MeasureError, measured, enable, waves
 from .edges import first_crossing
 from .trim import check_output, deck_head, setting
 
@@ -139,11 +139,7 @@ def measure():
 
 
 def main():
-    try:
-        results = measure()
-    except MeasureError as problem:
-        print(f"Error: {problem}", file=sys.stderr)
-        sys.exit(1)
+    results = measured(measure)
     first_edge, early_high = worst(results)
     print(f"first_edge_ns = {first_edge / NS:.3f}")
     print(f"early_high_ns = {early_high / NS:.3f}")

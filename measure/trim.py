@@ -11,7 +11,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import MeasureError, ramp, waves
+from . import MeasureError, measured, ramp, waves
 
 NS = 1e-9
 MV = 1e-3
@@ -47,6 +47,7 @@ KIT_FILES = [
     (re.compile(r"(/rescap/)res_\w+?__cap_\w+?(__lin)?(\.spice)"), r"\g<1>res_typical__cap_typical\g<2>\g<3>"),
 ]
 SUPPLY_PARAMETERS = ("vdd", "vdd_rx")
+SHARED_SEARCHES = "searches"
 
 
 def search(flips, bits=BITS):
@@ -344,7 +345,7 @@ def measure():
     except OSError as problem:
         raise MeasureError(f"the netlist can't be read: {problem}") from None
     key = search_key(moved, fixture, link, cells)
-    figures, codes, kept = shared(folder.parent / "searches" / f"{key}.json", search_codes)
+    figures, codes, kept = shared(folder.parent / SHARED_SEARCHES / f"{key}.json", search_codes)
     if kept:
         print(f"search at 27 C, typical process, {TYPICAL_SUPPLY:g} V: taken from this seed's search at another "
               f"corner, codes {codes['rise']} {codes['fall']}", file=sys.stderr)
@@ -367,11 +368,7 @@ def measure():
 
 
 def main():
-    try:
-        figures = measure()
-    except MeasureError as problem:
-        print(f"Error: {problem}", file=sys.stderr)
-        sys.exit(1)
+    figures = measured(measure)
     for edge in EDGES:
         print(f"{edge}_code = {figures[edge + '_code']}")
     for name in ("typical_rise_mv", "typical_fall_mv", "rise_mv", "fall_mv", "error_mv", "untrimmed_rise_mv",

@@ -17,7 +17,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from measure import MeasureError, raw, waves
+from measure import MeasureError, raw, trim, waves
 from measure.edges import first_crossing
 
 GENERATOR = "scripts/datasheet.py"
@@ -54,9 +54,6 @@ NAMES = {"frontend": "the front end", "tx": "the transmitter", "postamp": "the p
 TRIM_KEYS = ["rise_code", "fall_code", "rise_mv", "fall_mv", "error_mv", "untrimmed_rise_mv", "untrimmed_fall_mv",
              "untrimmed_error_mv"]
 CODE_TOP = 31
-
-# Folder in which measure.trim keeps the searches that it shares between the corners of a run
-SHARED_SEARCHES = "searches"
 
 # values.csv and the command logs both print three decimals
 RECORD_TOLERANCE = 0.0015
@@ -169,7 +166,7 @@ def read_trim(folder, corners):
     found = {}
     for sample in sorted(folder.iterdir()):
         # Skip the searches that measure.trim shares between the corners of a run
-        if sample.name == SHARED_SEARCHES:
+        if sample.name == trim.SHARED_SEARCHES:
             continue
         match = re.fullmatch(r"(\w+?)_sample_(\d+)", sample.name)
         if not sample.is_dir() or not match or match[1] not in corners:
