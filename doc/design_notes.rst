@@ -336,3 +336,8 @@ The whole CI run of commit 01ea377, after the output driver was widened, gave mo
 The first planted fault made the output stage's header 15 um long. Dout then rose through a weak device (output delay 13.4 ns, 10% to 90% edge 12.0 ns and a 1.28 V high level at ss_cold, against 1.39 ns, 0.59 ns and 1.62 V), which the model's RC output could not follow, and model_delay reached 18.50% at ss_cold, 19.69% at ss_hot and 18.42% at ff_hot (patched copies of commit e52f775). Once the output driver and its header were widened to 8 um (The holding currents settled after rst), the same slip left twice the pull-up and gave only 3.6% to 6.3% at the five corners (`signoff run --only faults`), so it no longer failed a row.
 
 The planted fault is now restore_pullup_long. It makes the pull-up of the restoring inverter that drives hi 15 um long instead of 0.15 um. At ss_cold the transistors' mean rising delay becomes 21.7 ns, and the model, characterised with that output delay, gives 35.1% on model_delay and loses 1179 bits of its PRBS-15 record (`signoff sim` of the model bench on a patched copy), so the entry names model_record. Two other slips were tried on patched copies at ss_cold and were followed by the model within 1.6% (the output pull-down 15 um long, the output driver 0.8 um wide), and a driver of the transmitter 0.2 um wide stopped ngspice, which is no catch.
+
+The datasheet generator stopped at the trim bench's shared searches
+-------------------------------------------------------------------
+
+The first `make datasheet` on a run with the shared trim searches failed, because scripts/datasheet.py took every folder of the trim bench for a sample and the searches folder is none. It now skips that one folder by the name that measure/trim.py gives it, and any other unknown folder still fails.
