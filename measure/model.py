@@ -9,8 +9,9 @@ import numpy as np
 
 from . import MeasureError, measured, characterise, link, prbs, raw, waves
 from .edges import crossings
-from .phase import PINS
-from .trim import NOMINAL, check_output, compose, deck_head, sample, setting
+from .decks import NOMINAL, check_output, deck_head, setting
+from .phase import pin_levels
+from .trim import Bench, Simulator, compose
 
 NS = 1e-9
 US = 1e-6
@@ -71,8 +72,8 @@ def transistor_fixture(bits, stop, data, written):
              "vlow low vss_rx 0", "vhigh high vss_rx {vdd_rx}",
              f"venable enable vss_rx pwl(0 {{vdd_rx}} {RELEASE:.6g} {{vdd_rx}} {RELEASE + EDGE:.6g} 0)",
              "rpd pd enable 1k"]
-    lines += [f"r{pin} {pin} {level} 1k" for pin, level in PINS.items()]
-    lines += ["xlink din dout pd " + " ".join(PINS) + " vcm vcm vcm vdd 0 vdd_rx vss_rx link",
+    lines += [f"r{pin} {pin} {level} 1k" for pin, level in pin_levels().items()]
+    lines += ["xlink din dout pd " + " ".join(pin_levels()) + " vcm vcm vcm vdd 0 vdd_rx vss_rx link",
               "cload dout vss_rx 100f",
               f".tran 20p {stop:.6g} 0 {TRANSISTOR_STEP:.6g}", ".save " + " ".join(SAVED),
               ".control", "set wr_singlescale", "set wr_vecnames", "run", f"wrdata {data} " + " ".join(written),
@@ -171,7 +172,7 @@ def thresholds(folder, header, netlist, vdd_rx, corner):
     """Rising and falling thresholds from slow ramps at the nominal codes, as the ramp bench reads them."""
     (folder / "ramp.sp").write_text(compose(RAMP.read_text(), LINK.read_text(), header, netlist,
                                             f"* Threshold ramps at {corner}"))
-    bench = sample("ramp.sp", folder, vdd_rx, "ramp.log")
+    bench = Bench(Simulator("ramp.sp", folder, "ramp.log"), vdd_rx)
     try:
         codes = {"rise": NOMINAL, "fall": NOMINAL}
         return bench.sweep("rise", codes), bench.sweep("fall", codes)

@@ -1,15 +1,11 @@
 """Enable with Din rising just before the release of rst."""
 
-import os
-import subprocess
+import argparse
 import sys
 from pathlib import Path
 
-import numpy as np
-
-from . import MeasureError, measured, enable, waves
+from . import MeasureError, decks, enable, measured, waves
 from .edges import first_crossing
-from .trim import check_output, deck_head, setting
 
 NS = 1e-9
 
@@ -22,25 +18,33 @@ AFTER_RST = 150 * NS
 STEP = 0.1 * NS
 EDGE = 0.1 * NS
 
-ROOT = Path(__file__).resolve().parent.parent
-LINK = ROOT / "cells" / "link.spice"
-PINS = {"r4": "low", "r3": "high", "r2": "low", "r1": "high", "r0": "low",
-        "f4": "low", "f3": "high", "f2": "low", "f1": "high", "f0": "low"}
+LINK = decks.LINK
+DATA = "phase.dat"
 
 
-def fixture(copies, stop):
+def pin_levels(codes=(decks.NOMINAL, decks.NOMINAL)):
+    """{pin: 'low' or 'high'} of the rising and falling codes, most significant bit first."""
+    found = {}
+    for edge, code in zip("rf", codes):
+        for bit, level in zip(range(decks.BITS - 1, -1, -1), decks.levels(code)):
+            found[f"{edge}{bit}"] = "high" if level else "low"
+    return found
+
+
+def fixture(copies, stop, codes=(decks.NOMINAL, decks.NOMINAL)):
     """Supplies, pd, trim pins and one link, Din buffer and Dout load for each {copy: Din PWL points}."""
+    pins = pin_levels(codes)
     lines = ["vvdd vdd 0 {vdd}", "vvss_rx vss_rx 0 0", "vvdd_rx vdd_rx vss_rx {vdd_rx}", "vbuffer vbuf 0 {vdd}",
              "vlow low vss_rx 0", "vhigh high vss_rx {vdd_rx}",
              f"venable enable vss_rx pwl(0 {{vdd_rx}} {RELEASE:.6g} {{vdd_rx}} {RELEASE + EDGE:.6g} 0)",
              "rpd pd enable 1k"]
-    lines += [f"r{pin} {pin} {level} 1k" for pin, level in PINS.items()]
+    lines += [f"r{pin} {pin} {level} 1k" for pin, level in pins.items()]
     saved = ["v(pd)", "v(vdd)", "v(vdd_rx)"]
     for copy, points in copies.items():
         pattern = " ".join(f"{time:.6g} {value}" for time, value in points)
         lines += [f"vpattern{copy} pattern{copy} 0 pwl({pattern})",
                   f"xbuf{copy} pattern{copy} 0 0 vbuf vbuf din{copy} sky130_fd_sc_hd__buf_2",
-                  f"xlink{copy} din{copy} dout{copy} pd " + " ".join(PINS) + f" vcm{copy} vcm{copy} vcm{copy}"
+                  f"xlink{copy} din{copy} dout{copy} pd " + " ".join(pins) + f" vcm{copy} vcm{copy} vcm{copy}"
                   " vdd 0 vdd_rx vss_rx link",
                   f"cload{copy} dout{copy} vss_rx 100f"]
         saved += [f"v(din{copy})", f"v(dout{copy})", f"v(xlink{copy}.rst)"]
@@ -49,10 +53,10 @@ def fixture(copies, stop):
     return lines, saved
 
 
-def compose(title, header, netlist, copies, stop, link_text):
+def compose(title, header, netlist, copies, stop, link_text, codes=(decks.NOMINAL, decks.NOMINAL)):
     """A deck of the link on signoff's models and cells, around the fixture."""
-    lines = deck_head(title, header, netlist, link_text)
-    body, saved = fixture(copies, stop)
+    lines = decks.deck_head(title, header, netlist, link_text)
+    body, saved = fixture(copies, stop, codes)
     return "\n".join(lines + body + [".end", ""]), saved
 
 
@@ -68,18 +72,7 @@ def pattern(edge, stop, bit=BIT):
 
 def run(folder, name, deck):
     """Run ngspice on a deck in folder and fail on any reported error."""
-    (folder / f"{name}.sp").write_text(deck)
-    (folder / "phase.dat").unlink(missing_ok=True)
-    try:
-        done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True,
-                              timeout=1800)
-    except (OSError, subprocess.TimeoutExpired) as problem:
-        raise MeasureError(f"ngspice does not finish: {problem}") from None
-    (folder / f"{name}.log").write_text(done.stdout + done.stderr)
-    check_output((done.stdout + done.stderr).splitlines())
-    if done.returncode:
-        raise MeasureError(f"ngspice exits with {done.returncode}")
-    return folder / "phase.dat"
+    return decks.batch(folder, name, deck, DATA)
 
 
 def rst_release(found, copy):
@@ -106,40 +99,45 @@ def worst(results):
     return max(result["first_edge"] for result in results), max(result["early_high"] for result in results)
 
 
-def measure():
-    folder = Path(setting("SIGNOFF_DIR"))
-    header, netlist = setting("SIGNOFF_HEADER"), setting("SIGNOFF_NETLIST")
-    corner = setting("SIGNOFF_CORNER")
+def measure(codes=(decks.NOMINAL, decks.NOMINAL)):
+    folder = Path(decks.setting("SIGNOFF_DIR"))
+    header, netlist = decks.setting("SIGNOFF_HEADER"), decks.setting("SIGNOFF_NETLIST")
+    corner = decks.setting("SIGNOFF_CORNER")
     link_text = LINK.read_text()
+    label = f"{corner}, codes {codes[0]} {codes[1]}"
 
     # Find the release of rst, and the Din buffer's delay from a pulse sent during power-down
     probe = [(0, "0"), (PROBE, "0"), (PROBE + EDGE, "{vdd}"), (2 * PROBE, "{vdd}"), (2 * PROBE + EDGE, "0")]
-    deck, saved = compose(f"* Release of rst at {corner}", header, netlist, {1: probe}, RELEASE + SETTLE_LIMIT,
-                          link_text)
-    found = waves.read(run(folder, "release", deck), saved)
+    deck, saved = compose(f"* Release of rst at {label}", header, netlist, {1: probe}, RELEASE + SETTLE_LIMIT,
+                          link_text, codes)
+    found = waves.read(run(folder, f"release_{codes[0]}_{codes[1]}", deck), saved)
     rst = rst_release(found, 1)
     buffer = first_crossing(found["time"], found["v(din1)"], found["v(vdd)"] / 2, 1) - PROBE - EDGE / 2
-    print(f"enable_phase: rst released {(rst - RELEASE) / NS:.2f} ns after pd, Din buffer {buffer / NS:.3f} ns",
-          file=sys.stderr)
+    print(f"enable_phase: codes {codes[0]} {codes[1]}: rst released {(rst - RELEASE) / NS:.2f} ns after pd, "
+          f"Din buffer {buffer / NS:.3f} ns", file=sys.stderr)
 
     # Raise Din at each phase before that release, then send 1010
     stop = rst + AFTER_RST
     copies = {copy: pattern(rst - phase * NS - EDGE / 2 - buffer, stop) for copy, phase in enumerate(PHASES, 1)}
-    deck, saved = compose(f"* Din phases before the release of rst at {corner}", header, netlist, copies, stop,
-                          link_text)
-    found = waves.read(run(folder, "phases", deck), saved)
+    deck, saved = compose(f"* Din phases before the release of rst at {label}", header, netlist, copies, stop,
+                          link_text, codes)
+    found = waves.read(run(folder, f"phases_{codes[0]}_{codes[1]}", deck), saved)
     released = first_crossing(found["time"], found["v(pd)"], found["v(vdd_rx)"] / 2, -1)
     results = judge(found, PHASES, released)
     for result in results:
         if result["phase"] <= 0:
             raise MeasureError(f"Din rose {-result['phase'] / NS:.2f} ns after the release of rst")
-        print(f"enable_phase: Din {result['phase'] / NS:5.2f} ns before rst: first edge "
+        print(f"enable_phase: codes {codes[0]} {codes[1]}: Din {result['phase'] / NS:5.2f} ns before rst: first edge "
               f"{result['first_edge'] / NS:.2f} ns, early high {result['early_high'] / NS:.2f} ns", file=sys.stderr)
     return results
 
 
-def main():
-    results = measured(measure)
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m measure.phase")
+    parser.add_argument("--codes", nargs="+", default=[f"{decks.NOMINAL},{decks.NOMINAL}"],
+                        help="rising and falling codes as R,F")
+    args = parser.parse_args(argv)
+    results = measured(lambda: [result for text in args.codes for result in measure(decks.parse_codes(text))])
     first_edge, early_high = worst(results)
     print(f"first_edge_ns = {first_edge / NS:.3f}")
     print(f"early_high_ns = {early_high / NS:.3f}")
