@@ -48,23 +48,33 @@ def check_state(found, when, sense):
         raise MeasureError(f"the latch is not in the {state} state at {when / NS:.0f} ns")
 
 
-def read(path, sense):
-    """Threshold from one ramp record; sense is +1 for the rising ramp and -1 for the falling one."""
-    found = waves.read(path, VECTORS)
-    check_state(found, START, sense)
+def read_found(found, sense, start=START, stop=STOP, begin=None, end=None):
+    """Threshold of one ramp from start to stop, which sweeps the preamp input from begin to end."""
+    begin = -sense * SWEEP if begin is None else begin
+    end = sense * SWEEP if end is None else end
+    check_state(found, start, sense)
 
     # Check that the sweep reached the preamp inputs
     time, vin = found["time"], found[INPUT]
-    for when, level in ((START, -sense * SWEEP), (STOP, sense * SWEEP)):
+    for when, level in ((start, begin), (stop, end)):
         if not time[0] <= when <= time[-1]:
-            raise MeasureError(f"{path}: the record ends before the ramp does")
+            raise MeasureError("the record ends before the ramp does")
         if abs(np.interp(when, time, vin) - level) > SETTLED:
-            raise MeasureError(f"{path}: the input is not at {level / MV:+.0f} mV at {when / NS:.0f} ns")
+            raise MeasureError(f"the input is not at {level / MV:+.0f} mV at {when / NS:.0f} ns")
 
-    value = threshold.read(time, vin, found[OUTPUT], START, STOP)
-    if np.sign(np.interp(STOP, time, found[OUTPUT])) != sense:
-        raise MeasureError(f"{path}: the latch ended the ramp in the wrong state")
+    value = threshold.read(time, vin, found[OUTPUT], start, stop)
+    if np.sign(np.interp(stop, time, found[OUTPUT])) != sense:
+        raise MeasureError("the latch ended the ramp in the wrong state")
     return value
+
+
+def read(path, sense):
+    """Threshold from one ramp record; sense is +1 for the rising ramp and -1 for the falling one."""
+    found = waves.read(path, VECTORS)
+    try:
+        return read_found(found, sense)
+    except MeasureError as problem:
+        raise MeasureError(f"{path}: {problem}") from None
 
 
 def main():

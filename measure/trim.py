@@ -1,8 +1,5 @@
-"""Trim search of the latch thresholds."""
+"""Trim of the latch thresholds from the pins."""
 
-import fcntl
-import hashlib
-import json
 import os
 import re
 import subprocess
@@ -12,27 +9,47 @@ from pathlib import Path
 import numpy as np
 
 from . import MeasureError, measured, ramp, waves
+from .decks import BITS, NOMINAL, check_output, deck_head, levels, setting
 
 NS = 1e-9
 MV = 1e-3
 
-BITS = 5
 TOP = 2**BITS - 1
-NOMINAL = 10
-
-HOLD_EDGE = 100 * NS
-HOLD_STOP = ramp.START + HOLD_EDGE + 300 * NS
-STEP = 5 * NS
-TAIL = 10 * NS
+LSB = 4 * MV
+TARGET = ramp.TARGET
+CHOICE = TARGET - LSB / 2
 
 ROOT = Path(__file__).resolve().parent.parent
 FIXTURE = ROOT / "benches" / "ramp.sp"
 LINK = ROOT / "cells" / "link.spice"
 DATA = "trim.dat"
 MARK = "trim-search-ready"
-FAILURE = re.compile(r"\berror\b|abort|timestep too small|not parsed", re.IGNORECASE)
+FIGURE = re.compile(r"^tester_(\w+)\s*=\s*(\S+)\s*$")
 
 EDGES = {"rise": +1, "fall": -1}
+
+# Tester's procedure from the pins
+PD_RELEASE = 20 * NS
+METER_AT = 400 * NS
+PRESET = 150 * NS
+RESTART = 100 * NS
+HOLD = 400 * NS
+EXTRA = 100 * NS
+SEARCH_STEP = 5 * NS
+SEARCH_STOP = 20000 * NS
+FAR = ramp.SWEEP
+GUESS = 0.7
+HELD = 0.5 * MV
+UNDECIDED = 0.4
+
+# Ramps at the preamp inputs at the corner
+READ_START = 400 * NS
+LEAD = 20 * MV
+SPAN = 60 * MV
+TURN = 10 * NS
+SETTLE = 30 * NS
+STEP = 5 * NS
+TAIL = 10 * NS
 
 TYPICAL_TEMP = 27
 TYPICAL_SUPPLY = 1.8
@@ -47,7 +64,6 @@ KIT_FILES = [
     (re.compile(r"(/rescap/)res_\w+?__cap_\w+?(__lin)?(\.spice)"), r"\g<1>res_typical__cap_typical\g<2>\g<3>"),
 ]
 SUPPLY_PARAMETERS = ("vdd", "vdd_rx")
-SHARED_SEARCHES = "searches"
 
 
 def search(flips, bits=BITS):
@@ -60,31 +76,14 @@ def search(flips, bits=BITS):
     return code
 
 
-def candidates(code, top=TOP):
-    """The two codes that straddle the target after the search."""
-    return (code, code + 1) if code < top else (code - 1, code)
+def choose(flips_at, top=TOP):
+    """The tester's code: the last code c that flips at the target, or c + 1 where c also flips half an LSB below it.
 
-
-def nearer(readings, target):
-    """The code of {code: threshold} whose threshold lies nearer the target."""
-    if not readings:
-        raise MeasureError("no threshold to choose from")
-    return min(readings, key=lambda code: abs(readings[code] - target))
-
-
-def trim(sense, flips, threshold):
-    """Code and threshold after the search by holds and the ramps at the two last candidates."""
-    code = search(flips)
-    readings = {candidate: threshold(candidate) for candidate in candidates(code)}
-    best = nearer(readings, sense * ramp.TARGET)
-    return best, readings[best]
-
-
-def levels(code, bits=BITS):
-    """Pin levels (0 or 1) of a code, most significant bit first."""
-    if not 0 <= code < 2**bits:
-        raise MeasureError(f"code {code} does not fit in {bits} bits")
-    return [(code >> bit) & 1 for bit in reversed(range(bits))]
+    flips_at(code, level) answers one DC hold at level, given as a magnitude against the edge's own target."""
+    code = search(lambda trial: flips_at(trial, TARGET))
+    if code < top and flips_at(code, CHOICE):
+        return code + 1
+    return code
 
 
 def typical(header):
@@ -116,14 +115,8 @@ def typical(header):
     return "\n".join(lines) + "\n"
 
 
-def deck_head(title, header, netlist, link):
-    """Title, signoff's models and cells, and the link without the cells that it includes."""
-    lines = [title, f".include {header}", f".include {netlist}"]
-    return lines + [line for line in link.splitlines() if not line.lower().startswith(".include")]
-
-
 def compose(fixture, link, header, netlist, title):
-    """The search deck: the fixture of the ramp bench around the link, on signoff's models and cells."""
+    """The reading deck: the fixture of the ramp bench around the link, on signoff's models and cells."""
     lines = deck_head(title, header, netlist, link)
 
     # Take the fixture without its title, cells, parameters and control block
@@ -140,11 +133,45 @@ def compose(fixture, link, header, netlist, title):
     return "\n".join(lines + [".end", ""])
 
 
-def check_output(lines):
-    """Fail on any line in which ngspice reports an error."""
-    for line in lines:
-        if FAILURE.search(line):
-            raise MeasureError(f"ngspice: {line.strip()}")
+def without_transmitter(link):
+    """The link with its transmitter replaced by the static levels of Din low, each through 1 kOhm."""
+    lines, found = [], 0
+    for line in link.splitlines():
+        words = line.split()
+        if words and words[0].lower() == "xtx":
+            if len(words) != 7 or words[-1].lower() != "tx":
+                raise MeasureError(f"the transmitter line of the link is not din tx_p tx_n vdd vss tx: {line!r}")
+            _, _, tx_p, tx_n, vdd, vss, _ = words
+            lines += [f"rtx_p {tx_p} {vss} 1k", f"rtx_n {tx_n} {vdd} 1k"]
+            found += 1
+        else:
+            lines.append(line)
+    if found != 1:
+        raise MeasureError(f"the link has {found} transmitter lines, not one")
+    return "\n".join(lines) + "\n"
+
+
+def search_fixture():
+    """The tester around the link: every pin through 1 kOhm with 50 pF on it, a meter on vcm and Dout's load."""
+    lines = ["vvdd vdd 0 {vdd}", "vvss_rx vss_rx 0 0", "vvdd_rx vdd_rx vss_rx {vdd_rx}"]
+    pins = [("pd", "{vdd_rx}")]
+    for edge in EDGES:
+        pins += [(f"{edge}{bit}", "{vdd_rx}" if level else "0")
+                 for bit, level in zip(range(BITS - 1, -1, -1), levels(NOMINAL))]
+    pins += [("vcm_p", f"{GUESS}"), ("vcm_n", f"{GUESS}")]
+    for pin, level in pins:
+        lines += [f"v{pin} {pin}_set vss_rx dc {level}", f"r{pin} {pin} {pin}_set 1k", f"c{pin} {pin} vss_rx 50p"]
+    lines += ["rmeter vcm vss_rx 10meg",
+              "xlink 0 dout pd " + " ".join(f"{edge}{bit}" for edge in EDGES for bit in range(BITS - 1, -1, -1)) +
+              " vcm vcm_p vcm_n vdd 0 vdd_rx vss_rx link", "cload dout vss_rx 100f",
+              f".tran 1n {SEARCH_STOP:.6g} 0 {SEARCH_STEP:.6g}",
+              ".save v(dout) v(vcm) v(vdd_rx) v(vss_rx) v(xlink.in_p) v(xlink.in_n)"]
+    return lines
+
+
+def search_deck(link, header, netlist, title):
+    """The search deck: the link without its transmitter, driven and read from its pins alone."""
+    return "\n".join(deck_head(title, header, netlist, without_transmitter(link)) + search_fixture() + [".end", ""])
 
 
 class Simulator:
@@ -210,91 +237,195 @@ def pins(codes):
     return {f"v{edge}{BITS - 1 - index}": level for edge in EDGES for index, level in enumerate(levels(codes[edge]))}
 
 
-def hold_breakpoints(sense):
-    """Test-pin breakpoints that set the state at the far end of the sweep and then hold at the target."""
-    start, target = -sense * ramp.SWEEP / 2, sense * ramp.TARGET / 2
-    return [0.0, start, ramp.START, start, ramp.START + HOLD_EDGE, target, HOLD_STOP, target]
+def parse_values(printed):
+    """{name: value} of the tester_ lines that ngspice printed."""
+    found = {}
+    for line in printed:
+        match = FIGURE.match(line.strip())
+        if match:
+            try:
+                found[match[1]] = float(match[2])
+            except ValueError:
+                raise MeasureError(f"ngspice printed {line.strip()!r}") from None
+    return found
 
 
-def flipped(found, sense):
-    """Whether the latch left the state set before the hold, read at the end of the hold."""
-    ramp.check_state(found, ramp.START, sense)
-    time = found["time"]
-    if time[-1] < HOLD_STOP:
-        raise MeasureError("the hold record ends early")
-    vin = np.interp(HOLD_STOP, time, found[ramp.INPUT])
-    if abs(vin - sense * ramp.TARGET) > ramp.SETTLED:
-        raise MeasureError(f"the input is at {vin / MV:.1f} mV at the end of the hold")
-    return bool(np.sign(np.interp(HOLD_STOP, time, found[ramp.OUTPUT])) == sense)
+class Tester:
+    """The tester's procedure in one transient, which stops at each decision, reads the pins and resumes."""
 
-
-class Bench:
-    """Holds and ramps of one mismatch sample, all in one simulator."""
+    VALUES = {"time": "time", "dout": "v(dout)", "ground": "v(vss_rx)", "supply": "v(vdd_rx)", "vcm": "v(vcm)",
+              "input": "v(xlink.in_p) - v(xlink.in_n)"}
 
     def __init__(self, simulator, vdd_rx):
         self.simulator, self.vdd_rx = simulator, vdd_rx
-        self.holds = 0
+        self.now, self.started, self.vcm, self.holds, self.restarts = 0.0, False, None, 0, 0
+
+    def advance(self, span):
+        """Run on for span seconds and return the values at the last time point."""
+        self.now += span
+        lines = ["delete all", f"stop when time > {self.now:.6g}", "resume" if self.started else "run"]
+        self.started = True
+        lines += [f"let tester_{name} = ({vector})[length(time) - 1]" for name, vector in self.VALUES.items()]
+        lines.append("print " + " ".join(f"tester_{name}" for name in self.VALUES))
+        found = parse_values(self.simulator.command(lines))
+        missing = [name for name in self.VALUES if name not in found]
+        if missing:
+            raise MeasureError("ngspice printed no " + ", ".join(missing))
+        if found["time"] < self.now - SEARCH_STEP:
+            raise MeasureError(f"the transient stopped at {found['time'] / NS:.1f} ns, before {self.now / NS:.1f} ns")
+        return found
+
+    def high(self, found):
+        """Dout against half the receive supply, or None while it is between the levels."""
+        level = (found["dout"] - found["ground"]) / (found["supply"] - found["ground"])
+        if abs(level - 0.5) < UNDECIDED:
+            return None
+        return level > 0.5
+
+    def drive(self, differential):
+        self.simulator.command([f"alter vvcm_p dc = {self.vcm + differential / 2:.6g}",
+                                f"alter vvcm_n dc = {self.vcm - differential / 2:.6g}"])
+
+    def start(self):
+        """Release pd and read vcm with the meter once the bias has settled."""
+        self.advance(PD_RELEASE)
+        self.simulator.command(["alter vpd dc = 0"])
+        found = self.advance(METER_AT - PD_RELEASE)
+        self.vcm = found["vcm"]
+        print(f"tester: vcm reads {self.vcm:.4f} V", file=sys.stderr)
+
+    def restart(self):
+        """Assert pd and release it again with the input low, which re-arms the post-amplifier's hold-low gate.
+
+        The gate opens only once the latch reads low after ready, so the input must not be at the high end then."""
+        self.drive(-FAR)
+        self.simulator.command([f"alter vpd dc = {self.vdd_rx:.6g}"])
+        self.advance(RESTART)
+        self.simulator.command(["alter vpd dc = 0"])
+        self.advance(METER_AT - PD_RELEASE)
+        self.restarts += 1
+
+    def preset(self, sense):
+        """Drive the far end and return Dout, high or low, or None while it is undecided."""
+        self.drive(-sense * FAR)
+        return self.high(self.advance(PRESET))
+
+    def hold(self, edge, codes, level):
+        """Whether the latch leaves the state set at the far end during a DC hold at sense x level."""
+        sense = EDGES[edge]
+        self.simulator.command([f"alter {source} dc = {value * self.vdd_rx:.6g}" for source, value in pins(codes).items()])
+
+        # Set the state at the far end and see it on Dout
+        # A rising flip can close the post-amplifier's hold-low gate, which then holds Dout low with the latch high.
+        # The tester then asserts pd once and drives the far end again.
+        state = "high" if sense < 0 else "low"
+        before = self.preset(sense)
+        if before != (sense < 0):
+            print(f"tester: the far end does not show Dout {state}, so pd is asserted and released again",
+                  file=sys.stderr)
+            self.restart()
+            before = self.preset(sense)
+        if before != (sense < 0):
+            raise MeasureError(f"the far end does not set Dout {state} before the {edge} hold, also after pd")
+
+        # Hold at the level and read Dout at the end
+        self.drive(sense * level)
+        found = self.advance(HOLD)
+        after = self.high(found)
+        if after is None:
+            found = self.advance(EXTRA)
+            after = self.high(found)
+        if after is None:
+            raise MeasureError(f"Dout is undecided at the end of the {edge} hold at {sense * level / MV:+.1f} mV")
+        if abs(found["input"] - sense * level) > HELD:
+            raise MeasureError(f"the preamp input is at {found['input'] / MV:+.2f} mV at the end of the hold")
+        self.holds += 1
+        flipped = after != before
+        print(f"{edge} hold at {sense * level / MV:+.0f} mV, codes {codes['rise']:2d} {codes['fall']:2d}: "
+              f"{'flips' if flipped else 'holds'}", file=sys.stderr)
+        return flipped
+
+
+def find_codes(folder, header, netlist, link=None):
+    """Both codes that the tester's procedure finds on a header moved to 27 C, typical process and 1.8 V."""
+    folder = Path(folder)
+    try:
+        moved = typical(Path(header).read_text())
+    except OSError as problem:
+        raise MeasureError(f"the header can't be read: {problem}") from None
+    (folder / "typical.spice").write_text(moved)
+    link = LINK.read_text() if link is None else link
+    (folder / "search.sp").write_text(search_deck(link, folder / "typical.spice", netlist,
+                                                  "* Trim search from the pins at 27 C, typical process, 1.8 V"))
+    print(f"search from the pins at 27 C, typical process, {TYPICAL_SUPPLY:g} V", file=sys.stderr)
+
+    # Search the rising code first, and the falling code with the rising code in place
+    tester = Tester(Simulator("search.sp", folder, "search.log"), TYPICAL_SUPPLY)
+    try:
+        tester.start()
+        codes = {edge: NOMINAL for edge in EDGES}
+        for edge in EDGES:
+            codes[edge] = choose(lambda trial, level: tester.hold(edge, {**codes, edge: trial}, level))
+            print(f"{edge} code {codes[edge]}", file=sys.stderr)
+        print(f"{tester.holds} holds, {tester.restarts} restarts by pd, {tester.now / NS:.0f} ns", file=sys.stderr)
+    finally:
+        tester.simulator.close()
+    return codes
+
+
+def reading_points(lead=LEAD, span=SPAN, start=READ_START):
+    """Test-pin breakpoints of a rising ramp from the low state and a falling one from the high state that it leaves.
+
+    Each ramp starts lead short of its target and runs on for span, and each test-pin source carries half of it. The
+    input stays at zero until shortly before the rising ramp, because the latch can leave its reset state at a few
+    tens of millivolts when rst falls, before the holding path has settled."""
+    begin = TARGET - lead
+    rise_start, rise_stop = start, start + span / ramp.RATE
+    fall_start = rise_stop + TURN + SETTLE
+    fall_stop = fall_start + span / ramp.RATE
+    differential = [(0.0, 0.0), (rise_start - TURN - SETTLE, 0.0), (rise_start - SETTLE, begin), (rise_start, begin),
+                    (rise_stop, begin + span), (rise_stop + TURN, -begin), (fall_start, -begin),
+                    (fall_stop, -begin - span)]
+    halves = [value for when, level in differential for value in (when, level / 2)]
+    windows = {"rise": (rise_start, rise_stop, begin, begin + span),
+               "fall": (fall_start, fall_stop, -begin, -begin - span)}
+    return halves, windows, fall_stop + TAIL
+
+
+class Bench:
+    """Ramps of one mismatch sample at the corner, all in one simulator."""
+
+    def __init__(self, simulator, vdd_rx):
+        self.simulator, self.vdd_rx = simulator, vdd_rx
         self.readings = {}
 
-    def hold(self, edge, codes):
-        sense = EDGES[edge]
-        path = self.simulator.run(pins(codes), hold_breakpoints(sense), HOLD_STOP + TAIL, self.vdd_rx)
-        self.holds += 1
-        result = flipped(waves.read(path, ramp.VECTORS), sense)
-        print(f"{edge} hold at {sense * ramp.TARGET / MV:+.0f} mV, codes {codes['rise']:2d} {codes['fall']:2d}: "
-              f"{'flips' if result else 'holds'}", file=sys.stderr)
-        return result
-
     def sweep(self, edge, codes):
-        """Threshold of one ramp, taken once for each edge and pair of codes."""
+        """Threshold of a full ramp of +-170 mV from a state set by rst, taken once for each edge and pair of codes."""
         key = (edge, codes["rise"], codes["fall"])
         if key not in self.readings:
             sense = EDGES[edge]
             path = self.simulator.run(pins(codes), ramp.pwl(sense), ramp.STOP + TAIL, self.vdd_rx)
             self.readings[key] = ramp.read(path, sense)
-            print(f"{edge} ramp, codes {codes['rise']:2d} {codes['fall']:2d}: {self.readings[key] / MV:+.2f} mV",
-                  file=sys.stderr)
+            print(f"{edge} full ramp, codes {codes['rise']:2d} {codes['fall']:2d}: "
+                  f"{self.readings[key] / MV:+.2f} mV", file=sys.stderr)
         return self.readings[key]
 
-
-def search_key(*texts):
-    """Digest of the search deck's contents, without comment lines, which name the corner and sample."""
-    digest = hashlib.sha256()
-    for text in texts:
-        kept = [line for line in text.splitlines() if not line.lstrip().startswith("*")]
-        digest.update("\n".join(kept).encode())
-        digest.update(b"\0")
-    return digest.hexdigest()
-
-
-def shared(path, compute):
-    """Result of compute, kept in path for the other corners of the run that search the same deck."""
-    path.parent.mkdir(parents=True, exist_ok=True)
-    with open(path.with_suffix(".lock"), "w") as lock:
-        fcntl.flock(lock, fcntl.LOCK_EX)
-        if path.exists():
+    def both(self, codes):
+        """Both thresholds of one pair of codes from short ramps, with a full ramp for an edge they do not reach."""
+        halves, windows, stop = reading_points()
+        found = waves.read(self.simulator.run(pins(codes), halves, stop, self.vdd_rx), ramp.VECTORS)
+        readings = {}
+        for edge, sense in EDGES.items():
             try:
-                found = json.loads(path.read_text())
-                return found["figures"], found["codes"], True
-            except (ValueError, KeyError, TypeError) as problem:
-                raise MeasureError(f"the kept search {path} can't be read: {problem}") from None
-        figures, codes = compute()
-        partial = path.with_suffix(".part")
-        partial.write_text(json.dumps({"figures": figures, "codes": codes}))
-        partial.replace(path)
-        return figures, codes, False
-
-
-def setting(name):
-    value = os.environ.get(name)
-    if not value:
-        raise MeasureError(f"{name} is not set; run this from signoff")
-    return value
-
-
-def sample(deck, folder, vdd_rx, log):
-    """A bench of the holds and ramps of this sample on one deck."""
-    return Bench(Simulator(deck, folder, log), vdd_rx)
+                readings[edge] = ramp.read_found(found, sense, *windows[edge])
+                self.readings[(edge, codes["rise"], codes["fall"])] = readings[edge]
+                print(f"{edge} ramp, codes {codes['rise']:2d} {codes['fall']:2d}: {readings[edge] / MV:+.2f} mV",
+                      file=sys.stderr)
+            except MeasureError as problem:
+                print(f"{edge} ramp, codes {codes['rise']:2d} {codes['fall']:2d}: {problem}, so a full ramp follows",
+                      file=sys.stderr)
+                readings[edge] = self.sweep(edge, codes)
+        return readings
 
 
 def measure():
@@ -302,68 +433,32 @@ def measure():
     folder = Path(setting("SIGNOFF_DIR"))
     corner = setting("SIGNOFF_CORNER")
     seed = os.environ.get("SIGNOFF_SEED") or "none"
-    header = Path(setting("SIGNOFF_HEADER"))
+    header, netlist = Path(setting("SIGNOFF_HEADER")), setting("SIGNOFF_NETLIST")
     try:
         vdd_rx = float(setting("SIGNOFF_VDD_RX"))
     except ValueError:
         raise MeasureError("SIGNOFF_VDD_RX is not a number") from None
-    try:
-        original = header.read_text()
-    except OSError as problem:
-        raise MeasureError(f"the header can't be read: {problem}") from None
-    moved = typical(original)
-    (folder / "typical.spice").write_text(moved)
 
-    # Write the search deck at the typical corner and the reading deck at this corner
-    fixture, link, netlist = FIXTURE.read_text(), LINK.read_text(), setting("SIGNOFF_NETLIST")
-    (folder / "search.sp").write_text(compose(fixture, link, folder / "typical.spice", netlist,
-                                              f"* Trim search at 27 C, typical process, 1.8 V, seed {seed}"))
-    (folder / "trim.sp").write_text(compose(fixture, link, header, netlist, f"* Trim reading at {corner}, seed {seed}"))
-
-    # Search the rising code first, and the falling code with the rising code in place
-    # The rising threshold is taken at the nominal falling code. Each step of the falling code moves it by
-    # about 0.1 mV, because the falling DAC's current is dumped into the shared load node in the low state.
-    def search_codes():
-        print(f"search at 27 C, typical process, {TYPICAL_SUPPLY:g} V", file=sys.stderr)
-        bench = sample("search.sp", folder, TYPICAL_SUPPLY, "search.log")
-        try:
-            figures, codes = {}, {edge: NOMINAL for edge in EDGES}
-            for edge, sense in EDGES.items():
-                code, figures[f"typical_{edge}_mv"] = trim(sense,
-                                                          lambda trial: bench.hold(edge, {**codes, edge: trial}),
-                                                          lambda trial: bench.sweep(edge, {**codes, edge: trial}))
-                codes[edge] = figures[f"{edge}_code"] = code
-            print(f"{bench.holds} holds and {len(bench.readings)} ramps", file=sys.stderr)
-        finally:
-            bench.simulator.close()
-        return figures, codes
-
-    # Take the search from another corner of this run where it searched the same deck
-    # The search deck differs between corners only in its comments, so each seed is searched once a run.
-    try:
-        cells = Path(netlist).read_text()
-    except OSError as problem:
-        raise MeasureError(f"the netlist can't be read: {problem}") from None
-    key = search_key(moved, fixture, link, cells)
-    figures, codes, kept = shared(folder.parent / SHARED_SEARCHES / f"{key}.json", search_codes)
-    if kept:
-        print(f"search at 27 C, typical process, {TYPICAL_SUPPLY:g} V: taken from this seed's search at another "
-              f"corner, codes {codes['rise']} {codes['fall']}", file=sys.stderr)
+    # Search from the pins at the typical corner
+    codes = find_codes(folder, header, netlist)
+    figures = {f"{edge}_code": code for edge, code in codes.items()}
 
     # Read both thresholds at the corner with the codes found and with the nominal codes
+    (folder / "trim.sp").write_text(compose(FIXTURE.read_text(), LINK.read_text(), header, netlist,
+                                            f"* Trim reading at {corner}, seed {seed}"))
     print(f"reading at {corner}", file=sys.stderr)
-    bench = sample("trim.sp", folder, vdd_rx, "trim.log")
+    bench = Bench(Simulator("trim.sp", folder, "trim.log"), vdd_rx)
     try:
-        for edge in EDGES:
-            figures[f"{edge}_mv"] = bench.sweep(edge, codes)
-        nominal = {edge: bench.sweep(edge, {name: NOMINAL for name in EDGES}) for edge in EDGES}
-        print(f"{len(bench.readings)} ramps", file=sys.stderr)
+        trimmed = bench.both(codes)
+        nominal = {edge: NOMINAL for edge in EDGES}
+        untrimmed = trimmed if codes == nominal else bench.both(nominal)
     finally:
         bench.simulator.close()
 
-    figures["error_mv"] = ramp.error(figures["rise_mv"], figures["fall_mv"])
-    figures["untrimmed_rise_mv"], figures["untrimmed_fall_mv"] = nominal["rise"], nominal["fall"]
-    figures["untrimmed_error_mv"] = ramp.error(nominal["rise"], nominal["fall"])
+    figures["rise_mv"], figures["fall_mv"] = trimmed["rise"], trimmed["fall"]
+    figures["error_mv"] = ramp.error(trimmed["rise"], trimmed["fall"])
+    figures["untrimmed_rise_mv"], figures["untrimmed_fall_mv"] = untrimmed["rise"], untrimmed["fall"]
+    figures["untrimmed_error_mv"] = ramp.error(untrimmed["rise"], untrimmed["fall"])
     return figures
 
 
@@ -371,8 +466,7 @@ def main():
     figures = measured(measure)
     for edge in EDGES:
         print(f"{edge}_code = {figures[edge + '_code']}")
-    for name in ("typical_rise_mv", "typical_fall_mv", "rise_mv", "fall_mv", "error_mv", "untrimmed_rise_mv",
-                 "untrimmed_fall_mv", "untrimmed_error_mv"):
+    for name in ("rise_mv", "fall_mv", "error_mv", "untrimmed_rise_mv", "untrimmed_fall_mv", "untrimmed_error_mv"):
         print(f"{name} = {figures[name] / MV:.3f}")
 
 

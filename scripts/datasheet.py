@@ -17,7 +17,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from measure import MeasureError, raw, trim, waves
+from measure import MeasureError, raw, waves
 from measure.edges import first_crossing
 
 GENERATOR = "scripts/datasheet.py"
@@ -165,9 +165,6 @@ def read_trim(folder, corners):
         raise DatasheetError(f"{folder}: no records of the trim bench")
     found = {}
     for sample in sorted(folder.iterdir()):
-        # Skip the searches that measure.trim shares between the corners of a run
-        if sample.name == trim.SHARED_SEARCHES:
-            continue
         match = re.fullmatch(r"(\w+?)_sample_(\d+)", sample.name)
         if not sample.is_dir() or not match or match[1] not in corners:
             raise DatasheetError(f"{sample}: not a sample folder of a known corner")

@@ -287,11 +287,9 @@ def test_record_text_is_escaped_for_the_document():
     assert datasheet.rst("enable_time_seeds at ff_cold") == "enable_time_seeds at ff_cold"
 
 
-def test_trim_searches_folder_is_skipped_and_others_fail(tmp_path):
+def test_trim_folder_other_than_a_sample_fails(tmp_path):
     run = trim_run(tmp_path, ["tt_sample_1"])
-    before = datasheet.read_trim(run, CORNERS)
+    assert list(datasheet.read_trim(run, CORNERS)) == [("tt", 1)]
     (run / "searches").mkdir()
-    assert datasheet.read_trim(run, CORNERS) == before
-    (run / "leftovers").mkdir()
     with pytest.raises(DatasheetError, match="not a sample folder"):
         datasheet.read_trim(run, CORNERS)

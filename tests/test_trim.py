@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from measure import MeasureError, ramp, trim
+from measure import MeasureError, decks, ramp, trim
 
 NS = 1e-9
 MV = 1e-3
@@ -54,66 +54,71 @@ def test_error_takes_the_falling_threshold_against_minus_40_mv():
 
 # Search on a fake latch
 def fake_latch(sense, offset, step=4 * MV):
-    """Hold and ramp answers of a latch whose threshold is sense * (offset + step * code)."""
+    """DC hold answers of a latch whose threshold is sense * (offset + step * code)."""
     calls = []
 
     def threshold(code):
         return sense * (offset + step * code)
 
-    def flips(code):
-        calls.append(code)
-        return sense * threshold(code) < ramp.TARGET
+    def flips_at(code, level):
+        calls.append((code, level))
+        return sense * threshold(code) < level
 
-    return flips, threshold, calls
+    return flips_at, threshold, calls
 
 
 @pytest.mark.parametrize("sense", [+1, -1])
-@pytest.mark.parametrize("offset, code, value", [(3 * MV, 9, 39 * MV), (1 * MV, 10, 41 * MV),
-                                                 (-9 * MV, 12, 39 * MV), (14.5 * MV, 6, 38.5 * MV)])
-def test_trim_of_a_fake_latch(sense, offset, code, value):
-    flips, threshold, calls = fake_latch(sense, offset)
-    print(f"sense {sense:+d}, offset {offset / MV:+.1f} mV: holds at codes {calls}")
-    assert trim.trim(sense, flips, threshold) == (code, pytest.approx(sense * value))
-    assert len(calls) == trim.BITS
+@pytest.mark.parametrize("offset, code", [(3 * MV, 9), (1 * MV, 10), (-9 * MV, 12), (14.5 * MV, 6), (2.5 * MV, 9)])
+def test_choice_of_a_fake_latch(sense, offset, code):
+    flips_at, threshold, calls = fake_latch(sense, offset)
+    chosen = trim.choose(flips_at)
+    print(f"sense {sense:+d}, offset {offset / MV:+.1f} mV: holds {calls}, code {chosen}")
+    assert chosen == code
+    assert abs(sense * threshold(chosen) - trim.TARGET) <= 2 * MV
+    assert len(calls) == trim.BITS + 1 and calls[-1][1] == pytest.approx(38 * MV)
 
 
 def test_search_tries_each_bit_from_the_top():
-    flips, _, calls = fake_latch(+1, 3 * MV)
-    assert trim.search(flips) == 9
-    assert calls == [16, 8, 12, 10, 9]
+    flips_at, _, calls = fake_latch(+1, 3 * MV)
+    assert trim.search(lambda code: flips_at(code, trim.TARGET)) == 9
+    assert [code for code, _ in calls] == [16, 8, 12, 10, 9]
 
 
-def test_search_stops_at_both_ends_of_the_range():
-    flips, threshold, _ = fake_latch(+1, 50 * MV)
-    assert trim.trim(+1, flips, threshold) == (0, pytest.approx(50 * MV))
-    flips, threshold, _ = fake_latch(+1, -200 * MV)
-    assert trim.search(flips) == 31
-    assert trim.candidates(31) == (30, 31)
-    assert trim.trim(+1, flips, threshold) == (31, pytest.approx(-76 * MV))
+def test_choice_stops_at_both_ends_of_the_range():
+    flips_at, _, _ = fake_latch(+1, 50 * MV)
+    assert trim.choose(flips_at) == 0
+    flips_at, _, calls = fake_latch(+1, -200 * MV)
+    assert trim.choose(flips_at) == 31
+    assert len(calls) == trim.BITS
 
 
-def test_nearer_in_both_orders():
-    assert trim.nearer({9: 39 * MV, 10: 43 * MV}, 40 * MV) == 9
-    assert trim.nearer({10: 43 * MV, 9: 39 * MV}, 40 * MV) == 9
-    assert trim.nearer({10: 41 * MV, 9: 37 * MV}, 40 * MV) == 10
+def test_lagged_ramps_would_keep_the_lower_code_where_the_holds_take_the_upper():
+    # A tester whose ramps lag by 5.6 mV reads codes 30 and 31 at 38.5 and 42.45 mV, so the nearer reading keeps 30.
+    lag, step = 5.6 * MV, 3.95 * MV
+    flips_at, threshold, _ = fake_latch(+1, 38.5 * MV - lag - 30 * step, step)
+    readings = {code: threshold(code) + lag for code in (30, 31)}
+    assert readings[30] == pytest.approx(38.5 * MV) and readings[31] == pytest.approx(42.45 * MV)
+    assert min(readings, key=lambda code: abs(readings[code] - trim.TARGET)) == 30
+    assert trim.choose(flips_at) == 31
+    assert abs(threshold(31) - trim.TARGET) < abs(threshold(30) - trim.TARGET)
 
 
-def test_nearer_keeps_the_sign_of_the_falling_target():
-    assert trim.nearer({4: -20 * MV, 10: -42 * MV}, -40 * MV) == 10
-    assert trim.nearer({10: -42 * MV, 4: -20 * MV}, -40 * MV) == 10
-
-
-def test_nearer_of_nothing_fails():
-    with pytest.raises(MeasureError):
-        trim.nearer({}, 40 * MV)
+@pytest.mark.parametrize("sense", [+1, -1])
+def test_holds_take_the_nearer_code_that_a_lagged_ramp_misses(sense):
+    lag, step = 5.6 * MV, 3.95 * MV
+    flips_at, threshold, _ = fake_latch(sense, 36.9 * MV - 9 * step, step)
+    readings = {code: threshold(code) + sense * lag for code in (9, 10)}
+    assert min(readings, key=lambda code: abs(readings[code] - sense * trim.TARGET)) == 9
+    assert trim.choose(flips_at) == 10
+    assert sense * threshold(10) == pytest.approx(40.85 * MV)
 
 
 # Trim pins
 def test_levels_of_the_nominal_code():
-    assert trim.levels(10) == [0, 1, 0, 1, 0]
-    assert trim.levels(1) == [0, 0, 0, 0, 1]
+    assert decks.levels(10) == [0, 1, 0, 1, 0]
+    assert decks.levels(1) == [0, 0, 0, 0, 1]
     with pytest.raises(MeasureError):
-        trim.levels(32)
+        decks.levels(32)
 
 
 def test_pins_set_each_edge_on_its_own_sources():
@@ -124,17 +129,52 @@ def test_pins_set_each_edge_on_its_own_sources():
 
 
 # Decks
-def test_search_deck_holds_the_link_and_the_fixture_only_once():
+def test_reading_deck_holds_the_link_and_the_fixture_only_once():
     deck = trim.compose((ROOT / "benches/ramp.sp").read_text(), (ROOT / "cells/link.spice").read_text(),
-                        "/run/header.spice", "/run/cells.spice", "* Trim search")
+                        "/run/header.spice", "/run/cells.spice", "* Trim reading")
     lines = deck.splitlines()
-    assert lines[:3] == ["* Trim search", ".include /run/header.spice", ".include /run/cells.spice"]
+    assert lines[:3] == ["* Trim reading", ".include /run/header.spice", ".include /run/cells.spice"]
     assert sum(line.startswith(".include") for line in lines) == 2
     assert sum(line.startswith(".subckt link ") for line in lines) == 1
     assert sum(line.startswith("xlink ") for line in lines) == 1
     assert not any(line.startswith((".control", ".param", "run", "alter")) for line in lines)
     assert any(line.startswith(".tran") for line in lines)
     assert lines[-1] == ".end" and lines.count(".end") == 1
+
+
+def test_search_deck_has_the_pins_alone_and_no_transmitter():
+    deck = trim.search_deck((ROOT / "cells/link.spice").read_text(), "/run/header.spice", "/run/cells.spice",
+                            "* Trim search")
+    lines = deck.splitlines()
+    assert not any(line.split()[:1] == ["xtx"] for line in lines)
+    assert "rtx_p tx_p vss 1k" in lines and "rtx_n tx_n vdd 1k" in lines
+    for pin in ["pd", "vcm_p", "vcm_n"] + [f"{edge}{bit}" for edge in ("rise", "fall") for bit in range(5)]:
+        assert f"r{pin} {pin} {pin}_set 1k" in lines and f"c{pin} {pin} vss_rx 50p" in lines
+    assert "rmeter vcm vss_rx 10meg" in lines
+    assert not any("sky130_fd_sc_hd__buf_2" in line for line in lines)
+    assert sum(line.startswith("xlink ") for line in lines) == 1
+
+
+def test_link_without_a_single_transmitter_fails():
+    link = (ROOT / "cells/link.spice").read_text()
+    with pytest.raises(MeasureError):
+        trim.without_transmitter(link.replace("xtx din", "xsend din"))
+    with pytest.raises(MeasureError):
+        trim.without_transmitter(link.replace("vdd vss tx\n", "vdd tx\n"))
+
+
+def test_reading_ramps_start_short_of_each_target():
+    halves, windows, stop = trim.reading_points()
+    times, levels = halves[0::2], [2 * value for value in halves[1::2]]
+    assert times == sorted(times) and stop > times[-1]
+    for edge, sense in trim.EDGES.items():
+        start, end, begin, finish = windows[edge]
+        assert np.interp(start, times, levels) == pytest.approx(begin)
+        assert np.interp(end, times, levels) == pytest.approx(finish)
+        assert sense * begin == pytest.approx(20 * MV) and sense * finish == pytest.approx(80 * MV)
+        assert (end - start) * ramp.RATE == pytest.approx(60 * MV)
+    assert windows["rise"][1] < windows["fall"][0]
+    assert np.interp(windows["rise"][0] - 50 * NS, times, levels) == 0
 
 
 def test_ramp_deck_sweeps_as_the_measurement_expects():
@@ -206,33 +246,30 @@ def test_ramp_command_prints_its_figures(tmp_path):
     assert float(figures["error_mv"]) == pytest.approx(5, abs=0.3)
 
 
-# Holds
-def hold_record(sense, flip_at):
-    time, vin, vout, rst = latch_record(sense, flip_at, stop=trim.HOLD_STOP + trim.TAIL,
-                                        breakpoints=trim.hold_breakpoints(sense))
-    return {"time": time, ramp.INPUT: vin, ramp.OUTPUT: vout, ramp.RESET: rst, ramp.SUPPLY: np.full_like(time, 1.8)}
+# Tester readings
+def test_dout_is_read_against_half_the_receive_supply():
+    tester = trim.Tester(None, 1.8)
+    assert tester.high({"dout": 1.7, "ground": 0.0, "supply": 1.8})
+    assert not tester.high({"dout": 0.05, "ground": 0.0, "supply": 1.8})
+    assert tester.high({"dout": 1.95, "ground": 0.3, "supply": 2.1})
+    assert not tester.high({"dout": 0.35, "ground": 0.3, "supply": 2.1})
+    assert tester.high({"dout": 0.9, "ground": 0.0, "supply": 1.8}) is None
 
 
-@pytest.mark.parametrize("sense", [+1, -1])
-def test_hold_tells_a_flip_from_a_hold(sense):
-    assert trim.flipped(hold_record(sense, sense * 38 * MV), sense)
-    assert not trim.flipped(hold_record(sense, sense * 42 * MV), sense)
-
-
-def test_hold_that_misses_the_target_fails():
-    found = hold_record(+1, 38 * MV)
-    found[ramp.INPUT] = found[ramp.INPUT] / 2
+def test_printed_values_are_parsed_and_garbled_ones_fail():
+    assert trim.parse_values(["tester_dout = 1.799e+00\n", "ngspice 12 -> print\n", "tester_vcm = 9.3e-01"]) == \
+        {"dout": pytest.approx(1.799), "vcm": pytest.approx(0.93)}
     with pytest.raises(MeasureError):
-        trim.flipped(found, +1)
+        trim.parse_values(["tester_dout = 1.7x9"])
 
 
 # Simulator
 def test_ngspice_errors_fail_and_warnings_pass():
-    trim.check_output(["Warning: xlink.xpw:diodeint: IKR too small - model effect disabled!"])
+    decks.check_output(["Warning: xlink.xpw:diodeint: IKR too small - model effect disabled!"])
     with pytest.raises(MeasureError):
-        trim.check_output(["Error: unknown subckt: xlink.xfe"])
+        decks.check_output(["Error: unknown subckt: xlink.xfe"])
     with pytest.raises(MeasureError):
-        trim.check_output(["doAnalyses: TRAN:  Timestep too small; time = 1e-7"])
+        decks.check_output(["doAnalyses: TRAN:  Timestep too small; time = 1e-7"])
 
 
 def test_simulator_that_stops_fails(tmp_path, monkeypatch):
@@ -299,46 +336,3 @@ def test_header_without_a_corner_line_fails(line):
     header = "\n".join(kept for kept in CORNER_HEADER.read_text().splitlines() if kept != line)
     with pytest.raises(MeasureError):
         trim.typical(header)
-
-
-def test_search_key_ignores_the_comments_that_name_the_corner():
-    assert trim.search_key("* tt sample 3\n.option seed=3\n", "x") == trim.search_key("* ss_cold sample 3\n.option seed=3\n", "x")
-
-
-def test_search_key_follows_the_seed_and_the_netlist():
-    first = trim.search_key(".option seed=3\n", "netlist a")
-    assert first != trim.search_key(".option seed=4\n", "netlist a")
-    assert first != trim.search_key(".option seed=3\n", "netlist b")
-    assert trim.search_key("a", "bc") != trim.search_key("ab", "c")
-
-
-def test_shared_search_runs_once_and_is_taken_after(tmp_path):
-    calls = []
-
-    def compute():
-        calls.append(1)
-        return {"typical_rise_mv": 40.2e-3, "rise_code": 11}, {"rise": 11, "fall": 9}
-
-    path = tmp_path / "searches" / "key.json"
-    first = trim.shared(path, compute)
-    second = trim.shared(path, compute)
-    assert len(calls) == 1
-    assert first[:2] == second[:2] and (first[2], second[2]) == (False, True)
-    assert second[1] == {"rise": 11, "fall": 9}
-
-
-def test_shared_search_that_fails_keeps_nothing(tmp_path):
-    def compute():
-        raise trim.MeasureError("ngspice: error")
-
-    path = tmp_path / "key.json"
-    with pytest.raises(MeasureError):
-        trim.shared(path, compute)
-    assert not path.exists()
-
-
-def test_garbled_shared_search_fails(tmp_path):
-    path = tmp_path / "key.json"
-    path.write_text("{\"figures\": ")
-    with pytest.raises(MeasureError):
-        trim.shared(path, lambda: ({}, {}))
