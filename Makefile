@@ -3,7 +3,7 @@ CONFIG = signoff/link.toml
 RUN ?= build/signoff
 RUN_NAME ?=
 
-.PHONY: all deps plot-deps patterns model test pytest signoff link crossings loaded layout layout-png datasheet clean
+.PHONY: all deps plot-deps patterns model test pytest signoff link crossings seeds loaded layout layout-png datasheet clean
 
 all: patterns
 
@@ -33,6 +33,10 @@ link: patterns model
 # Each block's shortest bench at the crossings of the ranges, written to doc/crossings.rst
 crossings: patterns layout
 	$(PYTHON) scripts/crossings.py
+
+# Trim, enable and link benches with many mismatch seeds, written to doc/seeds.rst
+seeds: patterns layout model
+	$(PYTHON) scripts/seeds.py
 
 # The link and idle benches with 15 fF more on each latch output than the extraction holds, at the five corners
 loaded: patterns model

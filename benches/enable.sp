@@ -9,10 +9,11 @@ vvss_rx vss_rx 0 0
 vvdd_rx vdd_rx vss_rx {vdd_rx}
 vbuffer vbuf 0 {vdd}
 
-* Hold power-down for 1 us, then release it with Din low
+* Hold power-down for 200 ns, then release it with Din low
+* The run starts from an operating point with pd asserted, which has one state, so a longer hold adds only time steps.
 vlow low vss_rx 0
 vhigh high vss_rx {vdd_rx}
-venable enable vss_rx pwl(0 {vdd_rx} 1u {vdd_rx} 1.0001u 0)
+venable enable vss_rx pwl(0 {vdd_rx} 200n {vdd_rx} 200.1n 0)
 rpd pd enable 1k
 
 * Hold the nominal trim codes through 1 kOhm
@@ -28,10 +29,10 @@ rf1 f1 high 1k
 rf0 f0 low 1k
 
 * Start 1010 at 20, 25, 30 and 35 ns after release
-vpattern1 pattern1 0 pulse(0 {vdd} 1020n 100p 100p 19.9n 40n)
-vpattern2 pattern2 0 pulse(0 {vdd} 1025n 100p 100p 19.9n 40n)
-vpattern3 pattern3 0 pulse(0 {vdd} 1030n 100p 100p 19.9n 40n)
-vpattern4 pattern4 0 pulse(0 {vdd} 1035n 100p 100p 19.9n 40n)
+vpattern1 pattern1 0 pulse(0 {vdd} 220n 100p 100p 19.9n 40n)
+vpattern2 pattern2 0 pulse(0 {vdd} 225n 100p 100p 19.9n 40n)
+vpattern3 pattern3 0 pulse(0 {vdd} 230n 100p 100p 19.9n 40n)
+vpattern4 pattern4 0 pulse(0 {vdd} 235n 100p 100p 19.9n 40n)
 xbuf1 pattern1 0 0 vbuf vbuf din1 sky130_fd_sc_hd__buf_2
 xbuf2 pattern2 0 0 vbuf vbuf din2 sky130_fd_sc_hd__buf_2
 xbuf3 pattern3 0 0 vbuf vbuf din3 sky130_fd_sc_hd__buf_2
@@ -47,7 +48,9 @@ cload2 dout2 vss_rx 100f
 cload3 dout3 vss_rx 100f
 cload4 dout4 vss_rx 100f
 
-.tran 20p 1.45u 0 100p
+* A 1 ns maximum step keeps the first edge within 0.2 ns of a 100 ps one, because the local truncation error
+* sets the step at every edge of Din and of the pulses.
+.tran 20p 650n 0 1n
 .save v(pd) v(vdd) v(vdd_rx) v(din1) v(dout1) v(din2) v(dout2) v(din3) v(dout3) v(din4) v(dout4)
 .control
 set wr_singlescale

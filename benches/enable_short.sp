@@ -35,7 +35,8 @@ xbuf1 pattern1 0 0 vbuf vbuf din1 sky130_fd_sc_hd__buf_2
 xlink1 din1 dout1 pd r4 r3 r2 r1 r0 f4 f3 f2 f1 f0 vcm1 vcm1 vcm1 vdd 0 vdd_rx vss_rx link
 cload1 dout1 vss_rx 100f
 
-.tran 20p 440n 0 100p
+* The 1 ns maximum step follows the enable bench, whose first copy this run repeats.
+.tran 20p 440n 0 1n
 .save v(pd) v(vdd) v(vdd_rx) v(din1) v(dout1)
 .control
 set wr_singlescale

@@ -6,7 +6,7 @@ import io
 import sys
 from pathlib import Path
 
-from . import MeasureError, decks
+from . import MeasureError, decks, trim
 from .__main__ import data_run, enable_run
 
 NS = 1e-9
@@ -66,15 +66,22 @@ def worst(results):
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m measure.coded")
     parser.add_argument("bench", choices=sorted(BENCHES))
-    parser.add_argument("--codes", nargs="+", required=True, help="rising and falling codes as R,F")
+    group = parser.add_mutually_exclusive_group(required=True)
+    group.add_argument("--codes", nargs="+", help="rising and falling codes as R,F")
+    group.add_argument("--trimmed", action="store_true",
+                       help="the codes that the search from the pins finds for this sample at 27 C, tt, 1.8 V")
     args = parser.parse_args(argv)
     try:
         folder = Path(decks.setting("SIGNOFF_DIR"))
         header, netlist = decks.setting("SIGNOFF_HEADER"), decks.setting("SIGNOFF_NETLIST")
         corner = decks.setting("SIGNOFF_CORNER")
+        if args.trimmed:
+            found = trim.find_codes(folder, header, netlist)
+            chosen = [(found["rise"], found["fall"])]
+        else:
+            chosen = [decks.parse_codes(text) for text in args.codes]
         results = []
-        for text in args.codes:
-            codes = decks.parse_codes(text)
+        for codes in chosen:
             results.append((codes, run(args.bench, codes, folder, header, netlist, corner)))
             print(f"{args.bench}: codes {codes[0]} {codes[1]}: " +
                   ", ".join(f"{name} {value:g}" for name, value in results[-1][1].items()), file=sys.stderr)

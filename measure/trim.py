@@ -462,7 +462,46 @@ def measure():
     return figures
 
 
+def preamp_codes(folder, header, netlist):
+    """Both codes that ramps at the preamp inputs give at 27 C, typical process and 1.8 V, each the nearer of the two
+    last candidates of a search by those ramps, for comparison with the codes from the pins."""
+    folder = Path(folder)
+    (folder / "typical.spice").write_text(typical(Path(header).read_text()))
+    (folder / "preamp.sp").write_text(compose(FIXTURE.read_text(), LINK.read_text(), folder / "typical.spice", netlist,
+                                              "* Trim search by ramps at the preamp inputs at 27 C, tt, 1.8 V"))
+    bench = Bench(Simulator("preamp.sp", folder, "preamp.log"), TYPICAL_SUPPLY)
+    try:
+        codes, readings = {edge: NOMINAL for edge in EDGES}, {}
+        for edge, sense in EDGES.items():
+            reading = lambda code: bench.sweep(edge, {**codes, edge: code})
+            last = search(lambda code: sense * reading(code) < TARGET)
+            pair = [code for code in (last, last + 1) if code <= TOP]
+            codes[edge] = min(pair, key=lambda code: abs(sense * reading(code) - TARGET))
+            readings[edge] = reading(codes[edge])
+    finally:
+        bench.simulator.close()
+    return codes, readings
+
+
+def compare():
+    """Codes from the pins against codes from ramps at the preamp inputs, for one sample."""
+    folder = Path(setting("SIGNOFF_DIR"))
+    header, netlist = setting("SIGNOFF_HEADER"), setting("SIGNOFF_NETLIST")
+    pins_found = find_codes(folder, header, netlist)
+    preamp_found, readings = preamp_codes(folder, header, netlist)
+    figures = {f"{edge}_code_pins": pins_found[edge] for edge in EDGES}
+    figures |= {f"{edge}_code_preamp": preamp_found[edge] for edge in EDGES}
+    figures |= {f"{edge}_preamp_mv": readings[edge] / MV for edge in EDGES}
+    for edge in EDGES:
+        figures[f"{edge}_differs"] = int(pins_found[edge] != preamp_found[edge])
+    return figures
+
+
 def main():
+    if sys.argv[1:] == ["--compare"]:
+        for name, value in measured(compare).items():
+            print(f"{name} = {value:g}")
+        return
     figures = measured(measure)
     for edge in EDGES:
         print(f"{edge}_code = {figures[edge + '_code']}")

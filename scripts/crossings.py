@@ -25,6 +25,18 @@ CROSSINGS = [
 BENCHES = {"idle": "tx and postamp", "ramp": "frontend", "loop": "bias"}
 SPECIAL = {"tt_ground_low": {"groundlow": "link"}}
 SUMMARY = re.compile(r"^(\w+) (\w+): (.*)$")
+TRIM_SEEDS = 20
+TRIM_ROW = "threshold_trimmed"
+TRIM_FIGURE = re.compile(r"^error_mv = (\S+)$", re.MULTILINE)
+
+
+def bounds_of_trim():
+    """The limit of the trimmed threshold row, in mV."""
+    for name in LIMITS:
+        for row in tomllib.loads((ROOT / name).read_text()).get("spec", []):
+            if row["name"] == TRIM_ROW:
+                return row["max"]
+    raise SystemExit(f"no row {TRIM_ROW} in {', '.join(LIMITS)}")
 
 
 def limits():
@@ -58,6 +70,34 @@ def simulate(corner, benches, out):
     return corner, figures
 
 
+def trim_seeds(corner, out, seeds=TRIM_SEEDS):
+    """Trimmed errors {sample: value or None} of the trim bench with seeds mismatch samples at one corner."""
+    folder = out / f"{corner}_trim"
+    done = subprocess.run(["signoff", "sim", CONFIG, "trim", "-j", "1", "--corner", corner, "--samples", str(seeds),
+                           "--out", str(folder)], cwd=ROOT, capture_output=True, text=True)
+    (out / f"{corner}_trim.log").write_text(done.stdout + done.stderr)
+    found = {}
+    for sample in range(1, seeds + 1):
+        log = folder / "spec" / "trim" / f"{corner}_sample_{sample}" / "command.log"
+        match = TRIM_FIGURE.search(log.read_text()) if log.is_file() else None
+        try:
+            found[sample] = float(match[1]) if match else None
+        except ValueError:
+            found[sample] = None
+    print(f"crossings: {corner} trim with {seeds} seeds done", file=sys.stderr)
+    return found
+
+
+def trim_verdict(errors, limit):
+    """Worst error, failed samples and the verdict of one corner's trimmed errors against the row's limit."""
+    values = [value for value in errors.values() if value is not None]
+    failed = len(errors) - len(values)
+    worst = max(values) if values else None
+    if failed or worst is None:
+        return worst, failed, f"failed: {failed} of {len(errors)} seeds printed no error"
+    return worst, failed, "met" if worst <= limit else f"missed: {sum(value > limit for value in values)} seeds"
+
+
 def verdict(bench, figure, value, bounds):
     """Row names and whether the value meets them, or 'reported' where no row bounds the figure."""
     rows = bounds.get(f"{bench}.{figure}")
@@ -81,7 +121,7 @@ def table(header, rows):
     return [rule, line(header), rule] + [line(row) for row in rows] + [rule]
 
 
-def write(results, corners, bounds, path, seconds):
+def write(results, corners, bounds, path, seconds, trims=None):
     text = ["Crossings", "=========", "",
             "You generate this file with ``make crossings`` (scripts/crossings.py), so do not edit it by hand. "
             "Each block's shortest bench runs once, with the front end simulated from its extraction (capacitance "
@@ -114,13 +154,27 @@ def write(results, corners, bounds, path, seconds):
                     failures += judged not in ("met", "reported")
                     rows.append((corner, bench, block, figure, value, limit, judged))
         text += table(("corner", "bench", "block", "figure", "value", "row", "result"), rows) + [""]
+
+    # Give the trimmed threshold of every crossing
+    if trims:
+        limit = bounds_of_trim()
+        text += ["Trimmed threshold", "-----------------", "",
+                 f"The trim bench runs with {TRIM_SEEDS} seeds at every crossing. Each seed's codes are found from the "
+                 f"pins at 27 C, typical process and 1.8 V, and its error at the crossing is held to the {limit:g} mV of "
+                 f"{TRIM_ROW}.", ""]
+        rows = []
+        for corner, errors in trims.items():
+            worst, failed, judged = trim_verdict(errors, limit)
+            failures += judged != "met"
+            rows.append((corner, len(errors), "" if worst is None else f"{worst:.3f}", failed, f"<= {limit:g}", judged))
+        text += table(("corner", "seeds", "worst error (mV)", "failed", TRIM_ROW, "result"), rows) + [""]
     path.write_text("\n".join(text))
     return failures
 
 
 def main():
     parser = argparse.ArgumentParser(prog="python3 scripts/crossings.py")
-    parser.add_argument("--jobs", type=int, default=3)
+    parser.add_argument("--jobs", type=int, default=2)
     parser.add_argument("--out", default="build/crossings")
     parser.add_argument("--doc", default="doc/crossings.rst")
     args = parser.parse_args()
@@ -132,15 +186,16 @@ def main():
     if missing:
         raise SystemExit(f"{CONFIG} has no corner {', '.join(missing)}")
 
-    # Run every corner, three at a time
+    # Run every corner, two at a time
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     with ThreadPoolExecutor(args.jobs) as pool:
         results = dict(pool.map(lambda name: simulate(name, list(SPECIAL.get(name, BENCHES)), out), names))
+        trims = dict(zip(names, pool.map(lambda name: trim_seeds(name, out), names)))
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     seconds = (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
 
     # Write the document
-    failures = write(results, corners, limits(), ROOT / args.doc, seconds)
+    failures = write(results, corners, limits(), ROOT / args.doc, seconds, trims)
     print(f"crossings: {len(names)} corners, {failures} results missed or failed, written to {args.doc}",
           file=sys.stderr)
 

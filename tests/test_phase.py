@@ -89,7 +89,7 @@ def test_fixture_saves_what_judge_reads():
     for name in ["v(din1)", "v(dout2)", "v(xlink2.rst)", "v(pd)"]:
         assert name in saved
     assert deck.count(" link\n") + deck.endswith(" link") == 2
-    assert ".tran 20p 3e-07 0 1e-10" in deck
+    assert f".tran 20p 3e-07 0 {phase.STEP:.6g}" in deck
 
 
 def test_command_fails_outside_signoff(tmp_path):
