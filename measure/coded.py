@@ -80,11 +80,20 @@ def main(argv=None):
             chosen = [(found["rise"], found["fall"])]
         else:
             chosen = [decks.parse_codes(text) for text in args.codes]
-        results = []
+        results, failures = [], []
         for codes in chosen:
-            results.append((codes, run(args.bench, codes, folder, header, netlist, corner)))
+            try:
+                results.append((codes, run(args.bench, codes, folder, header, netlist, corner)))
+            except MeasureError as problem:
+                failures.append(f"codes {codes[0]} {codes[1]}: {problem}")
+                print(f"{args.bench}: {failures[-1]}", file=sys.stderr)
+                continue
             print(f"{args.bench}: codes {codes[0]} {codes[1]}: " +
                   ", ".join(f"{name} {value:g}" for name, value in results[-1][1].items()), file=sys.stderr)
+
+        # Fail on any code that gave no figures, after every code has run
+        if failures:
+            raise MeasureError("; ".join(failures))
         figures = worst(results)
     except MeasureError as problem:
         print(f"Error: {problem}", file=sys.stderr)

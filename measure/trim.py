@@ -133,27 +133,14 @@ def compose(fixture, link, header, netlist, title):
     return "\n".join(lines + [".end", ""])
 
 
-def without_transmitter(link):
-    """The link with its transmitter replaced by the static levels of Din low, each through 1 kOhm."""
-    lines, found = [], 0
-    for line in link.splitlines():
-        words = line.split()
-        if words and words[0].lower() == "xtx":
-            if len(words) != 7 or words[-1].lower() != "tx":
-                raise MeasureError(f"the transmitter line of the link is not din tx_p tx_n vdd vss tx: {line!r}")
-            _, _, tx_p, tx_n, vdd, vss, _ = words
-            lines += [f"rtx_p {tx_p} {vss} 1k", f"rtx_n {tx_n} {vdd} 1k"]
-            found += 1
-        else:
-            lines.append(line)
-    if found != 1:
-        raise MeasureError(f"the link has {found} transmitter lines, not one")
-    return "\n".join(lines) + "\n"
-
-
 def search_fixture():
-    """The tester around the link: every pin through 1 kOhm with 50 pF on it, a meter on vcm and Dout's load."""
-    lines = ["vvdd vdd 0 {vdd}", "vvss_rx vss_rx 0 0", "vvdd_rx vdd_rx vss_rx {vdd_rx}"]
+    """The tester around the link: every pin through 1 kOhm with 50 pF on it, a meter on vcm and Dout's load.
+
+    Din is held low through the same standard cell as in the other benches, and the buffer comes before the link,
+    because ngspice draws each device's mismatch in the order of the instances. The search then sees the same draw
+    of the seed as the reading deck and the link benches."""
+    lines = ["vvdd vdd 0 {vdd}", "vvss_rx vss_rx 0 0", "vvdd_rx vdd_rx vss_rx {vdd_rx}", "vbuffer vbuf 0 {vdd}",
+             "vpattern pattern 0 0", "xbuf pattern 0 0 vbuf vbuf din sky130_fd_sc_hd__buf_2"]
     pins = [("pd", "{vdd_rx}")]
     for edge in EDGES:
         pins += [(f"{edge}{bit}", "{vdd_rx}" if level else "0")
@@ -162,7 +149,7 @@ def search_fixture():
     for pin, level in pins:
         lines += [f"v{pin} {pin}_set vss_rx dc {level}", f"r{pin} {pin} {pin}_set 1k", f"c{pin} {pin} vss_rx 50p"]
     lines += ["rmeter vcm vss_rx 10meg",
-              "xlink 0 dout pd " + " ".join(f"{edge}{bit}" for edge in EDGES for bit in range(BITS - 1, -1, -1)) +
+              "xlink din dout pd " + " ".join(f"{edge}{bit}" for edge in EDGES for bit in range(BITS - 1, -1, -1)) +
               " vcm vcm_p vcm_n vdd 0 vdd_rx vss_rx link", "cload dout vss_rx 100f",
               f".tran 1n {SEARCH_STOP:.6g} 0 {SEARCH_STEP:.6g}",
               ".save v(dout) v(vcm) v(vdd_rx) v(vss_rx) v(xlink.in_p) v(xlink.in_n)"]
@@ -170,8 +157,8 @@ def search_fixture():
 
 
 def search_deck(link, header, netlist, title):
-    """The search deck: the link without its transmitter, driven and read from its pins alone."""
-    return "\n".join(deck_head(title, header, netlist, without_transmitter(link)) + search_fixture() + [".end", ""])
+    """The search deck: the link driven and read from its pins alone, with Din static."""
+    return "\n".join(deck_head(title, header, netlist, link) + search_fixture() + [".end", ""])
 
 
 class Simulator:

@@ -142,25 +142,24 @@ def test_reading_deck_holds_the_link_and_the_fixture_only_once():
     assert lines[-1] == ".end" and lines.count(".end") == 1
 
 
-def test_search_deck_has_the_pins_alone_and_no_transmitter():
-    deck = trim.search_deck((ROOT / "cells/link.spice").read_text(), "/run/header.spice", "/run/cells.spice",
-                            "* Trim search")
+def kit_instances(deck):
+    """Models of the instance lines in deck order, which set the order of the mismatch draws."""
+    return [line.split()[-1] for line in deck.splitlines()
+            if line.split()[:1] and line.split()[0].startswith("x") and "=" not in line]
+
+
+def test_search_deck_has_the_pins_alone_and_the_reading_deck_draws():
+    link = (ROOT / "cells/link.spice").read_text()
+    deck = trim.search_deck(link, "/run/header.spice", "/run/cells.spice", "* Trim search")
     lines = deck.splitlines()
-    assert not any(line.split()[:1] == ["xtx"] for line in lines)
-    assert "rtx_p tx_p vss 1k" in lines and "rtx_n tx_n vdd 1k" in lines
     for pin in ["pd", "vcm_p", "vcm_n"] + [f"{edge}{bit}" for edge in ("rise", "fall") for bit in range(5)]:
         assert f"r{pin} {pin} {pin}_set 1k" in lines and f"c{pin} {pin} vss_rx 50p" in lines
     assert "rmeter vcm vss_rx 10meg" in lines
-    assert not any("sky130_fd_sc_hd__buf_2" in line for line in lines)
-    assert sum(line.startswith("xlink ") for line in lines) == 1
-
-
-def test_link_without_a_single_transmitter_fails():
-    link = (ROOT / "cells/link.spice").read_text()
-    with pytest.raises(MeasureError):
-        trim.without_transmitter(link.replace("xtx din", "xsend din"))
-    with pytest.raises(MeasureError):
-        trim.without_transmitter(link.replace("vdd vss tx\n", "vdd tx\n"))
+    assert "vpattern pattern 0 0" in lines
+    reading = trim.compose((ROOT / "benches/ramp.sp").read_text(), link, "/run/header.spice", "/run/cells.spice",
+                           "* Trim reading")
+    assert kit_instances(deck) == kit_instances(reading)
+    assert kit_instances(deck)[-2:] == ["sky130_fd_sc_hd__buf_2", "link"]
 
 
 def test_reading_ramps_start_short_of_each_target():
