@@ -48,7 +48,7 @@ cload2 dout2 vss_rx 100f
 cload3 dout3 vss_rx 100f
 cload4 dout4 vss_rx 100f
 
-* A 1 ns maximum step keeps the first edge within 0.2 ns of a 100 ps one, because the local truncation error
+* A 1 ns maximum step keeps the first edge within 0.5 ns of a 100 ps one, because the local truncation error
 * sets the step at every edge of Din and of the pulses.
 .tran 20p 650n 0 1n
 .save v(pd) v(vdd) v(vdd_rx) v(din1) v(dout1) v(din2) v(dout2) v(din3) v(dout3) v(din4) v(dout4)

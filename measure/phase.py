@@ -9,13 +9,13 @@ from .edges import first_crossing
 
 NS = 1e-9
 
-RELEASE = 20 * NS
-PROBE = 5 * NS
+RELEASE = 100 * NS
+PROBE = 20 * NS
 BIT = 20 * NS
 PHASES = [0.5, 1, 2, 4, 8, 12]
 SETTLE_LIMIT = 400 * NS
 AFTER_RST = 150 * NS
-STEP = 0.25 * NS
+STEP = 0.1 * NS
 EDGE = 0.1 * NS
 
 LINK = decks.LINK
