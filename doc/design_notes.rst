@@ -341,3 +341,123 @@ The datasheet generator stopped at the trim bench's shared searches
 -------------------------------------------------------------------
 
 The first `make datasheet` on a run with the shared trim searches failed, because scripts/datasheet.py took every folder of the trim bench for a sample and the searches folder is none. It now skips that one folder by the name that measure/trim.py gives it, and any other unknown folder still fails.
+
+Trim from the pins
+------------------
+
+The trim bench now makes the tester's own decisions. Its search deck holds the link with Din held low through the kit's buffer, and every pin that a tester drives (pd, both trim codes, vcm_p and vcm_n) comes through 1 kOhm with 50 pF on the pin. A 10 MOhm meter reads vcm, and each decision is read from Dout against half the receive supply. The whole search runs in one transient. measure/trim.py stops ngspice at each decision, reads the pins, alters the sources and resumes.
+
+=====================  ==================================================================================
+step                   what the tester does
+=====================  ==================================================================================
+start                  pd high with the nominal codes, pd released at 20 ns, vcm read at 400 ns
+each decision          codes applied, inputs driven to the far end (-170 mV for a rising hold, +170 mV for
+                       a falling one) for 150 ns and the state checked on Dout, then a DC hold of 400 ns
+                       (eight source time constants) and Dout read at its end
+search                 five holds at 40 mV from the top bit down give the last code c that flips
+choice                 one more hold at 38 mV: c is kept if it does not flip there, else c + 1
+order                  the rising code first at the nominal falling code, then the falling code with the
+                       rising code found
+=====================  ==================================================================================
+
+The thresholds are then read at the corner by ramps at the preamp inputs, as the ramp bench defines them, at the chosen and at the nominal codes only. Each ramp starts 20 mV short of its target and runs 60 mV at 0.1 mV/ns, the rising ramp from the low state and the falling ramp from the high state that it leaves, both in one transient. A ramp that finds the latch in the wrong state or sees no flip is repeated as the full +-170 mV ramp of the ramp bench, and the log says so. Every run searches for itself, so the file record that the corners of a run used to share is gone, and so is the datasheet's rule for its folder.
+
+Three failures were met on the way.
+
+1. The first search deck left out the transmitter and the Din buffer. Its codes then had nothing to do with the codes found by ramps on the same seed (rising 11 against 9 and falling 14 against 3 on seed 1 at tt), because ngspice draws each device's mismatch in the order of the instances, so every receiver device of the search deck had another draw than in the reading deck. The search deck now keeps the buffer and the whole link in the reading deck's order, and a test compares the two decks' instance lists.
+2. A far end of +170 mV after a falling hold that flipped left Dout low with the latch high, at tt without mismatch, because the post-amplifier's hold-low gate closed at the rising flip (en fell to 0 V at 6.49 us of the search). pd then re-arms the gate, but only if the inputs are low when the latch is released, because the gate opens only once the latch reads low after ready. The tester therefore asserts pd for 100 ns with the inputs at -170 mV and drives the far end once more. The restart is counted in the log, and a second miss fails the sample. Note that the gate itself is part of the post-amplifier, and the restart only lets the bench go on.
+3. The ramps at the corner first started at +20 mV from the release of rst. At tt the latch left its reset state high at that input (rising threshold +42.0 mV once settled), because the holding path is not settled when rst falls (next section). The input now stays at zero until 40 ns before the rising ramp.
+
+Codes from the pins against codes from the preamp inputs
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+`signoff sim scripts/seeds.toml trim_compare --corner tt --samples 20 -j 1` (front end extracted, the other blocks as schematics) runs both searches on each seed at 27 C, typical process and 1.8 V. The preamp column searches by full ramps at the preamp inputs and keeps the nearer of the two last codes by their readings. The readings are those of the preamp column's codes.
+
+====  ==========  ===========  ============  ==========  ===========  ============
+seed  rise, pins  rise, preamp  preamp (mV)  fall, pins  fall, preamp  preamp (mV)
+====  ==========  ===========  ============  ==========  ===========  ============
+1     9           9             +41.28       3           3             -41.08
+2     6           5             +39.21       12          12            -40.71
+3     10          10            +40.33       13          12            -39.76
+4     10          10            +40.49       7           7             -41.23
+5     5           4             +39.71       7           6             -39.49
+6     8           7             +39.77       15          14            -39.87
+7     17          16            +38.87       9           9             -40.15
+8     11          10            +38.37       9           8             -38.97
+9     8           8             +40.68       8           8             -40.00
+10    16          15            +40.92       16          15            -39.03
+11    10          9             +39.70       11          10            -39.65
+12    9           8             +38.45       12          11            -38.88
+13    8           7             +38.94       15          14            -39.50
+14    12          11            +38.86       10          10            -40.27
+15    15          15            +41.19       7           7             -41.42
+16    failed
+17    9           8             +39.64       9           8             -39.32
+18    4           3             +38.40       9           9             -40.14
+19    5           4             +38.67       14          13            -39.51
+20    9           8             +39.41       13          12            -39.51
+====  ==========  ===========  ============  ==========  ===========  ============
+
+The pins give the same code in 5 of 19 rising and 8 of 19 falling searches, and one code more in every other case. The DC threshold that a hold finds lies 1 to 3 mV nearer zero than the ramp reading of the same code (seed 10 flips at 38 mV with code 15, whose ramp reads 40.92 mV), because the ramp's reading waits for the latch output to leave its held level while the input keeps rising at 0.1 mV/ns. The tester's codes therefore read up to about 3 mV beyond the target by the ramp definition of threshold_trimmed, against 2 mV for the nearer-code rule on ramps at the preamp inputs.
+
+Seed 16 failed in that run. Its falling choice hold at -38 mV flipped late, and the input was kicked back to -37.30 mV by the flip, which the bench then took for an input that had not reached its level. The bench now checks the input's level only where the latch held. That seed was not run again.
+
+Holding path at the release of rst
+----------------------------------
+
+The hold bench (`python3 -m measure.hold`) releases four links from power-down with Din low, at rising and falling codes (0, 1), (2, 3), (10, 11) and (31, 30), and saves each DAC's V_T and the holding current that the latch's steering devices pass into hold_rise and hold_fall. measure/probes.py finds these from the netlist that the run simulates, as inner nodes of xtrim_rise and xtrim_fall in a schematic or as their flat names in an extraction, and the steering devices as the ones with a gate on out_p or out_n and a channel end on the hold net. A node that is missing fails the run.
+
+A threshold counts as settled when it is within 1 mV of its final value. The bench takes the threshold's distance as the holding current's distance from its final value (the mean of the last 20 ns of 1 us) over the current per volt of V_T, which the two DACs of a link give between their codes. A holding current that settles to zero is then judged like any other. The row hold_settling prints the largest distance at the release of rst and gates nothing.
+
+`signoff sim signoff/link.toml hold --corner ss_cold --samples 0` (front end extracted) gives the figures below. No threshold is within 1 mV at the release of rst. Every holding current is still moving, and at codes 30 and 31 the replica is near the end of its range (0.023 uA/mV), so a small current error is a large threshold error.
+
+=====  ====  ========  ============  ========  =====================  ===================
+DAC    code  V_T (mV)  final (uA)    uA/mV     shift at rst (mV)      settled after rst
+=====  ====  ========  ============  ========  =====================  ===================
+rise   0     0.00      0.481         0.145     +63.5                  12.9 ns
+fall   1     3.78      1.029         0.145     -7.1                   610.9 ns
+rise   2     7.55      1.618         0.153     +52.7                  281.9 ns
+fall   3     11.24     2.184         0.153     -14.3                  225.9 ns
+rise   10    36.78     6.044         0.159     +23.1                  102.9 ns
+fall   11    40.40     6.620         0.159     -41.6                  103.9 ns
+rise   31    112.14    14.847        0.023     -128.9                 146.9 ns
+fall   30    108.58    14.765        0.023     -638.5                 114.9 ns
+=====  ====  ========  ============  ========  =====================  ===================
+
+Enable at other codes
+---------------------
+
+measure/coded.py runs the enable and enable_short decks at other codes by rewriting their trim pin resistors, and measure.phase takes ``--codes``. Every code runs before the bench fails on any of them. Codes (0,0) and (2,2) enable in 118.4 ns at ss_cold (enable_codes) and in about 61.7 ns at tt (enable_short_codes). At (31,31) no rising Din edge is reproduced with every later edge on enable_codes at ss_cold and enable_short_codes at tt, and enable_phase_codes at ss_hot gives a first edge at 155 to 191 ns. The link does not work at the top code on the present front end.
+
+CI time
+-------
+
+The enable and enable_short decks now hold pd for 200 ns instead of 1 us and run at a 1 ns maximum step, and the powerdown deck at 1 ns. The run starts from an operating point with pd asserted, so the longer hold only added time steps. Each change was checked at one corner against the same deck before it (figures from the extracted front end).
+
+============  =======  ====================================  ====================================  ==============
+bench         corner   before                                after                                 margin / 10
+============  =======  ====================================  ====================================  ==============
+enable        tt       77.99 ns, 0 ns early, 359 s           77.53 ns, 0 ns early                  7.2 ns
+enable        ss_cold  120.3 ns (whole run of 01ea377)       120.28 ns, 0 ns early, 80 s           3.0 ns
+powerdown     ff_hot   1.0753 uA, 1.8582 V, 271 s            1.0753 uA, 1.8594 V, 95 s             0.09 uA, 12 mV
+============  =======  ====================================  ====================================  ==============
+
+The table gives the CPU time (user and system) of one run of each bench that changed or was added, from `signoff sim signoff/link.toml BENCH --corner CORNER -j 1` with the front end extracted. Two runs shared the machine with other work, so the times at tt are somewhat high. The estimate multiplies each by the runs that the rows ask for.
+
+=======================  =======  ===============  ==========================================  ===========
+bench                    corner   CPU of one run   runs in CI                                  CPU-minutes
+=======================  =======  ===============  ==========================================  ===========
+enable                   ss_cold  82 s             5 corners                                   6.8
+enable_codes             ss_cold  353 s            ss_cold                                     5.9
+enable_short             tt       6 s              40 seeds                                    4.0
+enable_short_codes       tt       19 s             5 corners                                   1.6
+enable_short_trimmed     ss_cold  13 s             40 seeds                                    8.7
+enable_phase             ss_hot   123 s            3 corners                                   6.2
+enable_phase_codes       ss_hot   378 s            ss_hot                                      6.3
+link_trimmed             ss_cold  107 s            20 seeds                                    35.7
+trim                     ss_cold  18 s             100 samples                                 29.2
+hold                     ss_cold  34 s             ss_cold                                     0.6
+powerdown                ff_hot   96 s             ff_hot                                      1.6
+=======================  =======  ===============  ==========================================  ===========
+
+The enable_phase time is that of the cut run, whose earliest Din edge came 1.24 ns before rst instead of 0.8 ns, so the bench keeps its 100 ns release and 0.1 ns step and its run stays near 180 s. The enable lines then add up to about 40 CPU-minutes against their 20, the link with both sets of seed rows to about 70 against 30, and trim to about 29 against 25. The whole CI is not within 120 CPU-minutes yet.

@@ -324,10 +324,11 @@ class Tester:
             after = self.high(found)
         if after is None:
             raise MeasureError(f"Dout is undecided at the end of the {edge} hold at {sense * level / MV:+.1f} mV")
-        if abs(found["input"] - sense * level) > HELD:
+        # Check the level only where the latch held, because a flip kicks the input back through the pair
+        flipped = after != before
+        if not flipped and abs(found["input"] - sense * level) > HELD:
             raise MeasureError(f"the preamp input is at {found['input'] / MV:+.2f} mV at the end of the hold")
         self.holds += 1
-        flipped = after != before
         print(f"{edge} hold at {sense * level / MV:+.0f} mV, codes {codes['rise']:2d} {codes['fall']:2d}: "
               f"{'flips' if flipped else 'holds'}", file=sys.stderr)
         return flipped
