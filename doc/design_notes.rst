@@ -452,7 +452,7 @@ enable_codes             ss_cold  353 s            ss_cold                      
 enable_short             tt       6 s              40 seeds                                    4.0
 enable_short_codes       tt       19 s             5 corners                                   1.6
 enable_short_trimmed     ss_cold  13 s             40 seeds                                    8.7
-enable_phase             ss_hot   123 s            3 corners                                   6.2
+enable_phase             tt       180 s            3 corners                                   9.0
 enable_phase_codes       ss_hot   378 s            ss_hot                                      6.3
 link_trimmed             ss_cold  107 s            20 seeds                                    35.7
 trim                     ss_cold  18 s             100 samples                                 29.2
@@ -460,4 +460,4 @@ hold                     ss_cold  34 s             ss_cold                      
 powerdown                ff_hot   96 s             ff_hot                                      1.6
 =======================  =======  ===============  ==========================================  ===========
 
-The enable_phase time is that of the cut run, whose earliest Din edge came 1.24 ns before rst instead of 0.8 ns, so the bench keeps its 100 ns release and 0.1 ns step and its run stays near 180 s. The enable lines then add up to about 40 CPU-minutes against their 20, the link with both sets of seed rows to about 70 against 30, and trim to about 29 against 25. The whole CI is not within 120 CPU-minutes yet.
+A cut of the phase bench to a 20 ns release and a 0.25 ns step took 123 s at ss_hot (113.69 ns against 113.6 ns), but its earliest Din edge came 1.24 ns before rst instead of 0.8 ns, so the bench keeps its 100 ns release and 0.1 ns step, and the table takes the earlier 180 s at tt. The enable lines then add up to about 40 CPU-minutes against their 20, the link with both sets of seed rows to about 70 against 30, and trim to about 29 against 25. The whole CI is not within 120 CPU-minutes yet.
