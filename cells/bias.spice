@@ -105,10 +105,10 @@ xcdelay1 delay1 vss_rx sky130_fd_pr__cap_mim_m3_1 w=7.0 l=7.0 $ about 5 ns with 
 xpdl1inv okd delay1 vdd_rx vdd_rx sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ logic inverter
 xndl1inv okd delay1 vss_rx vss_rx sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ logic inverter
 * Latch the settled state until power-down, so that a later disturbance of a detector cannot reset the running link
-xpst1 stb pdb vdd_rx vdd_rx sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ complex gate, pd sets stb
+xpst1 stb holdb vdd_rx vdd_rx sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ complex gate, pd or the power-on reset sets stb
 xpst2 stmid okd vdd_rx vdd_rx sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ complex gate, series pair
 xpst3 stb st stmid vdd_rx sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ complex gate, series pair
-xnst1 stb pdb stlow vss_rx sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ complex gate, enabled by pdb
+xnst1 stb holdb stlow vss_rx sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ complex gate, enabled by holdb
 xnst2 stlow okd vss_rx vss_rx sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ complex gate, set by okd
 xnst3 stlow st vss_rx vss_rx sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ complex gate, held by st
 xpstinv st stb vdd_rx vdd_rx sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ feedback inverter
@@ -123,7 +123,93 @@ xndl2inv delay2b delay2 vss_rx vss_rx sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0
 xpdl2buf delay2d delay2b vdd_rx vdd_rx sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ logic inverter
 xndl2buf delay2d delay2b vss_rx vss_rx sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ logic inverter
 xprdy1 rdymid delay2d vdd_rx vdd_rx sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ nor gate
-xprdy2 ready pd rdymid vdd_rx sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ nor gate
+xprdy2 ready hold rdymid vdd_rx sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ nor gate
 xnrdy1 ready delay2d vss_rx vss_rx sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ nor gate
-xnrdy2 ready pd vss_rx vss_rx sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ nor gate
+xnrdy2 ready hold vss_rx vss_rx sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ nor gate
+* Power-on reset
+* The tap of vdd_rx drives a unit device and eight units over a resistor. Their currents are equal where the
+* resistor carries a PTAT current, and the tap there is a gate-source voltage plus a PTAT drop, flat near 27 C.
+* The detector needs no reference, so it holds the reset at any supply below its trip, also before the core runs.
+xrdivt1 vdd_rx divt1 vss_rx sky130_fd_pr__res_high_po w=0.35 l=31.0 $ divider unit
+xrdivt2 divt1 divt2 vss_rx sky130_fd_pr__res_high_po w=0.35 l=31.0 $ divider unit
+xrdivt3 divt2 divt3 vss_rx sky130_fd_pr__res_high_po w=0.35 l=31.0 $ divider unit
+xrdivt4 divt3 divt4 vss_rx sky130_fd_pr__res_high_po w=0.35 l=31.0 $ divider unit
+xrdivt5 divt4 divt5 vss_rx sky130_fd_pr__res_high_po w=0.35 l=31.0 $ divider unit
+xrdivt6 divt5 divt6 vss_rx sky130_fd_pr__res_high_po w=0.35 l=31.0 $ divider unit
+xrdivt7 divt6 divt7 vss_rx sky130_fd_pr__res_high_po w=0.35 l=31.0 $ divider unit
+xrdivt8 divt7 divt8 vss_rx sky130_fd_pr__res_high_po w=0.35 l=31.0 $ divider unit
+xrdivt9 divt8 divt9 vss_rx sky130_fd_pr__res_high_po w=0.35 l=31.0 $ divider unit
+xrdivt10 divt9 divt10 vss_rx sky130_fd_pr__res_high_po w=0.35 l=31.0 $ divider unit
+xrdivt11 divt10 divt11 vss_rx sky130_fd_pr__res_high_po w=0.35 l=31.0 $ divider unit
+xrdivt12 divt11 divt12 vss_rx sky130_fd_pr__res_high_po w=0.35 l=31.0 $ divider unit
+xrdivt13 divt12 divt13 vss_rx sky130_fd_pr__res_high_po w=0.35 l=31.0 $ divider unit
+xrdivt14 divt13 divt14 vss_rx sky130_fd_pr__res_high_po w=0.35 l=31.0 $ divider unit
+xrdivt15 divt14 divt15 vss_rx sky130_fd_pr__res_high_po w=0.35 l=31.0 $ divider unit
+xrdivt16 divt15 tap vss_rx sky130_fd_pr__res_high_po w=0.35 l=31.0 $ divider unit
+xrdivb1 tap divb1 vss_rx sky130_fd_pr__res_high_po w=0.35 l=31.0 $ divider unit
+xrdivb2 divb1 divb2 vss_rx sky130_fd_pr__res_high_po w=0.35 l=31.0 $ divider unit
+xrdivb3 divb2 divb3 vss_rx sky130_fd_pr__res_high_po w=0.35 l=31.0 $ divider unit
+xrdivb4 divb3 divb4 vss_rx sky130_fd_pr__res_high_po w=0.35 l=31.0 $ divider unit
+xrdivb5 divb4 divb5 vss_rx sky130_fd_pr__res_high_po w=0.35 l=31.0 $ divider unit
+xrdivb6 divb5 divb6 vss_rx sky130_fd_pr__res_high_po w=0.35 l=31.0 $ divider unit
+xrdivb7 divb6 divb7 vss_rx sky130_fd_pr__res_high_po w=0.35 l=31.0 $ divider unit
+xrdivb8 divb7 divb8 vss_rx sky130_fd_pr__res_high_po w=0.35 l=31.0 $ divider unit
+xrdivb9 divb8 divb9 vss_rx sky130_fd_pr__res_high_po w=0.35 l=31.0 $ divider unit
+xrdivb10 divb9 divb10 vss_rx sky130_fd_pr__res_high_po w=0.35 l=31.0 $ divider unit
+xrdivb11 divb10 divb11 vss_rx sky130_fd_pr__res_high_po w=0.35 l=31.0 $ divider unit
+xrdivb12 divb11 divb12 vss_rx sky130_fd_pr__res_high_po w=0.35 l=31.0 $ divider unit
+xrdivb13 divb12 divb13 vss_rx sky130_fd_pr__res_high_po w=0.35 l=31.0 $ divider unit
+xrdivb14 divb13 divb14 vss_rx sky130_fd_pr__res_high_po w=0.35 l=31.0 $ divider unit
+xrdivb15 divb14 divb15 vss_rx sky130_fd_pr__res_high_po w=0.35 l=31.0 $ divider unit
+xrdivb16 divb15 divb16 vss_rx sky130_fd_pr__res_high_po w=0.35 l=31.0 $ divider unit
+xrdivb17 divb16 divb17 vss_rx sky130_fd_pr__res_high_po w=0.35 l=31.0 $ divider unit
+xrdivb18 divb17 divb18 vss_rx sky130_fd_pr__res_high_po w=0.35 l=31.0 $ divider unit
+xrdivb19 divb18 divb19 vss_rx sky130_fd_pr__res_high_po w=0.35 l=31.0 $ divider unit
+xrdivb20 divb19 divb20 vss_rx sky130_fd_pr__res_high_po w=0.35 l=31.0 $ divider unit
+xrdivb21 divb20 divhyst vss_rx sky130_fd_pr__res_high_po w=0.35 l=31.0 $ divider unit
+xrdivh1 divhyst divh1 vss_rx sky130_fd_pr__res_high_po w=0.35 l=31.0 $ hysteresis unit
+xrdivh2 divh1 divgnd vss_rx sky130_fd_pr__res_high_po w=0.35 l=15.5 $ half a unit
+xnhyst divhyst hold divgnd vss_rx sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ shorts the hysteresis units while the reset is held
+xndivon divgnd pdb vss_rx vss_rx sky130_fd_pr__nfet_01v8 w=2.0 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ cuts the divider in power-down, on from 0.7 V
+* Compensate the divider with capacitors in its own ratio, because the tap carries about 0.4 pF of gates and would
+* otherwise settle some 100 ns after pd falls.
+xcdivtop vdd_rx tap sky130_fd_pr__cap_mim_m3_1 w=15.0 l=15.0 $ 1.3 times the lower capacitance with the gates
+xcdivbottom tap divgnd sky130_fd_pr__cap_mim_m3_1 w=10.0 l=10.0 $ with the gates, the lower capacitance
+
+* Compare the unit with the eight units
+xnporunit porunit tap porsum vss_rx sky130_fd_pr__nfet_01v8 w=2.0 l=4.0 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit, long for offset
+xnporwide1 porout tap porsrc2 vss_rx sky130_fd_pr__nfet_01v8 w=2.0 l=4.0 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ eight units give K
+xnporwide2 porout tap porsrc2 vss_rx sky130_fd_pr__nfet_01v8 w=2.0 l=4.0 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit
+xnporwide3 porout tap porsrc2 vss_rx sky130_fd_pr__nfet_01v8 w=2.0 l=4.0 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit
+xnporwide4 porout tap porsrc2 vss_rx sky130_fd_pr__nfet_01v8 w=2.0 l=4.0 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit
+xnporwide5 porout tap porsrc2 vss_rx sky130_fd_pr__nfet_01v8 w=2.0 l=4.0 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit
+xnporwide6 porout tap porsrc2 vss_rx sky130_fd_pr__nfet_01v8 w=2.0 l=4.0 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit
+xnporwide7 porout tap porsrc2 vss_rx sky130_fd_pr__nfet_01v8 w=2.0 l=4.0 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit
+xnporwide8 porout tap porsrc2 vss_rx sky130_fd_pr__nfet_01v8 w=2.0 l=4.0 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit
+xrpordeg1 porsrc2 pordeg1 vss_rx sky130_fd_pr__res_high_po w=0.35 l=31.0 $ sets the PTAT current at the trip
+xrpordeg2 pordeg1 pordeg2 vss_rx sky130_fd_pr__res_high_po w=0.35 l=31.0 $ sets the PTAT current at the trip
+xrpordeg3 pordeg2 porsum vss_rx sky130_fd_pr__res_high_po w=0.35 l=31.0 $ sets the PTAT current at the trip
+xrporsum1 porsum porsum1 vss_rx sky130_fd_pr__res_high_po w=0.35 l=31.0 $ PTAT drop, weighted against the gate-source voltage
+xrporsum2 porsum1 porgnd vss_rx sky130_fd_pr__res_high_po w=0.35 l=31.0 $ PTAT drop
+xnporon porgnd pdb vss_rx vss_rx sky130_fd_pr__nfet_01v8 w=4.0 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ cuts the detector in power-down
+xpporload porunit porunit vdd_rx vdd_rx sky130_fd_pr__pfet_01v8_lvt w=2.0 l=4.0 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ low threshold for headroom near 1 V
+xpporout porout porunit vdd_rx vdd_rx sky130_fd_pr__pfet_01v8_lvt w=2.0 l=4.0 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ mirror of the unit side
+* porout floats below about 0.9 V, where the junctions to vdd_rx would lift it through a fast ramp, so a capacitor holds it to vss_rx.
+xcporout porout vss_rx sky130_fd_pr__cap_mim_m3_1 w=5.0 l=5.0 $ about 25 fF
+xnporset porout pd vss_rx vss_rx sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ starts the detector in the held state
+
+* Hold the sequence until the unit wins and the core runs
+* porout is pulled low by the eight units below the trip and while the mirror's gate settles after pd falls, so both read as held.
+xpporinv porbad porout vdd_rx vdd_rx sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ logic inverter
+xnporinv porbad porout vss_rx vss_rx sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ logic inverter
+xpporbuf porgood porbad vdd_rx vdd_rx sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ logic inverter
+xnporbuf porgood porbad vss_rx vss_rx sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ logic inverter
+xphold1 hold porgood vdd_rx vdd_rx sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ nand gate
+xphold2 hold injectb vdd_rx vdd_rx sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ nand gate
+xphold3 hold pdb vdd_rx vdd_rx sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ nand gate
+xnhold1 hold porgood holdmid1 vss_rx sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ nand gate
+xnhold2 holdmid1 injectb holdmid2 vss_rx sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ nand gate
+xnhold3 holdmid2 pdb vss_rx vss_rx sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ nand gate
+xpholdinv holdb hold vdd_rx vdd_rx sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ logic inverter
+xnholdinv holdb hold vss_rx vss_rx sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ logic inverter
 .ends bias
