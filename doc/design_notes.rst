@@ -341,3 +341,56 @@ The datasheet generator stopped at the trim bench's shared searches
 -------------------------------------------------------------------
 
 The first `make datasheet` on a run with the shared trim searches failed, because scripts/datasheet.py took every folder of the trim bench for a sample and the searches folder is none. It now skips that one folder by the name that measure/trim.py gives it, and any other unknown folder still fails.
+
+The working floor of the receive supply
+---------------------------------------
+
+The power-on reset must not release the receiver at a supply that nothing verifies, so its falling trip is set against the lowest vdd_rx at which the enabled link still works. That floor was found by one run outside CI at ss_cold and at fs_cold: the link is enabled at the corner's 1.62 V, 1010 at 50 Mb/s runs from 200 ns, and vdd_rx falls from 1.62 V at 1 us to 1.0 V at 13.4 us (50 mV/us, so the bias lags by a few millivolts). The deck was a copy of the link bench with that supply and pattern, run through `signoff sim` with the front end extracted, and took 423 s of CPU a corner.
+
+======== ====================================== ==========================
+corner   delay over 8 ns from vdd_rx             first bit error at vdd_rx
+======== ====================================== ==========================
+ss_cold  1.30 V                                  1.23 V
+fs_cold  1.19 V                                  1.16 V
+======== ====================================== ==========================
+
+The floor is taken as 1.30 V, where the delay row still holds at ss_cold. The rows reset_falling and reset_falling_seeds hold the falling trip at or above it.
+
+The bias core needs 1.35 V
+--------------------------
+
+The first power-on reset compared a tap of vdd_rx with a reference made from the core's PTAT current. In the reset_trip bench that reference was 11% low at 1.45 V at ss_cold, and the detector released rst at 1.0 V at tt and at 1.13 V at ss_cold. The core reaches its final current only from about 1.3 V at tt and 1.35 V at ss_cold, because its pfet_01v8 mirror needs about 1.15 V of gate drive at 2.5 uA. Below that every reference made from the core sinks with the supply, and a detector that compares the supply with it releases early. The copy of the flat DAC reference failed the same way, and its CTAT branch is 12% low at 1.45 V at ss_cold.
+
+The detector now needs no reference. The tap drives a unit nfet_01v8 and eight units over a resistor, and the unit side wins only where the resistor carries the PTAT current that balances their gate-source voltages. The tap at the trip is then that gate-source voltage plus a PTAT drop over two more units, which is nearly flat: on the first version, with seven units of PTAT drop, the rising trip went from 1.58 V at ss_cold to 1.89 V at ff_hot, and with two it stayed between 1.12 and 1.15 V at all five corners before the divider was set. Below the trip the eight units always win, also in weak inversion, so the reset holds at any supply.
+
+The detector released rst after pd
+----------------------------------
+
+Three faults of the detector's start were met in the reset_trip bench with pd released at 1.0 V:
+
+- The eight units carry about 0.4 pF of gates on the tap, behind about 0.25 MOhm of divider, so the tap settled some 1 us after pd fell. The divider now has capacitors in its own ratio across it.
+- The mirror's gate starts from its power-down level and settles slowly, and while it did, the output read as released at ss_hot and ff_hot. The mirror's diode now sits on the unit side, so the output reads as held until the mirror has settled.
+- A PMOS switch at the top of the divider does not conduct at 1.0 V at ss_cold. The divider and the detector are now cut at the bottom by nfet switches, which conduct from about 0.7 V.
+
+On a 1 us ramp from zero, the output still rose with vdd_rx between 0.65 and 0.9 V at tt, where no device holds it, and rst was released between 0.70 and 0.92 V. A 25 fF capacitor to vss_rx on the output holds it low there. A 100 fF capacitor did as well, but slowed the detector so much that the trips moved by about 100 mV on the 0.1 mV/ns ramp.
+
+Power-on reset results
+----------------------
+
+The figures below come from `signoff sim signoff/link.toml reset_trip --corner CORNER` and `signoff sim signoff/link.toml poweron --corner CORNER`, on the schematic of the bias block, with the front end extracted in the poweron bench. No mismatch was applied except where the seeds are named.
+
+========= ============ ============ ==============
+corner    rising_v     falling_v    hysteresis_mv
+========= ============ ============ ==============
+tt        1.504        1.367        137
+ss_cold   1.526        1.366        160
+ss_hot    1.547        1.403        144
+ff_hot    1.519        1.405        114
+ff_cold   1.481        1.356        125
+========= ============ ============ ==============
+
+Every rising trip is at or below 1.55 V and every falling trip above the 1.30 V floor, but the hysteresis misses its 100 mV bound at every corner. The divider alone gives about 60 mV. The rest is the detector's delay, about 250 ns near the trip on its currents of about 1 uA, which moves both trips on the 0.1 mV/ns ramp. The same delay lets a dip at 1.6 V/us reach 1.27 V before rst is asserted (poweron bench at tt). A detector with more current or smaller gates, or a gain stage after it, is the next step and was not tried.
+
+In the poweron bench at tt (1 us ramp, Din low) the link gave no error after its first correct edge, Dout was never high with Din low, and the first correct edge came 51 ns after the reset released at the end of the deep dip. At ss_cold with the 10 us ramp, on a version of the detector without the capacitor on its output, the same figures were 0 errors, 0 ns and 52 ns.
+
+With 20 mismatch seeds at ss_cold (`signoff sim signoff/link.toml reset_trip --corner ss_cold --samples 20`), the rising trip ran from 1.491 to 1.577 V, 4 seeds over 1.55 V, the falling trip from 1.330 to 1.420 V, and the hysteresis from 156 to 165 mV. The seeds at ff_hot were not run. The rows reset_rising_seeds, reset_hysteresis and reset_hysteresis_seeds are therefore missed, and the detector's delay is the cause of the hysteresis and of about 40 mV of the rising trip.
