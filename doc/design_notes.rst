@@ -394,3 +394,5 @@ Every rising trip is at or below 1.55 V and every falling trip above the 1.30 V 
 In the poweron bench at tt (1 us ramp, Din low) the link gave no error after its first correct edge, Dout was never high with Din low, and the first correct edge came 51 ns after the reset released at the end of the deep dip. At ss_cold with the 10 us ramp, on a version of the detector without the capacitor on its output, the same figures were 0 errors, 0 ns and 52 ns.
 
 With 20 mismatch seeds at ss_cold (`signoff sim signoff/link.toml reset_trip --corner ss_cold --samples 20`), the rising trip ran from 1.491 to 1.577 V, 4 seeds over 1.55 V, the falling trip from 1.330 to 1.420 V, and the hysteresis from 156 to 165 mV. The seeds at ff_hot were not run. The rows reset_rising_seeds, reset_hysteresis and reset_hysteresis_seeds are therefore missed, and the detector's delay is the cause of the hysteresis and of about 40 mV of the rising trip.
+
+The same delay reaches the enable sequence, because rst is held until the detector has settled after pd falls. With the power-on reset in place, `signoff sim signoff/link.toml enable --corner ss_cold -j 2` gave 200.0 ns on enable_time (0 ns on enable_quiet), against 120.3 ns before, and the startup bench at ss_cold gave ready at 141.8 ns after pd with bias_ns still 72.5 ns. One attempt at a faster detector, with its resistor cut to one unit so that it runs on about 2.6 uA, moved the trip by up to 0.4 V between corners, because the PTAT drop then no longer balances the gate-source voltage, and it was set aside. enable_time is therefore missed until the detector is made faster.
