@@ -26,11 +26,11 @@ venable enable vss_rx pwl(0 1.0 200n 1.0 200.1n 0)
 rpd pd enable 1k
 
 .tran 1n 21.6u 0 5n
-.save v(vdd_rx) v(pd) v(rst) v(ready) v(vcm) v(xbias.hold) v(xbias.tap) v(xbias.porsum) v(xbias.porout) v(xbias.porgood) v(xbias.porsrc2) v(xbias.porunit) v(xbias.divgnd) v(xbias.porgnd)
+.save v(vdd_rx) v(pd) v(rst) v(ready) v(vcm) v(xbias.hold) v(xbias.tap) v(xbias.porunit) v(xbias.porwide) v(xbias.porbad)
 .control
 set wr_singlescale
 set wr_vecnames
 run
-wrdata reset_trip.dat v(vdd_rx) v(pd) v(rst) v(ready) v(vcm) v(xbias.hold) v(xbias.tap) v(xbias.porsum) v(xbias.porout) v(xbias.porgood) v(xbias.porsrc2) v(xbias.porunit) v(xbias.divgnd) v(xbias.porgnd)
+wrdata reset_trip.dat v(vdd_rx) v(pd) v(rst) v(ready) v(vcm) v(xbias.hold) v(xbias.tap) v(xbias.porunit) v(xbias.porwide) v(xbias.porbad)
 .endc
 .end

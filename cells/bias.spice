@@ -167,8 +167,9 @@ xrdivb18 divb17 divb18 vss_rx sky130_fd_pr__res_high_po w=0.35 l=31.0 $ divider 
 xrdivb19 divb18 divb19 vss_rx sky130_fd_pr__res_high_po w=0.35 l=31.0 $ divider unit
 xrdivb20 divb19 divb20 vss_rx sky130_fd_pr__res_high_po w=0.35 l=31.0 $ divider unit
 xrdivb21 divb20 divhyst vss_rx sky130_fd_pr__res_high_po w=0.35 l=31.0 $ divider unit
-xrdivh1 divhyst divh1 vss_rx sky130_fd_pr__res_high_po w=0.35 l=31.0 $ hysteresis unit
-xrdivh2 divh1 divgnd vss_rx sky130_fd_pr__res_high_po w=0.35 l=15.5 $ half a unit
+xrdivh1 divhyst divh1 vss_rx sky130_fd_pr__res_high_po w=0.35 l=31.0 $ two and a half hysteresis units give about 65 mV
+xrdivh2 divh1 divh2 vss_rx sky130_fd_pr__res_high_po w=0.35 l=31.0 $ hysteresis unit
+xrdivh3 divh2 divgnd vss_rx sky130_fd_pr__res_high_po w=0.35 l=15.5 $ half a unit
 xnhyst divhyst hold divgnd vss_rx sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ shorts the hysteresis units while the reset is held
 xndivon divgnd pdb vss_rx vss_rx sky130_fd_pr__nfet_01v8 w=2.0 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ cuts the divider in power-down, on from 0.7 V
 * Compensate the divider with capacitors in its own ratio, because the tap carries about 0.4 pF of gates and would
@@ -178,14 +179,14 @@ xcdivbottom tap divgnd sky130_fd_pr__cap_mim_m3_1 w=10.0 l=10.0 $ with the gates
 
 * Compare the unit with the eight units
 xnporunit porunit tap porsum vss_rx sky130_fd_pr__nfet_01v8 w=2.0 l=4.0 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit, long for offset
-xnporwide1 porout tap porsrc2 vss_rx sky130_fd_pr__nfet_01v8 w=2.0 l=4.0 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ eight units give K
-xnporwide2 porout tap porsrc2 vss_rx sky130_fd_pr__nfet_01v8 w=2.0 l=4.0 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit
-xnporwide3 porout tap porsrc2 vss_rx sky130_fd_pr__nfet_01v8 w=2.0 l=4.0 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit
-xnporwide4 porout tap porsrc2 vss_rx sky130_fd_pr__nfet_01v8 w=2.0 l=4.0 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit
-xnporwide5 porout tap porsrc2 vss_rx sky130_fd_pr__nfet_01v8 w=2.0 l=4.0 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit
-xnporwide6 porout tap porsrc2 vss_rx sky130_fd_pr__nfet_01v8 w=2.0 l=4.0 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit
-xnporwide7 porout tap porsrc2 vss_rx sky130_fd_pr__nfet_01v8 w=2.0 l=4.0 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit
-xnporwide8 porout tap porsrc2 vss_rx sky130_fd_pr__nfet_01v8 w=2.0 l=4.0 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit
+xnporwide1 porwide tap porsrc2 vss_rx sky130_fd_pr__nfet_01v8 w=2.0 l=4.0 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ eight units give K
+xnporwide2 porwide tap porsrc2 vss_rx sky130_fd_pr__nfet_01v8 w=2.0 l=4.0 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit
+xnporwide3 porwide tap porsrc2 vss_rx sky130_fd_pr__nfet_01v8 w=2.0 l=4.0 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit
+xnporwide4 porwide tap porsrc2 vss_rx sky130_fd_pr__nfet_01v8 w=2.0 l=4.0 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit
+xnporwide5 porwide tap porsrc2 vss_rx sky130_fd_pr__nfet_01v8 w=2.0 l=4.0 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit
+xnporwide6 porwide tap porsrc2 vss_rx sky130_fd_pr__nfet_01v8 w=2.0 l=4.0 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit
+xnporwide7 porwide tap porsrc2 vss_rx sky130_fd_pr__nfet_01v8 w=2.0 l=4.0 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit
+xnporwide8 porwide tap porsrc2 vss_rx sky130_fd_pr__nfet_01v8 w=2.0 l=4.0 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit
 xrpordeg1 porsrc2 pordeg1 vss_rx sky130_fd_pr__res_high_po w=0.35 l=31.0 $ sets the PTAT current at the trip
 xrpordeg2 pordeg1 pordeg2 vss_rx sky130_fd_pr__res_high_po w=0.35 l=31.0 $ sets the PTAT current at the trip
 xrpordeg3 pordeg2 porsum vss_rx sky130_fd_pr__res_high_po w=0.35 l=31.0 $ sets the PTAT current at the trip
@@ -193,15 +194,17 @@ xrporsum1 porsum porsum1 vss_rx sky130_fd_pr__res_high_po w=0.35 l=31.0 $ PTAT d
 xrporsum2 porsum1 porgnd vss_rx sky130_fd_pr__res_high_po w=0.35 l=31.0 $ PTAT drop
 xnporon porgnd pdb vss_rx vss_rx sky130_fd_pr__nfet_01v8 w=4.0 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ cuts the detector in power-down
 xpporload porunit porunit vdd_rx vdd_rx sky130_fd_pr__pfet_01v8_lvt w=2.0 l=4.0 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ low threshold for headroom near 1 V
-xpporout porout porunit vdd_rx vdd_rx sky130_fd_pr__pfet_01v8_lvt w=2.0 l=4.0 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ mirror of the unit side
-* porout floats below about 0.9 V, where the junctions to vdd_rx would lift it through a fast ramp, so a capacitor holds it to vss_rx.
-xcporout porout vss_rx sky130_fd_pr__cap_mim_m3_1 w=5.0 l=5.0 $ about 25 fF
-xnporset porout pd vss_rx vss_rx sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ starts the detector in the held state
+xpporwload porwide porwide vdd_rx vdd_rx sky130_fd_pr__pfet_01v8_lvt w=2.0 l=4.0 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matches the unit side's load
+
+* Compare the two currents on a light node
+* Both sides of the detector see diode loads, so only porbad swings, and it carries no more than three drains and a gate.
+xpporwcopy porbad porwide vdd_rx vdd_rx sky130_fd_pr__pfet_01v8_lvt w=2.0 l=4.0 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ wide current pulls toward held
+xpporucopy porturn porunit vdd_rx vdd_rx sky130_fd_pr__pfet_01v8_lvt w=2.0 l=4.0 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit current, turned by the nfet mirror
+xnporturn porturn porturn vss_rx vss_rx sky130_fd_pr__nfet_01v8 w=2.0 l=4.0 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ long for matching
+xnporpull porbad porturn vss_rx vss_rx sky130_fd_pr__nfet_01v8 w=2.0 l=4.0 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit current pulls toward released
+xpporpreset porbad pdb vdd_rx vdd_rx sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ reads as held in power-down
 
 * Hold the sequence until the unit wins and the core runs
-* porout is pulled low by the eight units below the trip and while the mirror's gate settles after pd falls, so both read as held.
-xpporinv porbad porout vdd_rx vdd_rx sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ logic inverter
-xnporinv porbad porout vss_rx vss_rx sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ logic inverter
 xpporbuf porgood porbad vdd_rx vdd_rx sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ logic inverter
 xnporbuf porgood porbad vss_rx vss_rx sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ logic inverter
 xphold1 hold porgood vdd_rx vdd_rx sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ nand gate
