@@ -63,14 +63,52 @@ xpkickon kicktop pd vdd_rx vdd_rx sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 a
 xpkick kickmid vss_rx kicktop vdd_rx sky130_fd_pr__pfet_01v8 w=1.0 l=1.0 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ fully on, some tens of uA, needs no reference
 xpkickstop idac st kickmid vdd_rx sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ switch, off once the settled state is latched
 * Replicate the input pair for vcm
-xpvcm1 vcm vp vdd_rx vdd_rx sky130_fd_pr__pfet_01v8 w=1.0 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ short L gives about 4.4 uA each on little gate area
-xpvcm2 vcm vp vdd_rx vdd_rx sky130_fd_pr__pfet_01v8 w=1.0 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ short L gives about 4.4 uA each on little gate area
-xnrep1 vcm vcm headroom vss_rx sky130_fd_pr__nfet_01v8 w=0.67 l=0.5 ad=0.1943 as=0.1943 pd=1.92 ps=1.92 $ near the input pair current density
-xnrep2 vcm vcm headroom vss_rx sky130_fd_pr__nfet_01v8 w=0.67 l=0.5 ad=0.1943 as=0.1943 pd=1.92 ps=1.92 $ near the input pair current density
-xnrep3 vcm vcm headroom vss_rx sky130_fd_pr__nfet_01v8 w=0.67 l=0.5 ad=0.1943 as=0.1943 pd=1.92 ps=1.92 $ near the input pair current density
-xnrep4 vcm vcm headroom vss_rx sky130_fd_pr__nfet_01v8 w=0.67 l=0.5 ad=0.1943 as=0.1943 pd=1.92 ps=1.92 $ near the input pair current density
+xpvcm1 vref vp vdd_rx vdd_rx sky130_fd_pr__pfet_01v8 w=1.0 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ short L gives about 4.4 uA each on little gate area
+xpvcm2 vref vp vdd_rx vdd_rx sky130_fd_pr__pfet_01v8 w=1.0 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ short L gives about 4.4 uA each on little gate area
+xnrep1 vref vref headroom vss_rx sky130_fd_pr__nfet_01v8 w=0.67 l=0.5 ad=0.1943 as=0.1943 pd=1.92 ps=1.92 $ near the input pair current density
+xnrep2 vref vref headroom vss_rx sky130_fd_pr__nfet_01v8 w=0.67 l=0.5 ad=0.1943 as=0.1943 pd=1.92 ps=1.92 $ near the input pair current density
+xnrep3 vref vref headroom vss_rx sky130_fd_pr__nfet_01v8 w=0.67 l=0.5 ad=0.1943 as=0.1943 pd=1.92 ps=1.92 $ near the input pair current density
+xnrep4 vref vref headroom vss_rx sky130_fd_pr__nfet_01v8 w=0.67 l=0.5 ad=0.1943 as=0.1943 pd=1.92 ps=1.92 $ near the input pair current density
 xrhead headroom vss_rx vss_rx sky130_fd_pr__res_high_po w=0.69 l=44.0 $ tail headroom near 0.18 V
 xnoffv vcm pd vss_rx vss_rx sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ grounds vcm in power-down
+
+* Buffer vcm
+* A follower cannot serve here, because an nfet with its source at vcm needs its gate above vdd_rx at ss_cold and a pfet
+* needs its gate below vss_rx. A transconductance amplifier with push-pull mirrors holds vcm at DC, and the capacitor
+* carries the ground swing's current, whose charge is bounded by the 2 V range of the swing.
+xnbuftail buftail vn vss_rx vss_rx sky130_fd_pr__nfet_01v8 w=8.0 l=1.0 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ core unit, about 2.5 uA
+xnbufref bufp vref buftail vss_rx sky130_fd_pr__nfet_01v8 w=2.0 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ weak inversion for gm
+xnbuffb bufq vcm buftail vss_rx sky130_fd_pr__nfet_01v8 w=2.0 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ weak inversion for gm
+xpbufp bufp bufp vdd_rx vdd_rx sky130_fd_pr__pfet_01v8 w=1.0 l=1.0 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ mirror unit
+xpbufq bufq bufq vdd_rx vdd_rx sky130_fd_pr__pfet_01v8 w=1.0 l=1.0 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ mirror unit
+xpbufturn bufn bufq vdd_rx vdd_rx sky130_fd_pr__pfet_01v8 w=1.0 l=1.0 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ mirror unit
+xnbufn bufn bufn vss_rx vss_rx sky130_fd_pr__nfet_01v8 w=1.0 l=1.0 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ mirror unit
+xpbufsrc1 vcm bufp vdd_rx vdd_rx sky130_fd_pr__pfet_01v8 w=1.0 l=1.0 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ eight units source
+xpbufsrc2 vcm bufp vdd_rx vdd_rx sky130_fd_pr__pfet_01v8 w=1.0 l=1.0 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ source unit
+xpbufsrc3 vcm bufp vdd_rx vdd_rx sky130_fd_pr__pfet_01v8 w=1.0 l=1.0 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ source unit
+xpbufsrc4 vcm bufp vdd_rx vdd_rx sky130_fd_pr__pfet_01v8 w=1.0 l=1.0 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ source unit
+xpbufsrc5 vcm bufp vdd_rx vdd_rx sky130_fd_pr__pfet_01v8 w=1.0 l=1.0 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ source unit
+xpbufsrc6 vcm bufp vdd_rx vdd_rx sky130_fd_pr__pfet_01v8 w=1.0 l=1.0 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ source unit
+xpbufsrc7 vcm bufp vdd_rx vdd_rx sky130_fd_pr__pfet_01v8 w=1.0 l=1.0 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ source unit
+xpbufsrc8 vcm bufp vdd_rx vdd_rx sky130_fd_pr__pfet_01v8 w=1.0 l=1.0 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ source unit
+xnbufsink1 vcm bufn vss_rx vss_rx sky130_fd_pr__nfet_01v8 w=1.0 l=1.0 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ eight units sink
+xnbufsink2 vcm bufn vss_rx vss_rx sky130_fd_pr__nfet_01v8 w=1.0 l=1.0 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ sink unit
+xnbufsink3 vcm bufn vss_rx vss_rx sky130_fd_pr__nfet_01v8 w=1.0 l=1.0 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ sink unit
+xnbufsink4 vcm bufn vss_rx vss_rx sky130_fd_pr__nfet_01v8 w=1.0 l=1.0 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ sink unit
+xnbufsink5 vcm bufn vss_rx vss_rx sky130_fd_pr__nfet_01v8 w=1.0 l=1.0 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ sink unit
+xnbufsink6 vcm bufn vss_rx vss_rx sky130_fd_pr__nfet_01v8 w=1.0 l=1.0 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ sink unit
+xnbufsink7 vcm bufn vss_rx vss_rx sky130_fd_pr__nfet_01v8 w=1.0 l=1.0 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ sink unit
+xnbufsink8 vcm bufn vss_rx vss_rx sky130_fd_pr__nfet_01v8 w=1.0 l=1.0 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ sink unit
+xpbufoffp bufp pdb vdd_rx vdd_rx sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ holds the source mirror off in power-down
+xpbufoffq bufq pdb vdd_rx vdd_rx sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ holds the turn mirror off in power-down
+xnbufoffn bufn pd vss_rx vss_rx sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ holds the sink mirror off in power-down
+xcvcm vcm vss_rx sky130_fd_pr__cap_mim_m3_1 w=43.0 l=43.0 $ about 3.7 pF, with the input network 4.5 pF, keeps a 2 V swing's 400 fC within 45 mV
+
+* Raise the buffer's tail until vcm is good
+* The reservoir takes some 4 pC to charge, so the tail runs on a supply-driven device until the detector sees vcm good.
+xnbufboost buftail vcmbad bufboostmid vss_rx sky130_fd_pr__nfet_01v8 w=3.0 l=4.0 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ some tens of uA, long against the corners
+xnbufbooston bufboostmid pdb vss_rx vss_rx sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ switch, off in power-down
+
 * Speed up the first charge of vcm
 * The input network behind vcm holds about 0.8 pF, which 9 uA alone would take some 90 ns to charge. The boost stops when the detector sees vcm good and stays off once the settled state is latched.
 xpboost boosttop vp vdd_rx vdd_rx sky130_fd_pr__pfet_01v8 w=6.0 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ about 25 uA, short L keeps vp light
