@@ -79,18 +79,18 @@ xnoffv vcm pd vss_rx vss_rx sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.
 xnbuftail buftail vn vss_rx vss_rx sky130_fd_pr__nfet_01v8 w=8.0 l=1.0 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ core unit, about 2.5 uA
 xnbufref bufp vref buftail vss_rx sky130_fd_pr__nfet_01v8 w=2.0 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ weak inversion for gm
 xnbuffb bufq vcm buftail vss_rx sky130_fd_pr__nfet_01v8 w=2.0 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ weak inversion for gm
-xpbufp bufp bufp vdd_rx vdd_rx sky130_fd_pr__pfet_01v8 w=1.0 l=1.0 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ mirror unit
-xpbufq bufq bufq vdd_rx vdd_rx sky130_fd_pr__pfet_01v8 w=1.0 l=1.0 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ mirror unit
-xpbufturn bufn bufq vdd_rx vdd_rx sky130_fd_pr__pfet_01v8 w=1.0 l=1.0 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ mirror unit
+xpbufp bufp bufp vdd_rx vdd_rx sky130_fd_pr__pfet_01v8 w=2.0 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ mirror unit, wide so that it carries the boosted tail at ss_cold
+xpbufq bufq bufq vdd_rx vdd_rx sky130_fd_pr__pfet_01v8 w=2.0 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ mirror unit
+xpbufturn bufn bufq vdd_rx vdd_rx sky130_fd_pr__pfet_01v8 w=2.0 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ mirror unit
 xnbufn bufn bufn vss_rx vss_rx sky130_fd_pr__nfet_01v8 w=1.0 l=1.0 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ mirror unit
-xpbufsrc1 vcm bufp vdd_rx vdd_rx sky130_fd_pr__pfet_01v8 w=1.0 l=1.0 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ eight units source
-xpbufsrc2 vcm bufp vdd_rx vdd_rx sky130_fd_pr__pfet_01v8 w=1.0 l=1.0 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ source unit
-xpbufsrc3 vcm bufp vdd_rx vdd_rx sky130_fd_pr__pfet_01v8 w=1.0 l=1.0 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ source unit
-xpbufsrc4 vcm bufp vdd_rx vdd_rx sky130_fd_pr__pfet_01v8 w=1.0 l=1.0 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ source unit
-xpbufsrc5 vcm bufp vdd_rx vdd_rx sky130_fd_pr__pfet_01v8 w=1.0 l=1.0 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ source unit
-xpbufsrc6 vcm bufp vdd_rx vdd_rx sky130_fd_pr__pfet_01v8 w=1.0 l=1.0 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ source unit
-xpbufsrc7 vcm bufp vdd_rx vdd_rx sky130_fd_pr__pfet_01v8 w=1.0 l=1.0 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ source unit
-xpbufsrc8 vcm bufp vdd_rx vdd_rx sky130_fd_pr__pfet_01v8 w=1.0 l=1.0 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ source unit
+xpbufsrc1 vcm bufp vdd_rx vdd_rx sky130_fd_pr__pfet_01v8 w=2.0 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ eight units source
+xpbufsrc2 vcm bufp vdd_rx vdd_rx sky130_fd_pr__pfet_01v8 w=2.0 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ source unit
+xpbufsrc3 vcm bufp vdd_rx vdd_rx sky130_fd_pr__pfet_01v8 w=2.0 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ source unit
+xpbufsrc4 vcm bufp vdd_rx vdd_rx sky130_fd_pr__pfet_01v8 w=2.0 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ source unit
+xpbufsrc5 vcm bufp vdd_rx vdd_rx sky130_fd_pr__pfet_01v8 w=2.0 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ source unit
+xpbufsrc6 vcm bufp vdd_rx vdd_rx sky130_fd_pr__pfet_01v8 w=2.0 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ source unit
+xpbufsrc7 vcm bufp vdd_rx vdd_rx sky130_fd_pr__pfet_01v8 w=2.0 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ source unit
+xpbufsrc8 vcm bufp vdd_rx vdd_rx sky130_fd_pr__pfet_01v8 w=2.0 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ source unit
 xnbufsink1 vcm bufn vss_rx vss_rx sky130_fd_pr__nfet_01v8 w=1.0 l=1.0 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ eight units sink
 xnbufsink2 vcm bufn vss_rx vss_rx sky130_fd_pr__nfet_01v8 w=1.0 l=1.0 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ sink unit
 xnbufsink3 vcm bufn vss_rx vss_rx sky130_fd_pr__nfet_01v8 w=1.0 l=1.0 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ sink unit

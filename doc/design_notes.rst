@@ -396,3 +396,35 @@ In the poweron bench at tt (1 us ramp, Din low) the link gave no error after its
 With 20 mismatch seeds at ss_cold (`signoff sim signoff/link.toml reset_trip --corner ss_cold --samples 20`), the rising trip ran from 1.491 to 1.577 V, 4 seeds over 1.55 V, the falling trip from 1.330 to 1.420 V, and the hysteresis from 156 to 165 mV. The seeds at ff_hot were not run. The rows reset_rising_seeds, reset_hysteresis and reset_hysteresis_seeds are therefore missed, and the detector's delay is the cause of the hysteresis and of about 40 mV of the rising trip.
 
 The same delay reaches the enable sequence, because rst is held until the detector has settled after pd falls. With the power-on reset in place, `signoff sim signoff/link.toml enable --corner ss_cold -j 2` gave 200.0 ns on enable_time (0 ns on enable_quiet), against 120.3 ns before, and the startup bench at ss_cold gave ready at 141.8 ns after pd with bias_ns still 72.5 ns. One attempt at a faster detector, with its resistor cut to one unit so that it runs on about 2.6 uA, moved the trip by up to 0.4 V between corners, because the PTAT drop then no longer balances the gate-source voltage, and it was set aside. enable_time is therefore missed until the detector is made faster.
+
+The power-on reset was slow near its trip
+-----------------------------------------
+
+The first detector compared the unit's mirrored current with the eight units' drain current on one node, porout, which carried eight drains, the mirror and a 25 fF capacitor, and had to swing to half the supply. Near the trip the difference current grows slowly on the 0.1 mV/ns ramp, so that node took some 250 ns to decide, and its delay made most of the measured hysteresis. Both sides of the detector now have diode loads, and the two currents are copied onto a light node, porbad, through a pfet copy of the eight units and an nfet mirror of the unit. porbad is high while the reset is held, and a pfet presets it high in power-down. The divider gives the static hysteresis from two and a half units. The 25 fF capacitor is no longer needed, because the copies hold porbad high at a low supply (the poweron bench at tt with its 1 us ramp gave no early high).
+
+A second stage alone (an nfet on porout against a copy of the unit current) cut the triangle's hysteresis from 131 mV only to 114 mV at tt, because porout itself was still slow. Three hysteresis units then gave 93 to 102 mV on the triangle against 77 to 80 mV on a ramp ten times slower, so the divider now has two and a half.
+
+The detector's currents rise with the supply above the trip, because the tap then overdrives the cell, so the reset draws more than its 5 uA budget line at 1.8 V. pd still cuts the divider and the detector.
+
+The table gives the trips on the reset_trip bench's triangle (`signoff sim signoff/link.toml reset_trip --corner CORNER --samples 0`, bias block schematic). A run outside CI at a ramp of 0.01 mV/ns, with three hysteresis units, gave trips 8 to 12 mV inside those of the triangle at every corner, which is the detector's remaining delay.
+
+========= ============ ============ ==============
+corner    rising_v     falling_v    hysteresis_mv
+========= ============ ============ ==============
+tt        1.460        1.375        84.5
+ss_cold   1.476        1.386        90.2
+ss_hot    1.491        1.405        86.5
+ff_hot    1.483        1.400        82.5
+ff_cold   1.447        1.365        82.4
+========= ============ ============ ==============
+
+With 20 mismatch seeds (`--samples 20 -j 2`), the rising trip ran from 1.430 to 1.518 V at ss_cold and from 1.440 to 1.509 V at ff_hot, the falling trip from 1.339 to 1.425 V and from 1.359 to 1.427 V, and the hysteresis from 88.4 to 94.5 mV and from 80.5 to 83.5 mV. The copies add mismatch (sigma about 28 mV on each trip at ss_cold, against about 21 mV before), and the margin to 1.55 V and 1.30 V covers it.
+
+Because the detector decides within the core's own start, rst no longer waits for it after pd falls. On the final circuit `signoff sim signoff/link.toml enable --corner ss_cold` gave 108.4 ns on enable_time and 0 ns on enable_quiet, and the startup bench at ss_cold gave ready at 70.4 ns after pd.
+
+vcm moved with the fast ground swing
+------------------------------------
+
+The replica's output resistance of about 25 kOhm let the common-mode current of a fast ground swing move vcm by about 1 V at 200 V/us. A follower cannot lower it here. An nfet with its source at vcm (0.93 V at ss_cold) needs its gate at about 1.57 V for 1 uA with W of 10 um, even as nfet_01v8_lvt, which leaves no headroom under 1.62 V. A pfet with its source at vcm sits in an n-well at vdd_rx and would need its gate below vss_rx. vcm is therefore held by a transconductance amplifier whose differential pair compares vcm with the replica (now vref), with push-pull mirrors of eight units on each side. Its tail of one core unit (about 2.5 uA) and the mirror ratios give about 14 uA of its own. A 3.7 pF MIM capacitor on vcm carries the swing's current. A swing that runs over the full 2 V displaces 400 fC through the two 100 fF coupling capacitors, whatever its slew rate, so the reservoir with the 0.8 pF of the input network holds it within about 45 mV, and the amplifier restores vcm between swings. The load capacitor sets the dominant pole, and by hand the mirror poles (about 68 MHz) lie well above the unity-gain frequency (about 10 MHz). At ss_cold, where the gain is lowest against the reservoir, vcm in the swing_fast bench runs as a triangle between 0.891 and 0.974 V and turns at each current reversal without ringing, which is the step response that the bench shows. No .ac phase margin was run.
+
+The reservoir takes about 4 pC to charge, so the amplifier's tail runs on a supply-driven nfet until the vcm detector sees vcm good. With 1 um by 1 um pfet mirror units the boosted tail could not pass through the diodes at ss_cold, and ready rose 103 ns after pd, which put the first edge of the enable bench at 160.1 ns. The pfet units are now 2 um by 0.5 um. vcm then overshoots by about 45 mV at ss_cold and settles over some 150 ns, so the swing_fast bench starts its swing at 300 ns, 100 ns after the data.

@@ -36,7 +36,7 @@ def movement(time, vcm, start, settle=50 * NS, quiet=5e-3):
             "when": float(time[during][worst])}
 
 
-def run(folder, start=200 * NS):
+def run(folder, start=300 * NS):
     """Print the data figures of the fast swing run and vcm_mv."""
     data_run(folder, "swing_fast", 20 * NS, 127)
     found = waves.read(Path(folder) / "swing_fast.dat", [VCM])
