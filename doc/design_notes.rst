@@ -418,7 +418,7 @@ ff_hot    1.483        1.400        82.5
 ff_cold   1.447        1.365        82.4
 ========= ============ ============ ==============
 
-With 20 mismatch seeds (`--samples 20 -j 2`), the rising trip ran from 1.430 to 1.518 V at ss_cold and from 1.440 to 1.509 V at ff_hot, the falling trip from 1.339 to 1.425 V and from 1.359 to 1.427 V, and the hysteresis from 88.4 to 94.5 mV and from 80.5 to 83.5 mV. The copies add mismatch (sigma about 28 mV on each trip at ss_cold, against about 21 mV before), and the margin to 1.55 V and 1.30 V covers it.
+With 20 mismatch seeds (`signoff sim signoff/link.toml reset_trip --corner CORNER --samples 20 -j 2`) on the final bias block, the rising trip ran from 1.428 to 1.560 V at ss_cold and from 1.444 to 1.562 V at ff_hot, the falling trip from 1.339 to 1.471 V and from 1.362 to 1.477 V, and the hysteresis from 88.5 to 93.3 mV and from 81.5 to 85.5 mV. Sample 10 is over 1.55 V at both corners, so reset_rising_seeds is missed. The same detector before the vcm buffer was added gave 1.430 to 1.518 V and 1.440 to 1.509 V, because the added devices change which draw each device takes. The copies add mismatch (sigma about 28 mV on each trip, against about 21 mV on the first cut), and the window from a 1.30 V falling trip to a 1.55 V rising trip, less the hysteresis and the 44 mV spread of the corners, leaves room for only about 2.5 sigma. Larger copies, or a hysteresis of two units with the trip centred about 10 mV lower, are the next steps and were not tried.
 
 Because the detector decides within the core's own start, rst no longer waits for it after pd falls. On the final circuit `signoff sim signoff/link.toml enable --corner ss_cold` gave 108.4 ns on enable_time and 0 ns on enable_quiet, and the startup bench at ss_cold gave ready at 70.4 ns after pd.
 
@@ -428,3 +428,24 @@ vcm moved with the fast ground swing
 The replica's output resistance of about 25 kOhm let the common-mode current of a fast ground swing move vcm by about 1 V at 200 V/us. A follower cannot lower it here. An nfet with its source at vcm (0.93 V at ss_cold) needs its gate at about 1.57 V for 1 uA with W of 10 um, even as nfet_01v8_lvt, which leaves no headroom under 1.62 V. A pfet with its source at vcm sits in an n-well at vdd_rx and would need its gate below vss_rx. vcm is therefore held by a transconductance amplifier whose differential pair compares vcm with the replica (now vref), with push-pull mirrors of eight units on each side. Its tail of one core unit (about 2.5 uA) and the mirror ratios give about 14 uA of its own. A 3.7 pF MIM capacitor on vcm carries the swing's current. A swing that runs over the full 2 V displaces 400 fC through the two 100 fF coupling capacitors, whatever its slew rate, so the reservoir with the 0.8 pF of the input network holds it within about 45 mV, and the amplifier restores vcm between swings. The load capacitor sets the dominant pole, and by hand the mirror poles (about 68 MHz) lie well above the unity-gain frequency (about 10 MHz). At ss_cold, where the gain is lowest against the reservoir, vcm in the swing_fast bench runs as a triangle between 0.891 and 0.974 V and turns at each current reversal without ringing, which is the step response that the bench shows. No .ac phase margin was run.
 
 The reservoir takes about 4 pC to charge, so the amplifier's tail runs on a supply-driven nfet until the vcm detector sees vcm good. With 1 um by 1 um pfet mirror units the boosted tail could not pass through the diodes at ss_cold, and ready rose 103 ns after pd, which put the first edge of the enable bench at 160.1 ns. The pfet units are now 2 um by 0.5 um. vcm then overshoots by about 45 mV at ss_cold and settles over some 150 ns, so the swing_fast bench starts its swing at 300 ns, 100 ns after the data.
+
+The fast swing results
+----------------------
+
+The figures below come from `signoff sim signoff/link.toml swing_fast --corner CORNER` and the other benches named, with the front end extracted and the bias block schematic.
+
+============================================== ============ =======================================
+run                                            figure       value
+============================================== ============ =======================================
+swing_fast, ss_cold                            errors       0
+swing_fast, ss_cold                            vcm_mv       46.2 (vcm at 0.932 V before the swing)
+swing_fast, ff_hot                             errors       0
+swing_fast, ff_hot                             vcm_mv       44.8
+swing at 200 V/us, ss_cold, vdd_rx at 1.98 V   errors       0 (53 bits lost before the buffer)
+swing at 200 V/us, ss_cold, vdd_rx at 1.98 V   vcm_mv       43.5, stress_v 1.906 V
+supply, tt                                     current_ua   304.6 (281.7 before)
+powerdown, ff_hot                              current_ua   1.381 (1.08 before)
+startup, ss_cold                               ready_ns     70.4, bias_ns 81.1
+============================================== ============ =======================================
+
+The 200 V/us case ran once outside CI, from a copy of the swing_fast deck with 10 ns ramps, through `signoff sim` with `--at vdd_rx=1.98`. The rows swing_fast_errors and vcm_swing run at ss_cold and ff_hot only. ss_cold has the smallest pulse and the highest vcm, and ff_hot has the lowest vcm and the least gain in the buffer, and the swing bench with these two runs stays within its 10 CPU-minutes of CI (about 82 s a corner for swing, 85 to 100 s for swing_fast).
