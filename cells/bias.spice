@@ -63,14 +63,52 @@ xpkickon kicktop pd vdd_rx vdd_rx sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 a
 xpkick kickmid vss_rx kicktop vdd_rx sky130_fd_pr__pfet_01v8 w=1.0 l=1.0 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ fully on, some tens of uA, needs no reference
 xpkickstop idac st kickmid vdd_rx sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ switch, off once the settled state is latched
 * Replicate the input pair for vcm
-xpvcm1 vcm vp vdd_rx vdd_rx sky130_fd_pr__pfet_01v8 w=1.0 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ short L gives about 4.4 uA each on little gate area
-xpvcm2 vcm vp vdd_rx vdd_rx sky130_fd_pr__pfet_01v8 w=1.0 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ short L gives about 4.4 uA each on little gate area
-xnrep1 vcm vcm headroom vss_rx sky130_fd_pr__nfet_01v8 w=0.67 l=0.5 ad=0.1943 as=0.1943 pd=1.92 ps=1.92 $ near the input pair current density
-xnrep2 vcm vcm headroom vss_rx sky130_fd_pr__nfet_01v8 w=0.67 l=0.5 ad=0.1943 as=0.1943 pd=1.92 ps=1.92 $ near the input pair current density
-xnrep3 vcm vcm headroom vss_rx sky130_fd_pr__nfet_01v8 w=0.67 l=0.5 ad=0.1943 as=0.1943 pd=1.92 ps=1.92 $ near the input pair current density
-xnrep4 vcm vcm headroom vss_rx sky130_fd_pr__nfet_01v8 w=0.67 l=0.5 ad=0.1943 as=0.1943 pd=1.92 ps=1.92 $ near the input pair current density
+xpvcm1 vref vp vdd_rx vdd_rx sky130_fd_pr__pfet_01v8 w=1.0 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ short L gives about 4.4 uA each on little gate area
+xpvcm2 vref vp vdd_rx vdd_rx sky130_fd_pr__pfet_01v8 w=1.0 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ short L gives about 4.4 uA each on little gate area
+xnrep1 vref vref headroom vss_rx sky130_fd_pr__nfet_01v8 w=0.67 l=0.5 ad=0.1943 as=0.1943 pd=1.92 ps=1.92 $ near the input pair current density
+xnrep2 vref vref headroom vss_rx sky130_fd_pr__nfet_01v8 w=0.67 l=0.5 ad=0.1943 as=0.1943 pd=1.92 ps=1.92 $ near the input pair current density
+xnrep3 vref vref headroom vss_rx sky130_fd_pr__nfet_01v8 w=0.67 l=0.5 ad=0.1943 as=0.1943 pd=1.92 ps=1.92 $ near the input pair current density
+xnrep4 vref vref headroom vss_rx sky130_fd_pr__nfet_01v8 w=0.67 l=0.5 ad=0.1943 as=0.1943 pd=1.92 ps=1.92 $ near the input pair current density
 xrhead headroom vss_rx vss_rx sky130_fd_pr__res_high_po w=0.69 l=44.0 $ tail headroom near 0.18 V
 xnoffv vcm pd vss_rx vss_rx sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ grounds vcm in power-down
+
+* Buffer vcm
+* A follower cannot serve here, because an nfet with its source at vcm needs its gate above vdd_rx at ss_cold and a pfet
+* needs its gate below vss_rx. A transconductance amplifier with push-pull mirrors holds vcm at DC, and the capacitor
+* carries the ground swing's current, whose charge is bounded by the 2 V range of the swing.
+xnbuftail buftail vn vss_rx vss_rx sky130_fd_pr__nfet_01v8 w=8.0 l=1.0 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ core unit, about 2.5 uA
+xnbufref bufp vref buftail vss_rx sky130_fd_pr__nfet_01v8 w=2.0 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ weak inversion for gm
+xnbuffb bufq vcm buftail vss_rx sky130_fd_pr__nfet_01v8 w=2.0 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ weak inversion for gm
+xpbufp bufp bufp vdd_rx vdd_rx sky130_fd_pr__pfet_01v8 w=2.0 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ mirror unit, wide so that it carries the boosted tail at ss_cold
+xpbufq bufq bufq vdd_rx vdd_rx sky130_fd_pr__pfet_01v8 w=2.0 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ mirror unit
+xpbufturn bufn bufq vdd_rx vdd_rx sky130_fd_pr__pfet_01v8 w=2.0 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ mirror unit
+xnbufn bufn bufn vss_rx vss_rx sky130_fd_pr__nfet_01v8 w=1.0 l=1.0 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ mirror unit
+xpbufsrc1 vcm bufp vdd_rx vdd_rx sky130_fd_pr__pfet_01v8 w=2.0 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ eight units source
+xpbufsrc2 vcm bufp vdd_rx vdd_rx sky130_fd_pr__pfet_01v8 w=2.0 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ source unit
+xpbufsrc3 vcm bufp vdd_rx vdd_rx sky130_fd_pr__pfet_01v8 w=2.0 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ source unit
+xpbufsrc4 vcm bufp vdd_rx vdd_rx sky130_fd_pr__pfet_01v8 w=2.0 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ source unit
+xpbufsrc5 vcm bufp vdd_rx vdd_rx sky130_fd_pr__pfet_01v8 w=2.0 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ source unit
+xpbufsrc6 vcm bufp vdd_rx vdd_rx sky130_fd_pr__pfet_01v8 w=2.0 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ source unit
+xpbufsrc7 vcm bufp vdd_rx vdd_rx sky130_fd_pr__pfet_01v8 w=2.0 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ source unit
+xpbufsrc8 vcm bufp vdd_rx vdd_rx sky130_fd_pr__pfet_01v8 w=2.0 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ source unit
+xnbufsink1 vcm bufn vss_rx vss_rx sky130_fd_pr__nfet_01v8 w=1.0 l=1.0 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ eight units sink
+xnbufsink2 vcm bufn vss_rx vss_rx sky130_fd_pr__nfet_01v8 w=1.0 l=1.0 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ sink unit
+xnbufsink3 vcm bufn vss_rx vss_rx sky130_fd_pr__nfet_01v8 w=1.0 l=1.0 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ sink unit
+xnbufsink4 vcm bufn vss_rx vss_rx sky130_fd_pr__nfet_01v8 w=1.0 l=1.0 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ sink unit
+xnbufsink5 vcm bufn vss_rx vss_rx sky130_fd_pr__nfet_01v8 w=1.0 l=1.0 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ sink unit
+xnbufsink6 vcm bufn vss_rx vss_rx sky130_fd_pr__nfet_01v8 w=1.0 l=1.0 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ sink unit
+xnbufsink7 vcm bufn vss_rx vss_rx sky130_fd_pr__nfet_01v8 w=1.0 l=1.0 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ sink unit
+xnbufsink8 vcm bufn vss_rx vss_rx sky130_fd_pr__nfet_01v8 w=1.0 l=1.0 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ sink unit
+xpbufoffp bufp pdb vdd_rx vdd_rx sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ holds the source mirror off in power-down
+xpbufoffq bufq pdb vdd_rx vdd_rx sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ holds the turn mirror off in power-down
+xnbufoffn bufn pd vss_rx vss_rx sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ holds the sink mirror off in power-down
+xcvcm vcm vss_rx sky130_fd_pr__cap_mim_m3_1 w=43.0 l=43.0 $ about 3.7 pF, with the input network 4.5 pF, keeps a 2 V swing's 400 fC within 45 mV
+
+* Raise the buffer's tail until vcm is good
+* The reservoir takes some 4 pC to charge, so the tail runs on a supply-driven device until the detector sees vcm good.
+xnbufboost buftail vcmbad bufboostmid vss_rx sky130_fd_pr__nfet_01v8 w=3.0 l=4.0 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ some tens of uA, long against the corners
+xnbufbooston bufboostmid pdb vss_rx vss_rx sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ switch, off in power-down
+
 * Speed up the first charge of vcm
 * The input network behind vcm holds about 0.8 pF, which 9 uA alone would take some 90 ns to charge. The boost stops when the detector sees vcm good and stays off once the settled state is latched.
 xpboost boosttop vp vdd_rx vdd_rx sky130_fd_pr__pfet_01v8 w=6.0 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ about 25 uA, short L keeps vp light
@@ -105,10 +143,10 @@ xcdelay1 delay1 vss_rx sky130_fd_pr__cap_mim_m3_1 w=7.0 l=7.0 $ about 5 ns with 
 xpdl1inv okd delay1 vdd_rx vdd_rx sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ logic inverter
 xndl1inv okd delay1 vss_rx vss_rx sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ logic inverter
 * Latch the settled state until power-down, so that a later disturbance of a detector cannot reset the running link
-xpst1 stb pdb vdd_rx vdd_rx sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ complex gate, pd sets stb
+xpst1 stb holdb vdd_rx vdd_rx sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ complex gate, pd or the power-on reset sets stb
 xpst2 stmid okd vdd_rx vdd_rx sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ complex gate, series pair
 xpst3 stb st stmid vdd_rx sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ complex gate, series pair
-xnst1 stb pdb stlow vss_rx sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ complex gate, enabled by pdb
+xnst1 stb holdb stlow vss_rx sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ complex gate, enabled by holdb
 xnst2 stlow okd vss_rx vss_rx sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ complex gate, set by okd
 xnst3 stlow st vss_rx vss_rx sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ complex gate, held by st
 xpstinv st stb vdd_rx vdd_rx sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ feedback inverter
@@ -123,7 +161,96 @@ xndl2inv delay2b delay2 vss_rx vss_rx sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0
 xpdl2buf delay2d delay2b vdd_rx vdd_rx sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ logic inverter
 xndl2buf delay2d delay2b vss_rx vss_rx sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ logic inverter
 xprdy1 rdymid delay2d vdd_rx vdd_rx sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ nor gate
-xprdy2 ready pd rdymid vdd_rx sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ nor gate
+xprdy2 ready hold rdymid vdd_rx sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ nor gate
 xnrdy1 ready delay2d vss_rx vss_rx sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ nor gate
-xnrdy2 ready pd vss_rx vss_rx sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ nor gate
+xnrdy2 ready hold vss_rx vss_rx sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ nor gate
+* Power-on reset
+* The tap of vdd_rx drives a unit device and eight units over a resistor. Their currents are equal where the
+* resistor carries a PTAT current, and the tap there is a gate-source voltage plus a PTAT drop, flat near 27 C.
+* The detector needs no reference, so it holds the reset at any supply below its trip, also before the core runs.
+xrdivt1 vdd_rx divt1 vss_rx sky130_fd_pr__res_high_po w=0.35 l=31.0 $ divider unit
+xrdivt2 divt1 divt2 vss_rx sky130_fd_pr__res_high_po w=0.35 l=31.0 $ divider unit
+xrdivt3 divt2 divt3 vss_rx sky130_fd_pr__res_high_po w=0.35 l=31.0 $ divider unit
+xrdivt4 divt3 divt4 vss_rx sky130_fd_pr__res_high_po w=0.35 l=31.0 $ divider unit
+xrdivt5 divt4 divt5 vss_rx sky130_fd_pr__res_high_po w=0.35 l=31.0 $ divider unit
+xrdivt6 divt5 divt6 vss_rx sky130_fd_pr__res_high_po w=0.35 l=31.0 $ divider unit
+xrdivt7 divt6 divt7 vss_rx sky130_fd_pr__res_high_po w=0.35 l=31.0 $ divider unit
+xrdivt8 divt7 divt8 vss_rx sky130_fd_pr__res_high_po w=0.35 l=31.0 $ divider unit
+xrdivt9 divt8 divt9 vss_rx sky130_fd_pr__res_high_po w=0.35 l=31.0 $ divider unit
+xrdivt10 divt9 divt10 vss_rx sky130_fd_pr__res_high_po w=0.35 l=31.0 $ divider unit
+xrdivt11 divt10 divt11 vss_rx sky130_fd_pr__res_high_po w=0.35 l=31.0 $ divider unit
+xrdivt12 divt11 divt12 vss_rx sky130_fd_pr__res_high_po w=0.35 l=31.0 $ divider unit
+xrdivt13 divt12 divt13 vss_rx sky130_fd_pr__res_high_po w=0.35 l=31.0 $ divider unit
+xrdivt14 divt13 divt14 vss_rx sky130_fd_pr__res_high_po w=0.35 l=31.0 $ divider unit
+xrdivt15 divt14 divt15 vss_rx sky130_fd_pr__res_high_po w=0.35 l=31.0 $ divider unit
+xrdivt16 divt15 tap vss_rx sky130_fd_pr__res_high_po w=0.35 l=31.0 $ divider unit
+xrdivb1 tap divb1 vss_rx sky130_fd_pr__res_high_po w=0.35 l=31.0 $ divider unit
+xrdivb2 divb1 divb2 vss_rx sky130_fd_pr__res_high_po w=0.35 l=31.0 $ divider unit
+xrdivb3 divb2 divb3 vss_rx sky130_fd_pr__res_high_po w=0.35 l=31.0 $ divider unit
+xrdivb4 divb3 divb4 vss_rx sky130_fd_pr__res_high_po w=0.35 l=31.0 $ divider unit
+xrdivb5 divb4 divb5 vss_rx sky130_fd_pr__res_high_po w=0.35 l=31.0 $ divider unit
+xrdivb6 divb5 divb6 vss_rx sky130_fd_pr__res_high_po w=0.35 l=31.0 $ divider unit
+xrdivb7 divb6 divb7 vss_rx sky130_fd_pr__res_high_po w=0.35 l=31.0 $ divider unit
+xrdivb8 divb7 divb8 vss_rx sky130_fd_pr__res_high_po w=0.35 l=31.0 $ divider unit
+xrdivb9 divb8 divb9 vss_rx sky130_fd_pr__res_high_po w=0.35 l=31.0 $ divider unit
+xrdivb10 divb9 divb10 vss_rx sky130_fd_pr__res_high_po w=0.35 l=31.0 $ divider unit
+xrdivb11 divb10 divb11 vss_rx sky130_fd_pr__res_high_po w=0.35 l=31.0 $ divider unit
+xrdivb12 divb11 divb12 vss_rx sky130_fd_pr__res_high_po w=0.35 l=31.0 $ divider unit
+xrdivb13 divb12 divb13 vss_rx sky130_fd_pr__res_high_po w=0.35 l=31.0 $ divider unit
+xrdivb14 divb13 divb14 vss_rx sky130_fd_pr__res_high_po w=0.35 l=31.0 $ divider unit
+xrdivb15 divb14 divb15 vss_rx sky130_fd_pr__res_high_po w=0.35 l=31.0 $ divider unit
+xrdivb16 divb15 divb16 vss_rx sky130_fd_pr__res_high_po w=0.35 l=31.0 $ divider unit
+xrdivb17 divb16 divb17 vss_rx sky130_fd_pr__res_high_po w=0.35 l=31.0 $ divider unit
+xrdivb18 divb17 divb18 vss_rx sky130_fd_pr__res_high_po w=0.35 l=31.0 $ divider unit
+xrdivb19 divb18 divb19 vss_rx sky130_fd_pr__res_high_po w=0.35 l=31.0 $ divider unit
+xrdivb20 divb19 divb20 vss_rx sky130_fd_pr__res_high_po w=0.35 l=31.0 $ divider unit
+xrdivb21 divb20 divhyst vss_rx sky130_fd_pr__res_high_po w=0.35 l=31.0 $ divider unit
+xrdivh1 divhyst divh1 vss_rx sky130_fd_pr__res_high_po w=0.35 l=31.0 $ two and a half hysteresis units give about 65 mV
+xrdivh2 divh1 divh2 vss_rx sky130_fd_pr__res_high_po w=0.35 l=31.0 $ hysteresis unit
+xrdivh3 divh2 divgnd vss_rx sky130_fd_pr__res_high_po w=0.35 l=15.5 $ half a unit
+xnhyst divhyst hold divgnd vss_rx sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ shorts the hysteresis units while the reset is held
+xndivon divgnd pdb vss_rx vss_rx sky130_fd_pr__nfet_01v8 w=2.0 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ cuts the divider in power-down, on from 0.7 V
+* Compensate the divider with capacitors in its own ratio, because the tap carries about 0.4 pF of gates and would
+* otherwise settle some 100 ns after pd falls.
+xcdivtop vdd_rx tap sky130_fd_pr__cap_mim_m3_1 w=15.0 l=15.0 $ 1.3 times the lower capacitance with the gates
+xcdivbottom tap divgnd sky130_fd_pr__cap_mim_m3_1 w=10.0 l=10.0 $ with the gates, the lower capacitance
+
+* Compare the unit with the eight units
+xnporunit porunit tap porsum vss_rx sky130_fd_pr__nfet_01v8 w=2.0 l=4.0 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit, long for offset
+xnporwide1 porwide tap porsrc2 vss_rx sky130_fd_pr__nfet_01v8 w=2.0 l=4.0 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ eight units give K
+xnporwide2 porwide tap porsrc2 vss_rx sky130_fd_pr__nfet_01v8 w=2.0 l=4.0 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit
+xnporwide3 porwide tap porsrc2 vss_rx sky130_fd_pr__nfet_01v8 w=2.0 l=4.0 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit
+xnporwide4 porwide tap porsrc2 vss_rx sky130_fd_pr__nfet_01v8 w=2.0 l=4.0 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit
+xnporwide5 porwide tap porsrc2 vss_rx sky130_fd_pr__nfet_01v8 w=2.0 l=4.0 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit
+xnporwide6 porwide tap porsrc2 vss_rx sky130_fd_pr__nfet_01v8 w=2.0 l=4.0 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit
+xnporwide7 porwide tap porsrc2 vss_rx sky130_fd_pr__nfet_01v8 w=2.0 l=4.0 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit
+xnporwide8 porwide tap porsrc2 vss_rx sky130_fd_pr__nfet_01v8 w=2.0 l=4.0 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit
+xrpordeg1 porsrc2 pordeg1 vss_rx sky130_fd_pr__res_high_po w=0.35 l=31.0 $ sets the PTAT current at the trip
+xrpordeg2 pordeg1 pordeg2 vss_rx sky130_fd_pr__res_high_po w=0.35 l=31.0 $ sets the PTAT current at the trip
+xrpordeg3 pordeg2 porsum vss_rx sky130_fd_pr__res_high_po w=0.35 l=31.0 $ sets the PTAT current at the trip
+xrporsum1 porsum porsum1 vss_rx sky130_fd_pr__res_high_po w=0.35 l=31.0 $ PTAT drop, weighted against the gate-source voltage
+xrporsum2 porsum1 porgnd vss_rx sky130_fd_pr__res_high_po w=0.35 l=31.0 $ PTAT drop
+xnporon porgnd pdb vss_rx vss_rx sky130_fd_pr__nfet_01v8 w=4.0 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ cuts the detector in power-down
+xpporload porunit porunit vdd_rx vdd_rx sky130_fd_pr__pfet_01v8_lvt w=2.0 l=4.0 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ low threshold for headroom near 1 V
+xpporwload porwide porwide vdd_rx vdd_rx sky130_fd_pr__pfet_01v8_lvt w=2.0 l=4.0 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matches the unit side's load
+
+* Compare the two currents on a light node
+* Both sides of the detector see diode loads, so only porbad swings, and it carries no more than three drains and a gate.
+xpporwcopy porbad porwide vdd_rx vdd_rx sky130_fd_pr__pfet_01v8_lvt w=2.0 l=4.0 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ wide current pulls toward held
+xpporucopy porturn porunit vdd_rx vdd_rx sky130_fd_pr__pfet_01v8_lvt w=2.0 l=4.0 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit current, turned by the nfet mirror
+xnporturn porturn porturn vss_rx vss_rx sky130_fd_pr__nfet_01v8 w=2.0 l=4.0 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ long for matching
+xnporpull porbad porturn vss_rx vss_rx sky130_fd_pr__nfet_01v8 w=2.0 l=4.0 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit current pulls toward released
+xpporpreset porbad pdb vdd_rx vdd_rx sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ reads as held in power-down
+
+* Hold the sequence until the unit wins and the core runs
+xpporbuf porgood porbad vdd_rx vdd_rx sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ logic inverter
+xnporbuf porgood porbad vss_rx vss_rx sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ logic inverter
+xphold1 hold porgood vdd_rx vdd_rx sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ nand gate
+xphold2 hold injectb vdd_rx vdd_rx sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ nand gate
+xphold3 hold pdb vdd_rx vdd_rx sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ nand gate
+xnhold1 hold porgood holdmid1 vss_rx sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ nand gate
+xnhold2 holdmid1 injectb holdmid2 vss_rx sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ nand gate
+xnhold3 holdmid2 pdb vss_rx vss_rx sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ nand gate
+xpholdinv holdb hold vdd_rx vdd_rx sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ logic inverter
+xnholdinv holdb hold vss_rx vss_rx sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ logic inverter
 .ends bias

@@ -461,3 +461,111 @@ powerdown                ff_hot   96 s             ff_hot                       
 =======================  =======  ===============  ==========================================  ===========
 
 A cut of the phase bench to a 20 ns release and a 0.25 ns step took 123 s at ss_hot (113.69 ns against 113.6 ns), but its earliest Din edge came 1.24 ns before rst instead of 0.8 ns, so the bench keeps its 100 ns release and 0.1 ns step, and the table takes the earlier 180 s at tt. The enable lines then add up to about 40 CPU-minutes against their 20, the link with both sets of seed rows to about 70 against 30, and trim to about 29 against 25. The whole CI is not within 120 CPU-minutes yet.
+
+The working floor of the receive supply
+---------------------------------------
+
+The power-on reset must not release the receiver at a supply that nothing verifies, so its falling trip is set against the lowest vdd_rx at which the enabled link still works. That floor was found by one run outside CI at ss_cold and at fs_cold: the link is enabled at the corner's 1.62 V, 1010 at 50 Mb/s runs from 200 ns, and vdd_rx falls from 1.62 V at 1 us to 1.0 V at 13.4 us (50 mV/us, so the bias lags by a few millivolts). The deck was a copy of the link bench with that supply and pattern, run through `signoff sim` with the front end extracted, and took 423 s of CPU a corner.
+
+======== ====================================== ==========================
+corner   delay over 8 ns from vdd_rx             first bit error at vdd_rx
+======== ====================================== ==========================
+ss_cold  1.30 V                                  1.23 V
+fs_cold  1.19 V                                  1.16 V
+======== ====================================== ==========================
+
+The floor is taken as 1.30 V, where the delay row still holds at ss_cold. The rows reset_falling and reset_falling_seeds hold the falling trip at or above it.
+
+The bias core needs 1.35 V
+--------------------------
+
+The first power-on reset compared a tap of vdd_rx with a reference made from the core's PTAT current. In the reset_trip bench that reference was 11% low at 1.45 V at ss_cold, and the detector released rst at 1.0 V at tt and at 1.13 V at ss_cold. The core reaches its final current only from about 1.3 V at tt and 1.35 V at ss_cold, because its pfet_01v8 mirror needs about 1.15 V of gate drive at 2.5 uA. Below that every reference made from the core sinks with the supply, and a detector that compares the supply with it releases early. The copy of the flat DAC reference failed the same way, and its CTAT branch is 12% low at 1.45 V at ss_cold.
+
+The detector now needs no reference. The tap drives a unit nfet_01v8 and eight units over a resistor, and the unit side wins only where the resistor carries the PTAT current that balances their gate-source voltages. The tap at the trip is then that gate-source voltage plus a PTAT drop over two more units, which is nearly flat: on the first version, with seven units of PTAT drop, the rising trip went from 1.58 V at ss_cold to 1.89 V at ff_hot, and with two it stayed between 1.12 and 1.15 V at all five corners before the divider was set. Below the trip the eight units always win, also in weak inversion, so the reset holds at any supply.
+
+The detector released rst after pd
+----------------------------------
+
+Three faults of the detector's start were met in the reset_trip bench with pd released at 1.0 V:
+
+- The eight units carry about 0.4 pF of gates on the tap, behind about 0.25 MOhm of divider, so the tap settled some 1 us after pd fell. The divider now has capacitors in its own ratio across it.
+- The mirror's gate starts from its power-down level and settles slowly, and while it did, the output read as released at ss_hot and ff_hot. The mirror's diode now sits on the unit side, so the output reads as held until the mirror has settled.
+- A PMOS switch at the top of the divider does not conduct at 1.0 V at ss_cold. The divider and the detector are now cut at the bottom by nfet switches, which conduct from about 0.7 V.
+
+On a 1 us ramp from zero, the output still rose with vdd_rx between 0.65 and 0.9 V at tt, where no device holds it, and rst was released between 0.70 and 0.92 V. A 25 fF capacitor to vss_rx on the output holds it low there. A 100 fF capacitor did as well, but slowed the detector so much that the trips moved by about 100 mV on the 0.1 mV/ns ramp.
+
+Power-on reset results
+----------------------
+
+The figures below come from `signoff sim signoff/link.toml reset_trip --corner CORNER` and `signoff sim signoff/link.toml poweron --corner CORNER`, on the schematic of the bias block, with the front end extracted in the poweron bench. No mismatch was applied except where the seeds are named.
+
+========= ============ ============ ==============
+corner    rising_v     falling_v    hysteresis_mv
+========= ============ ============ ==============
+tt        1.504        1.367        137
+ss_cold   1.526        1.366        160
+ss_hot    1.547        1.403        144
+ff_hot    1.519        1.405        114
+ff_cold   1.481        1.356        125
+========= ============ ============ ==============
+
+Every rising trip is at or below 1.55 V and every falling trip above the 1.30 V floor, but the hysteresis misses its 100 mV bound at every corner. The divider alone gives about 60 mV. The rest is the detector's delay, about 250 ns near the trip on its currents of about 1 uA, which moves both trips on the 0.1 mV/ns ramp. The same delay lets a dip at 1.6 V/us reach 1.27 V before rst is asserted (poweron bench at tt). A detector with more current or smaller gates, or a gain stage after it, is the next step and was not tried.
+
+In the poweron bench at tt (1 us ramp, Din low) the link gave no error after its first correct edge, Dout was never high with Din low, and the first correct edge came 51 ns after the reset released at the end of the deep dip. At ss_cold with the 10 us ramp, on a version of the detector without the capacitor on its output, the same figures were 0 errors, 0 ns and 52 ns.
+
+With 20 mismatch seeds at ss_cold (`signoff sim signoff/link.toml reset_trip --corner ss_cold --samples 20`), the rising trip ran from 1.491 to 1.577 V, 4 seeds over 1.55 V, the falling trip from 1.330 to 1.420 V, and the hysteresis from 156 to 165 mV. The seeds at ff_hot were not run. The rows reset_rising_seeds, reset_hysteresis and reset_hysteresis_seeds are therefore missed, and the detector's delay is the cause of the hysteresis and of about 40 mV of the rising trip.
+
+The same delay reaches the enable sequence, because rst is held until the detector has settled after pd falls. With the power-on reset in place, `signoff sim signoff/link.toml enable --corner ss_cold -j 2` gave 200.0 ns on enable_time (0 ns on enable_quiet), against 120.3 ns before, and the startup bench at ss_cold gave ready at 141.8 ns after pd with bias_ns still 72.5 ns. One attempt at a faster detector, with its resistor cut to one unit so that it runs on about 2.6 uA, moved the trip by up to 0.4 V between corners, because the PTAT drop then no longer balances the gate-source voltage, and it was set aside. enable_time is therefore missed until the detector is made faster.
+
+The power-on reset was slow near its trip
+-----------------------------------------
+
+The first detector compared the unit's mirrored current with the eight units' drain current on one node, porout, which carried eight drains, the mirror and a 25 fF capacitor, and had to swing to half the supply. Near the trip the difference current grows slowly on the 0.1 mV/ns ramp, so that node took some 250 ns to decide, and its delay made most of the measured hysteresis. Both sides of the detector now have diode loads, and the two currents are copied onto a light node, porbad, through a pfet copy of the eight units and an nfet mirror of the unit. porbad is high while the reset is held, and a pfet presets it high in power-down. The divider gives the static hysteresis from two and a half units. The 25 fF capacitor is no longer needed, because the copies hold porbad high at a low supply (the poweron bench at tt with its 1 us ramp gave no early high).
+
+A second stage alone (an nfet on porout against a copy of the unit current) cut the triangle's hysteresis from 131 mV only to 114 mV at tt, because porout itself was still slow. Three hysteresis units then gave 93 to 102 mV on the triangle against 77 to 80 mV on a ramp ten times slower, so the divider now has two and a half.
+
+The detector's currents rise with the supply above the trip, because the tap then overdrives the cell, so the reset draws more than its 5 uA budget line at 1.8 V. pd still cuts the divider and the detector.
+
+The table gives the trips on the reset_trip bench's triangle (`signoff sim signoff/link.toml reset_trip --corner CORNER --samples 0`, bias block schematic). A run outside CI at a ramp of 0.01 mV/ns, with three hysteresis units, gave trips 8 to 12 mV inside those of the triangle at every corner, which is the detector's remaining delay.
+
+========= ============ ============ ==============
+corner    rising_v     falling_v    hysteresis_mv
+========= ============ ============ ==============
+tt        1.460        1.375        84.5
+ss_cold   1.476        1.386        90.2
+ss_hot    1.491        1.405        86.5
+ff_hot    1.483        1.400        82.5
+ff_cold   1.447        1.365        82.4
+========= ============ ============ ==============
+
+With 20 mismatch seeds (`signoff sim signoff/link.toml reset_trip --corner CORNER --samples 20 -j 2`) on the final bias block, the rising trip ran from 1.428 to 1.560 V at ss_cold and from 1.444 to 1.562 V at ff_hot, the falling trip from 1.339 to 1.471 V and from 1.362 to 1.477 V, and the hysteresis from 88.5 to 93.3 mV and from 81.5 to 85.5 mV. Sample 10 is over 1.55 V at both corners, so reset_rising_seeds is missed. The same detector before the vcm buffer was added gave 1.430 to 1.518 V and 1.440 to 1.509 V, because the added devices change which draw each device takes. The copies add mismatch (sigma about 28 mV on each trip, against about 21 mV on the first cut), and the window from a 1.30 V falling trip to a 1.55 V rising trip, less the hysteresis and the 44 mV spread of the corners, leaves room for only about 2.5 sigma. Larger copies, or a hysteresis of two units with the trip centred about 10 mV lower, are the next steps and were not tried.
+
+Because the detector decides within the core's own start, rst no longer waits for it after pd falls. On the final circuit `signoff sim signoff/link.toml enable --corner ss_cold` gave 108.4 ns on enable_time and 0 ns on enable_quiet, and the startup bench at ss_cold gave ready at 70.4 ns after pd.
+
+vcm moved with the fast ground swing
+------------------------------------
+
+The replica's output resistance of about 25 kOhm let the common-mode current of a fast ground swing move vcm by about 1 V at 200 V/us. A follower cannot lower it here. An nfet with its source at vcm (0.93 V at ss_cold) needs its gate at about 1.57 V for 1 uA with W of 10 um, even as nfet_01v8_lvt, which leaves no headroom under 1.62 V. A pfet with its source at vcm sits in an n-well at vdd_rx and would need its gate below vss_rx. vcm is therefore held by a transconductance amplifier whose differential pair compares vcm with the replica (now vref), with push-pull mirrors of eight units on each side. Its tail of one core unit (about 2.5 uA) and the mirror ratios give about 14 uA of its own. A 3.7 pF MIM capacitor on vcm carries the swing's current. A swing that runs over the full 2 V displaces 400 fC through the two 100 fF coupling capacitors, whatever its slew rate, so the reservoir with the 0.8 pF of the input network holds it within about 45 mV, and the amplifier restores vcm between swings. The load capacitor sets the dominant pole, and by hand the mirror poles (about 68 MHz) lie well above the unity-gain frequency (about 10 MHz). At ss_cold, where the gain is lowest against the reservoir, vcm in the swing_fast bench runs as a triangle between 0.891 and 0.974 V and turns at each current reversal without ringing, which is the step response that the bench shows. No .ac phase margin was run.
+
+The reservoir takes about 4 pC to charge, so the amplifier's tail runs on a supply-driven nfet until the vcm detector sees vcm good. With 1 um by 1 um pfet mirror units the boosted tail could not pass through the diodes at ss_cold, and ready rose 103 ns after pd, which put the first edge of the enable bench at 160.1 ns. The pfet units are now 2 um by 0.5 um. vcm then overshoots by about 45 mV at ss_cold and settles over some 150 ns, so the swing_fast bench starts its swing at 300 ns, 100 ns after the data.
+
+The fast swing results
+----------------------
+
+The figures below come from `signoff sim signoff/link.toml swing_fast --corner CORNER` and the other benches named, with the front end extracted and the bias block schematic.
+
+============================================== ============ =======================================
+run                                            figure       value
+============================================== ============ =======================================
+swing_fast, ss_cold                            errors       0
+swing_fast, ss_cold                            vcm_mv       46.2 (vcm at 0.932 V before the swing)
+swing_fast, ff_hot                             errors       0
+swing_fast, ff_hot                             vcm_mv       44.8
+swing at 200 V/us, ss_cold, vdd_rx at 1.98 V   errors       0 (53 bits lost before the buffer)
+swing at 200 V/us, ss_cold, vdd_rx at 1.98 V   vcm_mv       43.5, stress_v 1.906 V
+supply, tt                                     current_ua   304.6 (281.7 before)
+powerdown, ff_hot                              current_ua   1.381 (1.08 before)
+startup, ss_cold                               ready_ns     70.4, bias_ns 81.1
+============================================== ============ =======================================
+
+The 200 V/us case ran once outside CI, from a copy of the swing_fast deck with 10 ns ramps, through `signoff sim` with `--at vdd_rx=1.98`. The rows swing_fast_errors and vcm_swing run at ss_cold and ff_hot only. ss_cold has the smallest pulse and the highest vcm, and ff_hot has the lowest vcm and the least gain in the buffer, and the swing bench with these two runs stays within its 10 CPU-minutes of CI (about 82 s a corner for swing, 85 to 100 s for swing_fast).
