@@ -33,7 +33,8 @@ rf0 f0 low 1k
 xlink din dout pd r4 r3 r2 r1 r0 f4 f3 f2 f1 f0 vcm vcm vcm vdd 0 vdd_rx vss_rx link
 cload dout vss_rx 100f
 
-.tran 20p 1.6u 0 100p
+* The step follows the link bench, whose pattern this run repeats at twice the rate.
+.tran 20p 1.6u 0 250p
 .save v(din) v(dout) v(vss_rx) v(vdd) v(vdd_rx)
 .control
 set wr_singlescale

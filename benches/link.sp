@@ -33,7 +33,9 @@ rf0 f0 low 1k
 xlink din dout pd r4 r3 r2 r1 r0 f4 f3 f2 f1 f0 vcm vcm vcm vdd 0 vdd_rx vss_rx link
 cload dout vss_rx 100f
 
-.tran 20p 2.8u 0 100p
+* A 250 ps maximum step moves the delay and distortion by under 0.07 ns against 100 ps at ss_cold and takes
+* less than half the time, because the breakpoints of Din still force short steps at each edge.
+.tran 20p 2.8u 0 250p
 .save v(din) v(dout) v(vss_rx) v(vdd) v(vdd_rx) v(xlink.in_p) v(xlink.in_n) v(xlink.out_p) v(xlink.out_n) v(xlink.xfe.xlatch_tail)
 .control
 set wr_singlescale

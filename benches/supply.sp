@@ -32,7 +32,7 @@ xbuf pattern 0 0 vbuf vbuf din sky130_fd_sc_hd__buf_2
 xlink din dout pd r4 r3 r2 r1 r0 f4 f3 f2 f1 f0 vcm vcm vcm vdd 0 vdd_rx vss_rx link
 cload dout vss_rx 100f
 
-.tran 20p 1.45u 0 100p
+.tran 20p 1.45u 0 250p
 .save i(vvdd) i(vvdd_rx)
 .control
 set wr_singlescale
