@@ -32,15 +32,18 @@ EDGES = {"rise": +1, "fall": -1}
 PD_RELEASE = 20 * NS
 METER_AT = 400 * NS
 PRESET = 150 * NS
-RESTART = 100 * NS
 HOLD = 400 * NS
 EXTRA = 100 * NS
 SEARCH_STEP = 5 * NS
+# A 5 ns step crosses a flip in one or two steps, and the trapezoidal rule then rings on the small nodes of the
+# post-amplifier's hold-low gate and can leave it closed. Gear integration does not ring.
+SEARCH_METHOD = ".option method=gear"
 SEARCH_STOP = 20000 * NS
 FAR = ramp.SWEEP
 GUESS = 0.7
 HELD = 0.5 * MV
 UNDECIDED = 0.4
+LATCH_DECIDED = 0.1
 
 # Ramps at the preamp inputs at the corner
 READ_START = 400 * NS
@@ -151,8 +154,8 @@ def search_fixture():
     lines += ["rmeter vcm vss_rx 10meg",
               "xlink din dout pd " + " ".join(f"{edge}{bit}" for edge in EDGES for bit in range(BITS - 1, -1, -1)) +
               " vcm vcm_p vcm_n vdd 0 vdd_rx vss_rx link", "cload dout vss_rx 100f",
-              f".tran 1n {SEARCH_STOP:.6g} 0 {SEARCH_STEP:.6g}",
-              ".save v(dout) v(vcm) v(vdd_rx) v(vss_rx) v(xlink.in_p) v(xlink.in_n)"]
+              SEARCH_METHOD, f".tran 1n {SEARCH_STOP:.6g} 0 {SEARCH_STEP:.6g}",
+              ".save v(dout) v(vcm) v(vdd_rx) v(vss_rx) v(xlink.in_p) v(xlink.in_n) v(xlink.out_p) v(xlink.out_n)"]
     return lines
 
 
@@ -241,11 +244,11 @@ class Tester:
     """The tester's procedure in one transient, which stops at each decision, reads the pins and resumes."""
 
     VALUES = {"time": "time", "dout": "v(dout)", "ground": "v(vss_rx)", "supply": "v(vdd_rx)", "vcm": "v(vcm)",
-              "input": "v(xlink.in_p) - v(xlink.in_n)"}
+              "input": "v(xlink.in_p) - v(xlink.in_n)", "latch": "v(xlink.out_p) - v(xlink.out_n)"}
 
     def __init__(self, simulator, vdd_rx):
         self.simulator, self.vdd_rx = simulator, vdd_rx
-        self.now, self.started, self.vcm, self.holds, self.restarts = 0.0, False, None, 0, 0
+        self.now, self.started, self.vcm, self.holds = 0.0, False, None, 0
 
     def advance(self, span):
         """Run on for span seconds and return the values at the last time point."""
@@ -263,11 +266,18 @@ class Tester:
         return found
 
     def high(self, found):
-        """Dout against half the receive supply, or None while it is between the levels."""
+        """Dout against half the receive supply, or None while it is between the levels.
+
+        A Dout that disagrees with the latch fails, because the decision that it gives would be wrong. The tester
+        cannot see the latch, so this is the bench's own check of the post-amplifier's hold-low gate."""
         level = (found["dout"] - found["ground"]) / (found["supply"] - found["ground"])
-        if abs(level - 0.5) < UNDECIDED:
+        if abs(level - 0.5) < UNDECIDED or abs(found["latch"]) < LATCH_DECIDED:
             return None
-        return level > 0.5
+        high = level > 0.5
+        if high != (found["latch"] > 0):
+            raise MeasureError(f"Dout reads {'high' if high else 'low'} with the latch "
+                               f"{'high' if found['latch'] > 0 else 'low'} at {found['time'] / NS:.1f} ns")
+        return high
 
     def drive(self, differential):
         self.simulator.command([f"alter vvcm_p dc = {self.vcm + differential / 2:.6g}",
@@ -281,17 +291,6 @@ class Tester:
         self.vcm = found["vcm"]
         print(f"tester: vcm reads {self.vcm:.4f} V", file=sys.stderr)
 
-    def restart(self):
-        """Assert pd and release it again with the input low, which re-arms the post-amplifier's hold-low gate.
-
-        The gate opens only once the latch reads low after ready, so the input must not be at the high end then."""
-        self.drive(-FAR)
-        self.simulator.command([f"alter vpd dc = {self.vdd_rx:.6g}"])
-        self.advance(RESTART)
-        self.simulator.command(["alter vpd dc = 0"])
-        self.advance(METER_AT - PD_RELEASE)
-        self.restarts += 1
-
     def preset(self, sense):
         """Drive the far end and return Dout, high or low, or None while it is undecided."""
         self.drive(-sense * FAR)
@@ -303,17 +302,10 @@ class Tester:
         self.simulator.command([f"alter {source} dc = {value * self.vdd_rx:.6g}" for source, value in pins(codes).items()])
 
         # Set the state at the far end and see it on Dout
-        # A rising flip can close the post-amplifier's hold-low gate, which then holds Dout low with the latch high.
-        # The tester then asserts pd once and drives the far end again.
         state = "high" if sense < 0 else "low"
         before = self.preset(sense)
         if before != (sense < 0):
-            print(f"tester: the far end does not show Dout {state}, so pd is asserted and released again",
-                  file=sys.stderr)
-            self.restart()
-            before = self.preset(sense)
-        if before != (sense < 0):
-            raise MeasureError(f"the far end does not set Dout {state} before the {edge} hold, also after pd")
+            raise MeasureError(f"the far end does not set Dout {state} before the {edge} hold")
 
         # Hold at the level and read Dout at the end
         self.drive(sense * level)
@@ -355,7 +347,7 @@ def find_codes(folder, header, netlist, link=None):
         for edge in EDGES:
             codes[edge] = choose(lambda trial, level: tester.hold(edge, {**codes, edge: trial}, level))
             print(f"{edge} code {codes[edge]}", file=sys.stderr)
-        print(f"{tester.holds} holds, {tester.restarts} restarts by pd, {tester.now / NS:.0f} ns", file=sys.stderr)
+        print(f"{tester.holds} holds, {tester.now / NS:.0f} ns", file=sys.stderr)
     finally:
         tester.simulator.close()
     return codes

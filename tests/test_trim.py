@@ -248,11 +248,26 @@ def test_ramp_command_prints_its_figures(tmp_path):
 # Tester readings
 def test_dout_is_read_against_half_the_receive_supply():
     tester = trim.Tester(None, 1.8)
-    assert tester.high({"dout": 1.7, "ground": 0.0, "supply": 1.8})
-    assert not tester.high({"dout": 0.05, "ground": 0.0, "supply": 1.8})
-    assert tester.high({"dout": 1.95, "ground": 0.3, "supply": 2.1})
-    assert not tester.high({"dout": 0.35, "ground": 0.3, "supply": 2.1})
-    assert tester.high({"dout": 0.9, "ground": 0.0, "supply": 1.8}) is None
+    assert tester.high({"dout": 1.7, "ground": 0.0, "supply": 1.8, "latch": 0.7})
+    assert not tester.high({"dout": 0.05, "ground": 0.0, "supply": 1.8, "latch": -0.7})
+    assert tester.high({"dout": 1.95, "ground": 0.3, "supply": 2.1, "latch": 0.7})
+    assert not tester.high({"dout": 0.35, "ground": 0.3, "supply": 2.1, "latch": -0.7})
+    assert tester.high({"dout": 0.9, "ground": 0.0, "supply": 1.8, "latch": 0.7}) is None
+    assert tester.high({"dout": 1.7, "ground": 0.0, "supply": 1.8, "latch": 0.05}) is None
+
+
+# Check Dout against the latch in both directions
+@pytest.mark.parametrize("dout, latch", [(0.05, 0.7), (1.7, -0.7)])
+def test_dout_that_disagrees_with_the_latch_fails(dout, latch):
+    tester = trim.Tester(None, 1.8)
+    with pytest.raises(MeasureError, match="with the latch"):
+        tester.high({"dout": dout, "ground": 0.0, "supply": 1.8, "latch": latch, "time": 3.6e-6})
+
+
+def test_search_deck_integrates_with_gear_and_saves_the_latch():
+    deck = "\n".join(trim.search_fixture())
+    assert ".option method=gear" in deck
+    assert "v(xlink.out_p) v(xlink.out_n)" in deck
 
 
 def test_printed_values_are_parsed_and_garbled_ones_fail():
