@@ -9,11 +9,10 @@ vvss_rx vss_rx 0 0
 vvdd_rx vdd_rx vss_rx {vdd_rx}
 vbuffer vbuf 0 {vdd}
 
-* Hold power-down for 200 ns, then release it with Din low
-* 200 ns is enough because the run starts from an operating point with pd asserted, which has one state.
+* Hold power-down for 1 us, then release it with Din low
 vlow low vss_rx 0
 vhigh high vss_rx {vdd_rx}
-venable enable vss_rx pwl(0 {vdd_rx} 200n {vdd_rx} 200.1n 0)
+venable enable vss_rx pwl(0 {vdd_rx} 1u {vdd_rx} 1.0001u 0)
 rpd pd enable 1k
 
 * Hold the nominal trim codes through 1 kOhm
@@ -29,14 +28,14 @@ rf1 f1 high 1k
 rf0 f0 low 1k
 
 * Start 1010 at 20 ns after release
-vpattern1 pattern1 0 pulse(0 {vdd} 220n 100p 100p 19.9n 40n)
+vpattern1 pattern1 0 pulse(0 {vdd} 1.02u 100p 100p 19.9n 40n)
 xbuf1 pattern1 0 0 vbuf vbuf din1 sky130_fd_sc_hd__buf_2
 
 xlink1 din1 dout1 pd r4 r3 r2 r1 r0 f4 f3 f2 f1 f0 vcm1 vcm1 vcm1 vdd 0 vdd_rx vss_rx link
 cload1 dout1 vss_rx 100f
 
 * The 1 ns maximum step follows the enable bench, whose first copy this run repeats.
-.tran 20p 440n 0 1n
+.tran 20p 1.24u 0 1n
 .save v(pd) v(vdd) v(vdd_rx) v(din1) v(dout1)
 .control
 set wr_singlescale
