@@ -461,3 +461,64 @@ powerdown                ff_hot   96 s             ff_hot                       
 =======================  =======  ===============  ==========================================  ===========
 
 A cut of the phase bench to a 20 ns release and a 0.25 ns step took 123 s at ss_hot (113.69 ns against 113.6 ns), but its earliest Din edge came 1.24 ns before rst instead of 0.8 ns, so the bench keeps its 100 ns release and 0.1 ns step, and the table takes the earlier 180 s at tt. The enable lines then add up to about 40 CPU-minutes against their 20, the link with both sets of seed rows to about 70 against 30, and trim to about 29 against 25. The whole CI is not within 120 CPU-minutes yet.
+
+The hold-low gate closed in the trim search
+-------------------------------------------
+
+The restart of the search from the pins (Trim from the pins, failure 2) fired again in `signoff sim signoff/link.toml trim --corner tt --samples 0 -j 1` (front end extracted, nominal seed). Its search deck was then rerun with the nodes of the post-amplifier's gate saved. The latch flipped high during the rising hold at +38 mV with code 9, and ngspice crossed the whole flip in one step of 5 ns, from 3583.9 ns to 3588.9 ns, in which lo fell from 1.73 V to 0.01 V. At the end of that step en was at 0 V and enb at 1.75 V, and en1 and en2 later rose to 2.3 V and 2.5 V, above the supply. The gate then held Dout low with the latch high, so the hold read "holds" and the choice kept code 9. The restart at the next falling preset opened the gate again, but the wrong decision stood.
+
+In the circuit, enb can only be pulled up through ready, through pdb, or through the series path whose upper device has en itself on its gate, so an open gate cannot close while ready and pd hold. Over a step that is long against the gate's small nodes, though, both states of the gate are solutions once lo is low, and the trapezoidal rule rings on those nodes. The table gives the gate's state in the same search deck at other settings (reruns of the run's own deck, front end extracted, up to the falling preset that follows the rising search).
+
+=====================================================  ===============================================
+search deck                                            hold-low gate
+=====================================================  ===============================================
+trapezoidal, 0.5 ns and 2 ns maximum step              open through every flip, en within 3 mV of vdd_rx
+trapezoidal, 3, 4, 6, 7, 10 and 20 ns                  open
+trapezoidal, 5 ns                                      closed at the flip at 3584 ns
+trapezoidal, 5 ns, chgtol of 1e-16                     closed at a flip at 1292 ns and opened at the next
+                                                       preset, so the hold at code 8 read "holds"
+closing path weakened (w=0.42 l=1), 5 and 10 ns        open at 5 ns, closed at 10 ns with chgtol of 1e-16
+Gear, 5 ns and 10 ns                                   open
+=====================================================  ===============================================
+
+Sizing therefore cannot cure it, and cells/postamp.spice is unchanged. The narrower pull-up of en that preceded the fix in The hold-low gate closed at slow, cold corners with low passives was put back in a copy of the idle bench at ss, -40 C, 1.62 V with low passives, and en stayed above 1.617 V at its 1 ns step, so that earlier case may have had the same cause. Note that a flip which follows a Din edge is resolved, because the edge's breakpoint shortens the step, while a flip that grows out of a slow drift under a DC hold is not.
+
+The search deck now integrates with Gear at its 5 ns step. The bench reads out_p - out_n with every Dout reading and fails the sample where they disagree, because a closed gate would otherwise give a wrong decision without a sign. The pd restart is gone, because it re-armed the gate after the wrong decision had been made. In the rerun of the same command, the rising hold at +38 mV with code 9 flips, the codes are 10 and 10, the search takes 12 holds and 7.0 us, and the error is 1.99 mV (1.62 mV with the codes 9 and 10 of the closed gate).
+
+Gap between holds and ramps
+---------------------------
+
+Each line of the table in Codes from the pins against codes from the preamp inputs bounds the gap between the ramp reading of a code and the DC threshold that the holds find. Where the pins keep the preamp's code c, c flips at 40 mV and holds at 38 mV, so the gap lies between the ramp reading less 40 mV and the reading less 38 mV. Where the pins take c + 1, c flips at 38 mV, so the gap is at least the reading less 38 mV.
+
+===========================  =====  ======  ======================
+seed and edge                code   ramp    gap
+===========================  =====  ======  ======================
+10, rising                   15     40.92   at least 2.92 mV
+9, falling                   8      40.00   at most 2.00 mV
+18, falling                  9      40.14   0.14 to 2.14 mV
+nominal, rising (run above)  9, 10  38.43,  above 0.43 mV at 9,
+                                    41.99   below 1.99 mV at 10
+===========================  =====  ======  ======================
+
+The first two lines cannot share one gap, so the gap moves by at least 0.9 mV between codes and seeds and is not one offset that a lower hold level could take out. Both of those lines rest on readings that a closed gate cannot make: a flip on a rising hold, and a falling hold read after a preset that showed Dout high. The decisions are all made at 27 C, typical process and 1.8 V, so the gap at the other corners does not enter the codes. The holds at 40 mV and 38 mV are therefore kept, and the datasheet's procedure should give those levels at the test pins, as the trim bench applies them.
+
+CI time, second pass
+--------------------
+
+The table compares each cut with the same deck before it, from `signoff sim signoff/link.toml BENCH --corner CORNER --samples 0 -j 1` or a rerun of that run's deck with the one line changed (front end extracted, the other blocks as schematics). CPU is user and system time of one run. Other work shared the machine, so times of different runs can differ by about 20%.
+
+============  =======  ========================================  ========================================  ==================
+bench         corner   before                                    after                                     margin / 10
+============  =======  ========================================  ========================================  ==================
+link          ss_cold  100 ps: 0 errors, 4.6524 ns, 0.2910 ns,   250 ps: 0 errors, 4.7209 ns, 0.2451 ns,   0.33 ns, 0.17 ns
+                       82 s                                      36 s
+swing         ss_cold  100 ps: 0 errors, 1.5523 V, 81 s          250 ps: 0 errors, 1.5523 V, 39 s          0.04 V
+fast          ss_cold  100 ps: 0 errors, 49 s                    250 ps: 0 errors, 27 s
+supply        tt       100 ps: 281.73 uA, 45 s                   250 ps: 281.78 uA, 24 s                   11.8 uA
+enable_short  tt       pd for 200 ns: 62.00 ns, 3.4 s            pd for 1 us: 61.89 ns, 4.7 s              8.8 ns
+enable        ss_cold  pd for 200 ns: 120.28 ns, 66 s            pd for 1 us: 120.27 ns, 99 s              3.0 ns
+idle          ss_cold  1 ns: 4.4929 ns, 0.6037 ns, 54 s          2 ns: 4.9296 ns, 0.8313 ns                0.35 ns, 0.14 ns
+                                                                 5 ns: 4.9401 ns, 0.8418 ns, 16 s
+============  =======  ========================================  ========================================  ==================
+
+The link, swing, fast and supply benches now run at 250 ps. At 500 ps the link bench took 17 s but moved the distortion by 0.24 ns, more than a tenth of its margin. The short enable bench holds pd for 1 us again, at about 1 s more a run. The enable bench keeps its 200 ns hold, because the 1 us hold at its 1 ns step cost about 30 s more a run at ss_cold, and one transient cannot take a coarse step in power-down and a fine one after it. The idle bench keeps its 1 ns step, since 2 ns already moved both figures by more than a tenth of their margin, and its figures at 1 ns may not have converged either. stress_powerdown is now judged at ff_hot and ff_cold, where the supplies are highest, so the power-down bench runs at those two corners alone.
