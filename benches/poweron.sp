@@ -2,7 +2,7 @@ Power-on, brown-out and recovery of the link with pd tied low
 .include ../cells/link.spice
 
 .param vdd=1.8 vdd_rx=1.8
-.param ramp_us=1 din_start=0 shallow=1.45
+.param ramp_us=1 din_start=0 shallow=1.42
 .param ramp={ramp_us*1u}
 .param data={ramp+300n}
 .param deep={data+400n}

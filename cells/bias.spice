@@ -183,7 +183,7 @@ xrdivt12 divt11 divt12 vss_rx sky130_fd_pr__res_high_po w=0.35 l=31.0 $ divider 
 xrdivt13 divt12 divt13 vss_rx sky130_fd_pr__res_high_po w=0.35 l=31.0 $ divider unit
 xrdivt14 divt13 divt14 vss_rx sky130_fd_pr__res_high_po w=0.35 l=31.0 $ divider unit
 xrdivt15 divt14 divt15 vss_rx sky130_fd_pr__res_high_po w=0.35 l=31.0 $ divider unit
-xrdivt16 divt15 tap vss_rx sky130_fd_pr__res_high_po w=0.35 l=31.0 $ divider unit
+xrdivt16 divt15 tap vss_rx sky130_fd_pr__res_high_po w=0.35 l=10.3 $ part unit, centres the rising trip between 1.55 V and the floor plus the hysteresis
 xrdivb1 tap divb1 vss_rx sky130_fd_pr__res_high_po w=0.35 l=31.0 $ divider unit
 xrdivb2 divb1 divb2 vss_rx sky130_fd_pr__res_high_po w=0.35 l=31.0 $ divider unit
 xrdivb3 divb2 divb3 vss_rx sky130_fd_pr__res_high_po w=0.35 l=31.0 $ divider unit

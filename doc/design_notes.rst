@@ -634,3 +634,24 @@ The link, swing, fast and supply benches now run at 250 ps. At 500 ps the link b
 A rerun of the same idle deck at a 250 ps step gave 4.7190 ns and 0.2448 ns in 173 s, close to the link bench at 250 ps (4.7209 ns and 0.2451 ns). The idle bench's 1 ns step therefore reads the delay after a long idle 0.23 ns short and its distortion 0.36 ns long at ss_cold. Both rows keep a wide margin either way, but the idle figures of the datasheet come from the 1 ns step. The finer step would add about 10 CPU-minutes to the whole run at five corners, and it was not taken.
 
 The model bench at tt (`signoff sim signoff/link.toml model --corner tt --samples 0 -j 1`) gives 3.19% on model_delay and no error in the PRBS-15 record, as in the whole run of commit 01ea377, in 77 s of CPU.
+
+The rising trip missed its bound on one seed
+--------------------------------------------
+
+With the vcm buffer in place, 20 seeds of the reset_trip bench put sample 10's rising trip at 1.5601 V at ss_cold and 1.562 V at ff_hot, over the 1.55 V bound, while the lowest falling trip was 1.339 V, 39 mV above the 1.30 V floor. The trips were therefore placed too high in the window rather than spread too wide. The last unit of the divider's upper string is now a third of a unit (l = 10.3 um), which lowers both trips by about 1.8%. The poweron bench's shallow dip moved from 1.45 V to 1.42 V with them, so that it still stops about 40 mV above the highest falling trip of the five corners.
+
+`signoff sim signoff/link.toml reset_trip` (schematic bias block) then gives:
+
+=======  ==========  ==========  =============
+corner   rising (V)  falling (V) hysteresis (mV)
+=======  ==========  ==========  =============
+tt       1.4352      1.3525      82.7
+ss_cold  1.4518      1.3630      88.8
+ss_hot   1.4660      1.3815      84.5
+ff_hot   1.4570      1.3775      79.5
+ff_cold  1.4226      1.3425      80.1
+=======  ==========  ==========  =============
+
+With 20 seeds at ss_cold and at ff_hot (`--corner ss_cold,ff_hot --samples 20`) the rising trip runs from 1.4044 to 1.5355 V, the falling trip from 1.317 to 1.4525 V and the hysteresis from 79.0 to 92.3 mV, so every seed row is met with about 15 mV to spare at each end. Each trip's sigma is about 28 mV, so a larger seed count will find seeds outside the window. The poweron bench at ss_hot (1 us ramp, Din high) and at ss_cold (10 us ramp) gave no error, no early high and a recovery of 60.0 and 68.2 ns.
+
+A multi-corner run of the reset_trip bench first stopped with a configuration error, because the deck never uses the transmit supply that the corners set. The reset rows now say so in their reasons.
