@@ -14,8 +14,9 @@ PROBE = 20 * NS
 BIT = 20 * NS
 PHASES = [0.5, 1, 2, 4, 8, 12]
 SETTLE_LIMIT = 400 * NS
+RELEASED = 0.3
 AFTER_RST = 150 * NS
-STEP = 0.1 * NS
+STEP = 0.25 * NS
 EDGE = 0.1 * NS
 
 LINK = decks.LINK
@@ -31,32 +32,41 @@ def pin_levels(codes=(decks.NOMINAL, decks.NOMINAL)):
     return found
 
 
-def fixture(copies, stop, codes=(decks.NOMINAL, decks.NOMINAL)):
-    """Supplies, pd, trim pins and one link, Din buffer and Dout load for each {copy: Din PWL points}."""
+def fixture(copies, stop, codes=(decks.NOMINAL, decks.NOMINAL), until_release=False):
+    """Supplies, pd, trim pins and one link, Din buffer and Dout load for each {copy: Din PWL points}.
+
+    Each copy has its own pd resistor, so that its rst falls when it falls in the run with one copy. With
+    until_release the run stops once rst of the first copy has fallen."""
     pins = pin_levels(codes)
     lines = ["vvdd vdd 0 {vdd}", "vvss_rx vss_rx 0 0", "vvdd_rx vdd_rx vss_rx {vdd_rx}", "vbuffer vbuf 0 {vdd}",
              "vlow low vss_rx 0", "vhigh high vss_rx {vdd_rx}",
-             f"venable enable vss_rx pwl(0 {{vdd_rx}} {RELEASE:.6g} {{vdd_rx}} {RELEASE + EDGE:.6g} 0)",
-             "rpd pd enable 1k"]
+             f"venable enable vss_rx pwl(0 {{vdd_rx}} {RELEASE:.6g} {{vdd_rx}} {RELEASE + EDGE:.6g} 0)"]
     lines += [f"r{pin} {pin} {level} 1k" for pin, level in pins.items()]
-    saved = ["v(pd)", "v(vdd)", "v(vdd_rx)"]
+    saved = ["v(vdd)", "v(vdd_rx)"]
     for copy, points in copies.items():
         pattern = " ".join(f"{time:.6g} {value}" for time, value in points)
-        lines += [f"vpattern{copy} pattern{copy} 0 pwl({pattern})",
+        lines += [f"rpd{copy} pd{copy} enable 1k",
+                  f"vpattern{copy} pattern{copy} 0 pwl({pattern})",
                   f"xbuf{copy} pattern{copy} 0 0 vbuf vbuf din{copy} sky130_fd_sc_hd__buf_2",
-                  f"xlink{copy} din{copy} dout{copy} pd " + " ".join(pins) + f" vcm{copy} vcm{copy} vcm{copy}"
-                  " vdd 0 vdd_rx vss_rx link",
+                  f"xlink{copy} din{copy} dout{copy} pd{copy} " + " ".join(pins) +
+                  f" vcm{copy} vcm{copy} vcm{copy} vdd 0 vdd_rx vss_rx link",
                   f"cload{copy} dout{copy} vss_rx 100f"]
-        saved += [f"v(din{copy})", f"v(dout{copy})", f"v(xlink{copy}.rst)"]
+        saved += [f"v(pd{copy})", f"v(din{copy})", f"v(dout{copy})", f"v(xlink{copy}.rst)"]
     lines += [f".tran 20p {stop:.6g} 0 {STEP:.6g}", ".save " + " ".join(saved), ".control", "set wr_singlescale",
-              "set wr_vecnames", "run", "wrdata phase.dat " + " ".join(saved), ".endc"]
+              "set wr_vecnames"]
+
+    # Stop once rst is well below half of the lowest supply
+    if until_release:
+        lines.append(f"stop when v(xlink{min(copies)}.rst) < {RELEASED:g}")
+    lines += ["run", "wrdata phase.dat " + " ".join(saved), ".endc"]
     return lines, saved
 
 
-def compose(title, header, netlist, copies, stop, link_text, codes=(decks.NOMINAL, decks.NOMINAL)):
+def compose(title, header, netlist, copies, stop, link_text, codes=(decks.NOMINAL, decks.NOMINAL),
+            until_release=False):
     """A deck of the link on signoff's models and cells, around the fixture."""
     lines = decks.deck_head(title, header, netlist, link_text)
-    body, saved = fixture(copies, stop, codes)
+    body, saved = fixture(copies, stop, codes, until_release)
     return "\n".join(lines + body + [".end", ""]), saved
 
 
@@ -109,7 +119,7 @@ def measure(codes=(decks.NOMINAL, decks.NOMINAL)):
     # Find the release of rst, and the Din buffer's delay from a pulse sent during power-down
     probe = [(0, "0"), (PROBE, "0"), (PROBE + EDGE, "{vdd}"), (2 * PROBE, "{vdd}"), (2 * PROBE + EDGE, "0")]
     deck, saved = compose(f"* Release of rst at {label}", header, netlist, {1: probe}, RELEASE + SETTLE_LIMIT,
-                          link_text, codes)
+                          link_text, codes, until_release=True)
     found = waves.read(run(folder, f"release_{codes[0]}_{codes[1]}", deck), saved)
     rst = rst_release(found, 1)
     buffer = first_crossing(found["time"], found["v(din1)"], found["v(vdd)"] / 2, 1) - PROBE - EDGE / 2
@@ -122,7 +132,7 @@ def measure(codes=(decks.NOMINAL, decks.NOMINAL)):
     deck, saved = compose(f"* Din phases before the release of rst at {label}", header, netlist, copies, stop,
                           link_text, codes)
     found = waves.read(run(folder, f"phases_{codes[0]}_{codes[1]}", deck), saved)
-    released = first_crossing(found["time"], found["v(pd)"], found["v(vdd_rx)"] / 2, -1)
+    released = first_crossing(found["time"], found["v(pd1)"], found["v(vdd_rx)"] / 2, -1)
     results = judge(found, PHASES, released)
     for result in results:
         if result["phase"] <= 0:

@@ -86,10 +86,25 @@ def test_rst_that_never_falls_fails():
 def test_fixture_saves_what_judge_reads():
     body, saved = phase.fixture({1: [(0, "0")], 2: phase.pattern(250 * NS, 300 * NS)}, 300 * NS)
     deck = "\n".join(body)
-    for name in ["v(din1)", "v(dout2)", "v(xlink2.rst)", "v(pd)"]:
+    for name in ["v(din1)", "v(dout2)", "v(xlink2.rst)", "v(pd1)"]:
         assert name in saved
     assert deck.count(" link\n") + deck.endswith(" link") == 2
     assert f".tran 20p 3e-07 0 {phase.STEP:.6g}" in deck
+    assert "stop when" not in deck
+
+
+def test_each_copy_has_its_own_pd_resistor():
+    body, _ = phase.fixture({1: [(0, "0")], 2: [(0, "0")]}, 300 * NS)
+    resistors = [line.split() for line in body if line.startswith("rpd")]
+    assert sorted(words[1] for words in resistors) == ["pd1", "pd2"]
+    assert all(words[2:] == ["enable", "1k"] for words in resistors)
+    assert any(line.startswith("xlink2 din2 dout2 pd2 ") for line in body)
+
+
+def test_release_run_stops_once_rst_has_fallen():
+    body, _ = phase.fixture({1: [(0, "0")]}, 500 * NS, until_release=True)
+    stop, run = body.index(f"stop when v(xlink1.rst) < {phase.RELEASED:g}"), body.index("run")
+    assert stop < run
 
 
 def test_command_fails_outside_signoff(tmp_path):
