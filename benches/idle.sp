@@ -33,8 +33,12 @@ xbuf pattern 0 0 vbuf vbuf din sky130_fd_sc_hd__buf_2
 xlink din dout pd r4 r3 r2 r1 r0 f4 f3 f2 f1 f0 vcm vcm vcm vdd 0 vdd_rx vss_rx link
 cload dout vss_rx 100f
 
-* Allow long steps through the idle stretches, since the PWL corners still force short ones at each edge
-.tran 20p 20.3u 0 1n
+* Take 5 ns steps through the idle stretches and at most 250 ps around the edges
+* A grid of PWL corners forces the short steps, because one transient has one maximum step. A 1 ns maximum step read
+* the delay 0.23 ns short and the distortion 0.36 ns long at ss_cold.
+.include ../tests/cases/idle_grid.spice
+rgrid grid 0 1meg
+.tran 20p 20.3u 0 5n
 .save v(din) v(dout) v(vdd) v(vdd_rx)
 .control
 set wr_singlescale
