@@ -65,7 +65,7 @@ cpd_post pd_post vss_rx 10f
 
 * Integrate with Gear, because trapezoidal integration makes the current read through vsense ring by up to 3 uA from one step to the next
 .option method=gear
-.tran 0.2n 11u 0 1n
+.tran 0.2n 11u 0 5n
 .save v(vdd_ramp) v(pd) v(pd_post) i(v.xramp.vsense) i(v.xrelease.vsense) v(xpost.selfbias)
 + v(xrelease.vcm) v(xrelease.rst) v(xrelease.ready) v(xramp.vcm) v(xramp.ready)
 .control

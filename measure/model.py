@@ -21,7 +21,8 @@ BIT = 20 * NS
 START = 200 * NS
 RELEASE = 20 * NS
 EDGE = 0.1 * NS
-TRANSISTOR_STEP = 0.1 * NS
+# The transistor runs take the link bench's maximum step, at which the delay row is judged
+TRANSISTOR_STEP = 0.25 * NS
 MODEL_STEP = 0.3 * NS
 TAIL = 40 * NS
 
