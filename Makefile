@@ -3,7 +3,7 @@ CONFIG = signoff/link.toml
 RUN ?= build/signoff
 RUN_NAME ?=
 
-.PHONY: all deps plot-deps patterns model test pytest signoff link crossings seeds loaded layout layout-png datasheet clean
+.PHONY: all deps plot-deps patterns model test pytest signoff link crossings seeds loaded ci-time layout layout-png datasheet clean
 
 all: patterns
 
@@ -41,6 +41,10 @@ seeds: patterns layout model
 # The link and idle benches with 15 fF more on each latch output than the extraction holds, at the five corners
 loaded: patterns model
 	$(PYTHON) scripts/loaded.py --extra-ff 15
+
+# CPU time of one run of each bench and the estimate for the whole link, from signoff/link.toml
+ci-time: patterns layout model
+	$(PYTHON) scripts/ci_time.py
 
 # Front end layout from the Magic script
 MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
