@@ -9,8 +9,8 @@ from .edges import first_crossing
 
 NS = 1e-9
 
-RELEASE = 100 * NS
-PROBE = 20 * NS
+RELEASE = 20 * NS
+PROBE = 5 * NS
 BIT = 20 * NS
 PHASES = [0.5, 1, 2, 4, 8, 12]
 SETTLE_LIMIT = 400 * NS
