@@ -31,12 +31,14 @@ EDGES = {"rise": +1, "fall": -1}
 # Tester's procedure from the pins
 PD_RELEASE = 20 * NS
 METER_AT = 400 * NS
-PRESET = 150 * NS
-HOLD = 400 * NS
+# The far end flips the latch within about 41 ns from the far side of a threshold 27 mV off its target, and a hold of
+# six source time constants then leaves at most 0.4 mV of the far end's distance on the input.
+PRESET = 60 * NS
+HOLD = 300 * NS
 EXTRA = 100 * NS
-SEARCH_STEP = 5 * NS
-# A 5 ns step crosses a flip in one or two steps, and the trapezoidal rule then rings on the small nodes of the
-# post-amplifier's hold-low gate and can leave it closed. Gear integration does not ring.
+SEARCH_STEP = 10 * NS
+# A step of several nanoseconds crosses a flip in one or two steps, and the trapezoidal rule then rings on the small
+# nodes of the post-amplifier's hold-low gate and can leave it closed. Gear integration does not ring.
 SEARCH_METHOD = ".option method=gear"
 SEARCH_STOP = 20000 * NS
 FAR = ramp.SWEEP
