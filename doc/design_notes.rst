@@ -634,3 +634,120 @@ The link, swing, fast and supply benches now run at 250 ps. At 500 ps the link b
 A rerun of the same idle deck at a 250 ps step gave 4.7190 ns and 0.2448 ns in 173 s, close to the link bench at 250 ps (4.7209 ns and 0.2451 ns). The idle bench's 1 ns step therefore reads the delay after a long idle 0.23 ns short and its distortion 0.36 ns long at ss_cold. Both rows keep a wide margin either way, but the idle figures of the datasheet come from the 1 ns step. The finer step would add about 10 CPU-minutes to the whole run at five corners, and it was not taken.
 
 The model bench at tt (`signoff sim signoff/link.toml model --corner tt --samples 0 -j 1`) gives 3.19% on model_delay and no error in the PRBS-15 record, as in the whole run of commit 01ea377, in 77 s of CPU.
+
+CI time, third pass
+-------------------
+
+The table gives the CPU time (user and system) of one run of each bench at the corner that binds its slowest row, and the runs that signoff/link.toml and its locked limits ask for. Each time comes from `signoff sim signoff/link.toml BENCH --corner CORNER -j 1` under /usr/bin/time, with the front end extracted and the other blocks as schematics, and with at most two simulations at a time on a machine that other work shared. A bench whose rows all have samples ran with `--samples 2`, and its time is half of that. Every corner is counted at the time of the binding one. A row runs at each corner unless it names fewer, a row with samples runs its samples alone (at tt unless it names corners), each setting of `at` is a run of its own, and each fault reruns its row at that row's corners. You can repeat the timing and the count with `make ci-time` (scripts/ci_time.py). The count leaves out pytest, `make layout`, `make model` and `signoff run signoff/frontend.toml`.
+
+=======================  =====  =======  ============  ===========  ============  ===========
+bench                    runs   corner   before (s)    after (s)    before (min)  after (min)
+=======================  =====  =======  ============  ===========  ============  ===========
+link                     25     ss_cold  47.0          47.0         19.6          19.6
+link_trimmed             20     ss_cold  56.0          53.2         18.7          17.7
+trim                     100    tt       18.0          13.9         30.0          23.1
+enable                   5      ss_cold  93.6          93.6         7.8           7.8
+enable_codes             1      ss_cold  330.4         330.4        5.5           5.5
+enable_short             40     ss_cold  7.4           7.4          4.9           4.9
+enable_short_codes       5      ss_cold  20.4          20.4         1.7           1.7
+enable_short_trimmed     40     ss_cold  17.9          14.6         11.9          9.7
+enable_phase             3      ss_hot   213.0         145.9        10.6          7.3
+enable_phase_codes       1      ss_hot   655.1         424.5        10.9          7.1
+powerdown                2      ff_hot   131.8         131.8        4.4           4.4
+poweron                  5      ss_cold  71.7          71.7         6.0           6.0
+reset_trip               45     ss_cold  4.8           4.8          3.6           3.6
+swing                    5      ss_cold  50.3          50.3         4.2           4.2
+swing_fast               2      ss_cold  101.6         101.6        3.4           3.4
+model                    5      ss_cold  91.4          67.0         7.6           5.6
+idle                     5      ss_cold  64.0          20.4         5.3           1.7
+startup                  5      ss_cold  76.4          30.4         6.4           2.5
+fast                     5      ss_cold  33.1          33.1         2.8           2.8
+supply                   1      tt       31.4          31.4         0.5           0.5
+hold                     1      ss_cold  38.4          38.4         0.6           0.6
+ramp                     5      ss_cold  10.2          10.2         0.8           0.8
+loop                     5      ss_cold  1.8           1.8          0.1           0.1
+fault on bias_startup    5      ss_cold  76.4          (removed)    6.4
+fault on reset_hysteresis 5     ss_cold                4.8                        0.4
+fault on model_record    5      ss_cold  91.4          67.0         7.6           5.6
+total                                                               181.5         146.8
+=======================  =====  =======  ============  ===========  ============  ===========
+
+The trim time before is that of ss_cold (18.0 s against 17.5 s at tt) and after that of tt, where all 20 seeds ran. The poweron time is the mean of its 1 us and 10 us runs at ss_cold. Against the lines of the budget, the link with its seeds takes 37.3 CPU-minutes of 30, trim 23.1 of 25, the enable group 43.9 of 20, powerdown 4.4 of 5, poweron and reset_trip 9.6 of 12, swing and swing_fast 7.6 of 10, model 5.6 of 7, the rest 9.0 of 6 and the faults 6.0 of 5. The whole link is therefore still about 42 CPU-minutes over the 105 that leave margin for the redrawn front end, and over the 120 of the plan.
+
+Cuts
+~~~~
+
+Each cut was run against the same bench before it at the corner named (front end extracted).
+
+=============  =======  =========================================  =========================================  ===================
+bench          corner   before                                     after                                      margin / 10
+=============  =======  =========================================  =========================================  ===================
+trim search    tt       400 ns holds, 150 ns far end, 5 ns Gear:   300 ns holds, 60 ns far end, 10 ns Gear:   0.68 mV
+                        seed 3 failed, worst error 3.24 mV over    all 20 seeds pass, worst error 3.24 mV
+                        the other 9 of seeds 1 to 10               (seed 10)
+enable_phase   ss_hot   shared pd, 100 ns release, 0.1 ns step:    own pd a copy, 20 ns release, 0.25 ns      4.6 ns
+                        103.56 ns, 0 ns early, Din 1.31 to         step: 104.12 ns, 0 ns early, Din 0.51 to
+                        12.81 ns before rst                        12.01 ns before rst
+startup        ss_cold  1 ns: bias 81.10 ns, postamp 2.74 ns       5 ns: bias 80.54 ns, postamp 2.74 ns       1.9 ns, 9.7 ns
+model          ss_cold  0.1 ns: 0.93 %, 0 bits                     0.25 ns: 0.69 %, 0 bits                    1.4 %
+idle           ss_cold  1 ns: 4.492 ns, 0.604 ns                   5 ns with a 250 ps grid at the edges:      0.33 ns, 0.18 ns
+                                                                   4.643 ns, 0.279 ns
+=============  =======  =========================================  =========================================  ===================
+
+The idle bench's figures were wrong before the cut, so its line compares them with the same deck at a 250 ps step (4.719 ns and 0.245 ns in 173 s, CI time, second pass). The grid reads 0.08 ns less delay and 0.03 ns more distortion than that run, which is close to what the link bench showed between 250 ps and 100 ps. The grid is a flat PWL source whose corners are ngspice breakpoints every 250 ps, from 2 ns before each measured Din edge to 8 ns after the last, because one transient can have only one maximum step. Gear integration at the old 1 ns step gave 4.510 ns and 0.336 ns in 62 s, and was not taken.
+
+The phase bench drove the pd pins of its six links through one 1 kOhm resistor, so its rst fell 0.3 to 0.4 ns later than in the one-link release run, and its earliest Din edge came 1.31 ns before rst instead of 0.5 ns. Each copy now has its own resistor and the phases land within 0.01 ns of their targets. The release run stops once rst has fallen below 0.3 V. The same bench gave 183.02 ns at codes (31, 31) on enable_phase_codes at ss_hot (184.45 ns before), so that row is still missed.
+
+The model bench's transistor runs take the 250 ps of the link bench, at which the delay row is judged. On a patched copy with restore_pullup_long at ss_cold, the model gave 35.2 % on model_delay and 960 bit errors on its record, so model_record still catches that fault. At the 5 ns step of the startup bench, ready came 1.8 ns and vcm 4.9 ns earlier at ss_cold, and no row judges either.
+
+The search lowers the rising code by one on seeds 2, 5, 6 and 10 and the falling code by one on seeds 5 and 6 against the 400 ns holds, because a latch held within a fraction of a millivolt of its threshold has less time to flip. The readings of the new codes are nearer the target (seed 5 reads +39.50 and -39.50 mV against +42.74 and -43.23 mV), and the worst error over the seeds is the same. The 60 ns far end is enough for a threshold 27 mV beyond its target, and six source time constants after it leave at most 0.4 mV of the far end's distance, inside the 0.5 mV that the bench accepts for a hold that did not flip. The Dout against latch check passed on every decision of the 20 seeds.
+
+Steps that were tried and not kept: the enable bench at a 2 ns step gave the same 108.31 ns at ss_cold but took 117 s against 94 s in runs made at different loads, so no saving could be shown.
+
+The trim search closed the hold-low gate on seed 3
+--------------------------------------------------
+
+`signoff sim signoff/link.toml trim --corner tt --samples 10 -j 1` on the 400 ns holds and 5 ns Gear step of the search failed seed 3: Dout read low with the latch high at 4950.5 ns, during the far-end set that followed a falling hold which flipped. That flip grows out of the slow approach of the input through the tester's 1 kOhm and 50 pF, so no breakpoint shortens the step, and the gate rang closed as described in The hold-low gate closed in the trim search. The check of Dout against the latch caught it, so threshold_trimmed would have failed at tt. The same seed passes with a 2 ns step, with trtol=1 at 5 ns and 10 ns, and with the present 300 ns holds at 10 ns (codes 10 and 12 in every case). trtol=1 cost about 40% more search time and was not taken. The search now relies on the check to fail a sample whose gate closes.
+
+The reset rows stopped signoff at several corners
+-------------------------------------------------
+
+`signoff sim signoff/link.toml reset_trip --corner tt,ss_cold` ended with SIGNOFF ERROR, because the reset_trip deck never uses {vdd}, which the corners set. The bias block runs from the receive supply alone, so reset_rising, reset_falling and reset_hysteresis now give that as their reason, as the rows with samples already did. A whole run would have stopped there.
+
+The planted circuit fault
+-------------------------
+
+The fault on bias_startup reran the startup bench at five corners. The new fault, tests/faults/hysteresis_switch_on_pdb.patch, wires the gate of the power-on reset's hysteresis switch (xnhyst) to pdb, the net of the divider switch on the next line, instead of hold. reset_hysteresis then catches it on the reset_trip bench at about 5 s a corner.
+
+=======  ===========================  ===========================
+corner   hysteresis_mv, clean         hysteresis_mv, with the slip
+=======  ===========================  ===========================
+tt       84.69                        19.19
+ss_cold  90.33                        22.62
+ss_hot   86.5                         20.02
+ff_hot   82.5                         16.52
+ff_cold  82.4                         17.13
+=======  ===========================  ===========================
+
+The clean figures at ss_hot, ff_hot and ff_cold are those of The power-on reset was slow near its trip, and the others are from the same runs as the slip (`signoff sim signoff/link.toml reset_trip --corner CORNER --samples 0` on patched and clean copies, bias block schematic).
+
+Slips of the beta multiplier itself were tried first on the loop bench, which takes about 1 s a corner. Its loop gain is near 1 / (1 + ln(K m)), with m the mirror ratio, so a slip has to bring K m below about 1.5 to fail the 3 dB row, and there the core has no running state.
+
+================================================  ==============================================================
+slip                                              loop bench at the five corners
+================================================  ==============================================================
+K devices drawn w=1.0 l=8.0                       core at zero current, no figure
+diode xpcore2 at w=20                             core at 0.36 to 0.66 uA, no figure
+diode xpcore2 at w=8.0                            7.29 to 8.26 dB, met
+unit mirror xpcore1 at w=0.47                     9.14 to 10.21 dB, met
+unit mirror xpcore1 at w=0.42                     -5.24 dB at ss_hot, 9.6 to 10.2 dB elsewhere
+xpsense as a full mirror unit, or xnsense at w=4  unchanged, the start-up stays off
+core resistor at l=6.2                            6.42 to 18.87 dB, met
+================================================  ==============================================================
+
+Only the narrow unit mirror failed the row, and only at ss_hot, where the start-up's injectors stayed on, so it was not kept. Two reset slips were also tried: the hysteresis switch on holdb made the reset oscillate and the bench fail with no figure, and a whole unit in place of the half unit gave 93.1 to 101.6 mV, which misses only at ss_cold.
+
+What is left
+~~~~~~~~~~~~
+
+The enable group is the largest gap. The enable bench runs its four phases as four links in one deck, and every copy's edges shorten the steps of all four, so one run takes 93.6 s at ss_cold while the one-link enable_short takes 7.4 s. Running each phase as a deck of its own, and the same for the six links of the phase bench and the three copies of the powerdown bench, is the next cut and was not tried. The link bench and its seed twins (37.3 CPU-minutes) were not cut, because 500 ps already moved the distortion by more than a tenth of its margin.
