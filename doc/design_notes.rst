@@ -666,9 +666,9 @@ supply                   1      tt       31.4          31.4         0.5         
 hold                     1      ss_cold  38.4          38.4         0.6           0.6
 ramp                     5      ss_cold  10.2          10.2         0.8           0.8
 loop                     5      ss_cold  1.8           1.8          0.1           0.1
-fault on bias_startup    5      ss_cold  76.4          (removed)    6.4
-fault on reset_hysteresis 5     ss_cold                4.8                        0.4
-fault on model_record    5      ss_cold  91.4          67.0         7.6           5.6
+fault bias_startup       5      ss_cold  76.4          (removed)    6.4
+fault reset_hysteresis   5      ss_cold                 4.8                        0.4
+fault model_record       5      ss_cold  91.4          67.0         7.6           5.6
 total                                                               181.5         146.8
 =======================  =====  =======  ============  ===========  ============  ===========
 
