@@ -13,10 +13,10 @@ xcouple_n0 in_n tx_n sky130_fd_pr__cap_mim_m3_1 w=4.82 l=4.82
 xcouple_n1 in_n tx_n sky130_fd_pr__cap_mim_m3_1 w=4.82 l=4.82
 
 * Load the inputs for a coupling ratio near 0.25
-xload_p0 in_p vss_rx sky130_fd_pr__cap_mim_m3_1 w=8.36 l=8.36 $ two 146 fF units with the gate make three times the coupling cap
-xload_p1 in_p vss_rx sky130_fd_pr__cap_mim_m3_1 w=8.36 l=8.36
-xload_n0 in_n vss_rx sky130_fd_pr__cap_mim_m3_1 w=8.36 l=8.36
-xload_n1 in_n vss_rx sky130_fd_pr__cap_mim_m3_1 w=8.36 l=8.36
+xload_p0 in_p vss_rx sky130_fd_pr__cap_mim_m3_1 w=7.74 l=7.74 $ two 126 fF units with the gate make three times the coupling cap
+xload_p1 in_p vss_rx sky130_fd_pr__cap_mim_m3_1 w=7.74 l=7.74
+xload_n0 in_n vss_rx sky130_fd_pr__cap_mim_m3_1 w=7.74 l=7.74
+xload_n1 in_n vss_rx sky130_fd_pr__cap_mim_m3_1 w=7.74 l=7.74
 
 * Bias the inputs and set the pulse decay
 xbias_p in_p vcm_p vss_rx sky130_fd_pr__res_high_po w=0.69 l=8.8 $ 4.5 kOhm for a 1.75 ns decay
@@ -58,7 +58,8 @@ xdac_ref27 idac idac vss_rx vss_rx sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.
 xdac_off idac pd vss_rx vss_rx sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * Latch the pulses
-xlatch in_p in_n out_p out_n itail hold_rise hold_fall rst pd vdd_rx vss_rx preamp
+* The tail net carries the name that the extraction gives it, so the benches probe the same net on the schematic.
+xlatch in_p in_n out_p out_n xlatch_tail itail hold_rise hold_fall rst pd vdd_rx vss_rx preamp
 
 * Set the rising and falling thresholds
 xtrim_rise hold_rise idac vcm itail pd trim_rise[4] trim_rise[3] trim_rise[2] trim_rise[1] trim_rise[0] vdd_rx vss_rx trimdac

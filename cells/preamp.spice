@@ -1,10 +1,10 @@
 * Latching preamplifier
 
-.subckt preamp in_p in_n out_p out_n tail_bias hold_rise hold_fall rst pd vdd_rx vss_rx
+.subckt preamp in_p in_n out_p out_n tail tail_bias hold_rise hold_fall rst pd vdd_rx vss_rx
 
 * Steer the tail current with the input pair
-xin_p out_n in_p tail vss_rx sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ the trim replica copies this device at a third of the width
-xin_n out_p in_n tail vss_rx sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xin_p out_n in_p tail vss_rx sky130_fd_pr__nfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ wide for gm near weak inversion, the trim replica copies it at a third of the width
+xin_n out_p in_n tail vss_rx sky130_fd_pr__nfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
 * Mirror the tail from the itail reference three times
 xtail0 tail tail_bias vss_rx vss_rx sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ unit of the reference diode
 xtail1 tail tail_bias vss_rx vss_rx sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
