@@ -15,10 +15,11 @@ xhead load pd vdd_rx vdd_rx sky130_fd_pr__pfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 p
 
 * Load with diodes and a stronger cross-coupled pair
 * The cross-coupled devices are 1.15 times the diodes. At 1.1 the latch regenerates too slowly at ss_cold and loses a pulse.
-xdiode_p out_p out_p load vdd_rx sky130_fd_pr__pfet_01v8_lvt w=3 l=0.75 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ low threshold lifts the low output, so the on-side input device stays saturated at ss_cold
-xdiode_n out_n out_n load vdd_rx sky130_fd_pr__pfet_01v8_lvt w=3 l=0.75 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xcross_p out_p out_n load vdd_rx sky130_fd_pr__pfet_01v8_lvt w=3.45 l=0.75 ad=1.0005 as=1.0005 pd=7.48 ps=7.48
-xcross_n out_n out_p load vdd_rx sky130_fd_pr__pfet_01v8_lvt w=3.45 l=0.75 ad=1.0005 as=1.0005 pd=7.48 ps=7.48
+* Keep L at 0.5. At l=0.75 the nominal code drifts half as far at fs, 125 C, but 15 fF more on each output then gives 5.9 ns of pulse-width distortion at ss_cold.
+xdiode_p out_p out_p load vdd_rx sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ low threshold lifts the low output, so the on-side input device stays saturated at ss_cold
+xdiode_n out_n out_n load vdd_rx sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xcross_p out_p out_n load vdd_rx sky130_fd_pr__pfet_01v8_lvt w=2.3 l=0.5 ad=0.667 as=0.667 pd=5.18 ps=5.18
+xcross_n out_n out_p load vdd_rx sky130_fd_pr__pfet_01v8_lvt w=2.3 l=0.5 ad=0.667 as=0.667 pd=5.18 ps=5.18
 
 * Steer the rise trim current onto out_p in the low state
 * The low output sits a PMOS gate drop below vdd_rx, too high to cut off a single holding device, so each trim current is steered by a pair and dumped into the load node in the other state.
