@@ -341,3 +341,180 @@ The datasheet generator stopped at the trim bench's shared searches
 -------------------------------------------------------------------
 
 The first `make datasheet` on a run with the shared trim searches failed, because scripts/datasheet.py took every folder of the trim bench for a sample and the searches folder is none. It now skips that one folder by the name that measure/trim.py gives it, and any other unknown folder still fails.
+
+The steering trim DAC
+---------------------
+
+Each trim DAC keeps all 31 of its units on at every code. A unit is an nfet_01v8 of w=1, l=2 that mirrors the 28-unit reference diode on idac, under its own nfet_01v8_lvt cascode of w=0.5, l=0.5 whose gate is on vcm, so every unit sits at the same drain voltage whatever its code bit. The units of bit k (2^k of them) share one pair of nfet_01v8_lvt switches of w=1, l=0.15. For a 1 the group sinks from the bottom end of R_T (gate_n), and for a 0 it sinks from the top end (gate_p). A second bank of 31 cascoded units feeds a pfet_01v8_lvt mirror of w=4, l=4, which sources the full scale into gate_p. Only code x I_u then flows through R_T, and only the mismatch of the fixed source against the sum of the steered units reaches vcm. The inverted bits come from a static inverter on vdd_rx for each bit pin, inside the cell.
+
+The code mirror and the replica now run at full scale at every code, so their operating point no longer depends on the code. An off switch has its gate at vss_rx and both ends near vcm, so its leakage only moves current between the two ends of R_T of its own group and adds nothing to the code current. pd pulls idac to vss_rx, which cuts every unit, the fixed source and the replica, and the inverters draw only leakage.
+
+The replica's difference is formed in one place. A pfet_01v8_lvt diode on the n-side drain is copied into the p-side drain, and a third pfet_01v8_lvt diode on the p-side drain carries the difference alone. That difference is mirrored into an nfet_01v8 diode and out through three hold units, as before. Only the smaller drain current passes through a mirror before the subtraction, so the difference is no longer taken between two large copies. The four PMOS devices are w=2.67, l=4 for area.
+
+To check the code range, the ramp bench was copied with both codes at 0 and at 31 and run on attempt a4 below, the committed netlist (private configuration, schematic, no mismatch).
+
+=======  =======  ===========  ============
+codes    corner   rising (mV)  falling (mV)
+=======  =======  ===========  ============
+0, 0     tt       5.29         -5.29
+0, 0     ss_hot   6.82         -6.83
+31, 31   tt       111.93       -111.97
+31, 31   ss_cold  101.47       -101.33
+=======  =======  ===========  ============
+
+At codes 0 the latch keeps a regenerative window that contains zero, set by its own hysteresis. The latch still flips at code 31, so the top codes are not clamped.
+
+Threshold matching
+------------------
+
+The untrimmed threshold is the sum of an offset that both thresholds share (input pair, latch loads) and a part of each threshold's own (its replica and DAC). The shared part dominated once the difference mirror was changed, so the input pair was made wider for transconductance and moved nearer weak inversion (gm/Id of about 20 at ss_cold). The replica pairs keep a third of its width on a third of its tail. The load capacitors shrink from 146 fF to 126 fF a unit so that each input node keeps its capacitance with the wider gates. The input pulse was not measured again (frontend_pulse bench).
+
+Attempts
+~~~~~~~~
+
+Sigma is over 20 mismatch seeds at tt, from `signoff sim signoff/link.toml ramp --corner tt --samples 20 --schematic -j 2` (a4 and a6 from the trim runs below). The nominal thresholds are from the ramp bench without mismatch, and the delay from the link bench at ss_cold (schematic).
+
+====  =================================================================  ===============  ==============  ============
+run   change                                                             sigma rise/fall  tt / fs_hot     link ss_cold
+                                                                         (mV)             nominal (mV)    delay (ns)
+====  =================================================================  ===============  ==============  ============
+a0    run 39 of Threshold over corners                                   10.7 / 12.0      40.2 /
+a1    steering DAC, one-copy difference, replica and loads as in run 39  9.3 / 10.5       38.9 /
+a2    a1 with the input pair at w=12 and the replica at w=4              5.8 / 7.2        38.2 /          3.68
+a3    a2 with latch loads w=3 and 3.45, l=0.75                           5.3 / 6.5        40.9 /          5.09
+a4    a2 with the input pair at w=16 and the replica at w=5.33           5.3 / 6.8        38.1 / 30.9     3.91
+a5    a4 with pfet_01v8 latch loads                                      3.9 / 4.2        40.3 /          26 bits lost
+a6    a4 with the latch loads of a3                                      4.9 / 6.1        41.0 / 35.9     5.45
+====  =================================================================  ===============  ==============  ============
+
+A diagnostic run of a3 with latch loads of 16 times the area (w=12 and 13.8, l=3) brought the shared offset only from 5.1 to 4.2 mV, and one with the input pair at four times the area (w=24, l=1) brought it to 4.5 mV, so the two take about equal shares. The loads of a5 stalled the latch at ss_cold (see Standard-threshold latch loads stalled the latch at ss_cold). a4 is the committed netlist.
+
+The nominal code drifted to 30.9 mV at fs, 125 C on a4 while the replica's V_T there rose to 43.7 mV, against 38.4 mV at tt. At code 0 the window is about the same at both corners (5.3 mV at tt and 5.6 mV at fs_hot), so the loss is in the gain from V_T to the threshold, which falls from 0.85 at tt to 0.58 at fs_hot. The latch flips where the input device pulls its drain below the cross-coupled PMOS, so the flip point follows the PMOS's own inversion level, which the replica's diode loads do not copy. Longer latch loads at the same W/L run nearer strong inversion, where that share is smaller, and a6 reads 35.9 mV at fs_hot. Its loads are slower, though, and with 15 fF more on each latch output the link bench at ss_cold gave 13.4 ns of delay and 5.88 ns of pulse-width distortion, and the idle bench failed (see Latch outputs with added load). a6 was dropped for that reason, and the drift at fs_hot stays open.
+
+Headroom
+~~~~~~~~
+
+Operating point at 560 ns of the ramp bench on a4 (rising DAC at code 10, latch held low, schematic). The on-side input device is xin_n, which carries the tail current while the latch holds low. Every figure is Vds / Vdsat in volts.
+
+=======  =============  =============  =============  =============  =============  =============
+corner   on-side        replica tail   hold unit      DAC unit       unit cascode   full-scale
+         input                                                                      cascode
+=======  =============  =============  =============  =============  =============  =============
+ss_cold  0.486 / 0.063  0.209 / 0.074  0.738 / 0.085  0.332 / 0.051  0.597 / 0.044  0.480 / 0.045
+fs_cold  0.613 / 0.064  0.248 / 0.077  0.896 / 0.092  0.368 / 0.053  0.566 / 0.046  0.588 / 0.045
+=======  =============  =============  =============  =============  =============  =============
+
+The on-side input device keeps 0.42 V of Vds - Vdsat at ss_cold and 0.55 V at fs_cold.
+
+Trim runs
+~~~~~~~~~
+
+The five sign-off corners were run on a6 (`signoff sim signoff/link.toml trim --corner tt,ss_cold,ss_hot,ff_hot,ff_cold --samples 20 --schematic -j 2`, schematic), whose search finds rising codes 8 to 13 and falling codes 7 to 14. The untrimmed sigma is taken over the same 20 seeds at each corner.
+
+=======  ==================  =======================  ===================
+corner   trimmed error (mV)  untrimmed sigma (mV)     untrimmed mean (mV)
+                             rising / falling         rising / falling
+=======  ==================  =======================  ===================
+tt       0.53 to 2.15        4.86 / 6.07              40.3 / -40.9
+ss_cold  1.12 to 7.58        5.07 / 7.25              37.4 / -38.0
+ss_hot   0.42 to 2.58        4.59 / 5.64              39.3 / -39.7
+ff_hot   0.08 to 3.93        4.53 / 5.04              40.2 / -40.6
+ff_cold  0.37 to 2.68        5.06 / 6.35              40.7 / -41.3
+=======  ==================  =======================  ===================
+
+On a6 the trimmed error is within 7 mV at four corners and reaches 7.58 mV at ss_cold (sample 2, falling threshold -32.4 mV). Every threshold at ss_cold sits about 3 mV nearer zero than at tt without mismatch (37.9 against 41.0 mV), and most of that comes from V_T itself, which is 3.6% lower at ss_cold on a4 (37.0 against 38.4 mV at code 10). I_u x R_T is set by the bias block's reference.
+
+The skewed corners come from a private copy of the crossings configuration with the trim bench added (`signoff sim CONFIG trim --corner fs_hot,fs_cold,sf_hot,sf_cold --samples 20 --schematic -j 2`, schematic, same seeds). On a6 each is within the 10 mV that the plan allows there.
+
+=======  ==================  =======================
+corner   trimmed error (mV)  untrimmed sigma (mV)
+                             rising / falling
+=======  ==================  =======================
+fs_hot   3.13 to 8.12        4.37 / 4.73
+fs_cold  0.46 to 3.42        4.99 / 6.22
+sf_hot   0.45 to 2.78        4.48 / 5.67
+sf_cold  2.81 to 9.47        4.95 / 7.12
+=======  ==================  =======================
+
+At sf_cold the margin is 0.5 mV. Its thresholds sit 5 mV nearer zero than at tt without mismatch (35.9 mV at the nominal code), the same drift that limits ss_cold.
+
+The falling sigma exceeds 6 mV at tt, ss_cold and ff_cold, so the untrimmed aim of 6 mV is missed on the falling threshold. The same 20 seeds are drawn at every corner and in every attempt, and the falling threshold is the larger in each run, so part of that difference belongs to this set of seeds.
+
+On a4, the committed netlist, the same bench at tt gave trimmed errors of 0.16 to 1.79 mV and an untrimmed sigma of 5.32 mV rising and 6.82 mV falling. At the three corners where a6 had the least margin the same seeds gave, on a4 (private crossings configuration, `--corner ss_cold,fs_hot,sf_cold`):
+
+=======  ==================  =======================
+corner   trimmed error (mV)  untrimmed sigma (mV)
+                             rising / falling
+=======  ==================  =======================
+ss_cold  1.52 to 8.26        5.65 / 8.56
+fs_hot   4.76 to 12.67       4.72 / 5.07
+sf_cold  3.14 to 10.82       5.58 / 8.51
+=======  ==================  =======================
+
+The committed netlist therefore meets threshold_trimmed_corners (10 mV) at ss_cold but misses the aim of 7 mV there, and misses the 10 mV of the skewed crossings at fs_hot and sf_cold. Both misses come from the gain drift described under Attempts, which the longer loads of a6 halve at the cost of the pulse-width budget. ss_hot, ff_hot and ff_cold and the other two skewed corners were not run on a4.
+
+Other benches
+~~~~~~~~~~~~~
+
+Each bench was run through `signoff sim signoff/link.toml BENCH --corner CORNER --schematic` with `--samples 0`, except the seed rows, which used `--samples 10 -j 2`. The netlist is named for each line.
+
+=============================  =======  =======  ===========================================================
+bench                          corner   netlist  result
+=============================  =======  =======  ===========================================================
+link                           tt       a4       0 bit errors, 2.17 ns delay, 0.03 ns pulse-width distortion
+link                           ss_cold  a4       0 bit errors, 3.91 ns delay, 0.08 ns pulse-width distortion
+link, 10 seeds                 ss_cold  a6       0 bit errors on every seed, delay up to 6.38 ns, distortion up to 1.66 ns
+link, 10 seeds                 ss_hot   a6       0 bit errors on every seed, delay up to 3.38 ns, distortion up to 0.78 ns
+enable                         ss_cold  a6       first correct edge at 120.9 ns, no early high
+supply                         tt       a6       281.2 uA
+powerdown                      ff_hot   a6       1.05 uA
+=============================  =======  =======  ===========================================================
+
+a6 differs from a4 only in its slower latch loads. The seed rows, enable, supply and powerdown were not run again on a4. The seed that lost one bit at ss_cold on the drawn front end (sample 7) passes on a6. Whether the idac kick of the bias block is still needed was not tested, because it sits in the bias block.
+
+Latch outputs with added load
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+`python3 scripts/loaded.py --schematic --corners CORNERS` runs the link and idle benches through `signoff sim` on the schematic and reruns each deck with 15 fF more from out_p and from out_n to vss_rx. fs_cold comes from the private crossings configuration through `--config`. The plan's budget is 1.4 ns of pulse-width distortion in this run.
+
+=======  =======  =================  =================  =================  =================
+corner   netlist  link pwd, plain    link pwd, +15 fF   idle pwd, plain    idle pwd, +15 fF
+=======  =======  =================  =================  =================  =================
+ss_cold  a4       0.08 ns            0.11 ns            0.34 ns            0.34 ns
+ss_cold  a6       0.15 ns            5.88 ns            0.65 ns            failed
+ss_hot   a6       0.20 ns            0.28 ns            0.27 ns            0.46 ns
+fs_cold  a6       0.06 ns            0.10 ns            0.05 ns            0.63 ns
+=======  =======  =================  =================  =================  =================
+
+On a4 the largest delay with the extra load is 6.05 ns (link bench, ss_cold), against 3.91 ns without it. The loaded runs at ss_hot and fs_cold were not repeated on a4.
+
+Layout
+~~~~~~
+
+The front end is to be redrawn from this netlist. The matched groups are:
+
+==========================================================  ===================================================================
+devices                                                     arrangement
+==========================================================  ===================================================================
+xin_p, xin_n (w=16) and each DAC's xrep_p, xrep_n (w=5.33)  input pair interdigitated ABBA with end dummies, both replica pairs beside it in the same orientation and finger width
+xdiode_p, xdiode_n, xcross_p, xcross_n                      one row, each pair ABBA, dummies at the ends
+xtail0 to xtail2, xtail_ref, both xrtail                    one row of w=8 units, the replica tails inside the row, dummies at the ends
+xdac_ref0 to 27, both DACs' xunit and xfull units           one array of w=1, l=2 units, the reference in the middle, each bit group and the full-scale bank of a DAC spread about the centre, dummies around
+each unit's cascode (w=0.5, l=0.5)                          next to its unit, so a unit and its cascode tile as one cell
+xload_n, xcopy_n, xdiffdiode, xdiffcopy of a DAC            one row of w=2.67, l=4 devices, xload_n and xcopy_n in common centroid
+xfolddiode and xhold0 to 2 of a DAC                         one row of w=4, l=2 units, the diode between the hold units
+xfulldiode, xfullsource of a DAC                            side by side
+R_T units of both DACs                                      one resistor array centred on vcm, with a dummy on each side
+==========================================================  ===================================================================
+
+The units, cascodes and switches of a DAC come in three sizes. The front end has 152 DAC units in all, against 90 before, because each DAC adds its full-scale bank, and 124 of them carry a cascode.
+
+Standard-threshold latch loads stalled the latch at ss_cold
+-----------------------------------------------------------
+
+With pfet_01v8 in place of the lvt latch loads (attempt a5), the untrimmed sigma fell to 3.9 and 4.2 mV at tt, but the link bench at ss_cold lost 26 bits. The loads' higher threshold put the low output at 0.21 V, below the on-side input device's saturation, and after a flip the rising output took about 80 ns to reach 1.08 V. The lvt loads were kept.
+
+The link benches could not read the schematic's tail net
+--------------------------------------------------------
+
+The link, swing and powerdown benches save v(xlink.xfe.xlatch_tail), the name that the extraction gives the latch's tail. On the schematic that net was xfe.xlatch.tail, and the powerdown bench stopped with "no such vector" on the schematic at ff_hot. The preamp now brings its tail out as a port, and the front end names the net xlatch_tail, so both views carry the same name.
