@@ -302,7 +302,7 @@ transmitter_delay           Din at vdd / 2 to the zero crossing of tx_p - tx_n, 
 transmitter_edge            10% to 90% of the swing of tx_p - tx_n
 pulse_amplitude             peak of in_p - in_n within 4 ns of the Din edge, signed against the edge
 input_time_constant         fall of the pulse from half its peak to an eighth, taken as exponential
-coupling_mismatch           (|swing of in_p| - |swing of in_n|) / their mean, averaged over both directions
+coupling_mismatch           (\|swing of in_p\| - \|swing of in_n\|) / their mean, averaged over both directions
 latch_time_constant_rise    pulse at threshold_rise to the zero crossing of out_p - out_n, divided by ln 2
 latch_time_constant_fall    the same from threshold_fall
 output_delay_rise, _fall    zero crossing of out_p - out_n to Dout at vdd_rx / 2
@@ -373,9 +373,9 @@ Codes from the pins against codes from the preamp inputs
 
 `signoff sim scripts/seeds.toml trim_compare --corner tt --samples 20 -j 1` (front end extracted, the other blocks as schematics) runs both searches on each seed at 27 C, typical process and 1.8 V. The preamp column searches by full ramps at the preamp inputs and keeps the nearer of the two last codes by their readings. The readings are those of the preamp column's codes.
 
-====  ==========  ===========  ============  ==========  ===========  ============
+====  ==========  ============  ===========  ==========  ============  ===========
 seed  rise, pins  rise, preamp  preamp (mV)  fall, pins  fall, preamp  preamp (mV)
-====  ==========  ===========  ============  ==========  ===========  ============
+====  ==========  ============  ===========  ==========  ============  ===========
 1     9           9             +41.28       3           3             -41.08
 2     6           5             +39.21       12          12            -40.71
 3     10          10            +40.33       13          12            -39.76
@@ -396,7 +396,7 @@ seed  rise, pins  rise, preamp  preamp (mV)  fall, pins  fall, preamp  preamp (m
 18    4           3             +38.40       9           9             -40.14
 19    5           4             +38.67       14          13            -39.51
 20    9           8             +39.41       13          12            -39.51
-====  ==========  ===========  ============  ==========  ===========  ============
+====  ==========  ============  ===========  ==========  ============  ===========
 
 The pins give the same code in 5 of 19 rising and 8 of 19 falling searches, and one code more in every other case. The DC threshold that a hold finds lies 1 to 3 mV nearer zero than the ramp reading of the same code (seed 10 flips at 38 mV with code 15, whose ramp reads 40.92 mV), because the ramp's reading waits for the latch output to leave its held level while the input keeps rising at 0.1 mV/ns. The tester's codes therefore read up to about 3 mV beyond the target by the ramp definition of threshold_trimmed, against 2 mV for the nearer-code rule on ramps at the preamp inputs.
 
@@ -642,15 +642,15 @@ With the vcm buffer in place, 20 seeds of the reset_trip bench put sample 10's r
 
 `signoff sim signoff/link.toml reset_trip` (schematic bias block) then gives:
 
-=======  ==========  ==========  =============
-corner   rising (V)  falling (V) hysteresis (mV)
-=======  ==========  ==========  =============
-tt       1.4352      1.3525      82.7
-ss_cold  1.4518      1.3630      88.8
-ss_hot   1.4660      1.3815      84.5
-ff_hot   1.4570      1.3775      79.5
-ff_cold  1.4226      1.3425      80.1
-=======  ==========  ==========  =============
+=======  ==========  ===========  ===============
+corner   rising (V)  falling (V)  hysteresis (mV)
+=======  ==========  ===========  ===============
+tt       1.4352      1.3525       82.7
+ss_cold  1.4518      1.3630       88.8
+ss_hot   1.4660      1.3815       84.5
+ff_hot   1.4570      1.3775       79.5
+ff_cold  1.4226      1.3425       80.1
+=======  ==========  ===========  ===============
 
 With 20 seeds at ss_cold and at ff_hot (`--corner ss_cold,ff_hot --samples 20`) the rising trip runs from 1.4044 to 1.5355 V, the falling trip from 1.317 to 1.4525 V and the hysteresis from 79.0 to 92.3 mV, so every seed row is met with about 15 mV to spare at each end. Each trip's sigma is about 28 mV, so a larger seed count will find seeds outside the window. The poweron bench at ss_hot (1 us ramp, Din high) and at ss_cold (10 us ramp) gave no error, no early high and a recovery of 60.0 and 68.2 ns.
 
