@@ -33,9 +33,13 @@ rf0 f0 low 1k
 xlink din dout pd r4 r3 r2 r1 r0 f4 f3 f2 f1 f0 vcm vcm vcm vdd 0 vdd_rx vss_rx link
 cload dout vss_rx 100f
 
-* A 250 ps maximum step moves the delay and distortion by under 0.07 ns against 100 ps at ss_cold and takes
-* less than half the time, because the breakpoints of Din still force short steps at each edge.
-.tran 20p 2.8u 0 250p
+* Take 5 ns steps while the latch holds and a breakpoint every 1 ns from pd release and around each Din edge
+* After each breakpoint ngspice cuts the step to a tenth of the gap and regrows it, so a 1 ns grid steps at about
+* 250 ps on average. It reads every edge within 0.05 ns of a 100 ps step at ss_cold, where a plain 250 ps step was
+* 0.12 ns off.
+.include ../tests/cases/link_grid.spice
+rgrid grid 0 1meg
+.tran 20p 2.8u 0 5n
 .save v(din) v(dout) v(vss_rx) v(vdd) v(vdd_rx) v(xlink.in_p) v(xlink.in_n) v(xlink.out_p) v(xlink.out_n) v(xlink.xfe.xlatch_tail)
 .control
 set wr_singlescale

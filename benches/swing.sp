@@ -34,8 +34,10 @@ rf0 f0 low 1k
 xlink din dout pd r4 r3 r2 r1 r0 f4 f3 f2 f1 f0 vcm vcm vcm vdd 0 vdd_rx vss_rx link
 cload dout vss_rx 100f
 
-* The step follows the link bench, whose pattern this run repeats.
-.tran 20p 2.8u 0 250p
+* Step as the link bench, whose pattern this run repeats
+.include ../tests/cases/link_grid.spice
+rgrid grid 0 1meg
+.tran 20p 2.8u 0 5n
 .save v(din) v(dout) v(vss_rx) v(vdd) v(vdd_rx) v(xlink.in_p) v(xlink.in_n) v(xlink.out_p) v(xlink.out_n) v(xlink.xfe.xlatch_tail)
 .control
 set wr_singlescale

@@ -32,3 +32,12 @@ def source(name, node, points):
     lines = [f"{name} {node} 0 pwl("]
     lines += ["+ " + " ".join(words[start:start + 8]) for start in range(0, len(words), 8)]
     return "\n".join(lines) + " )\n"
+
+
+def breakpoints(windows, spacing):
+    """Points of a flat PWL whose corners put a breakpoint every spacing within each (start, stop) window."""
+    points = [(0.0, "0")]
+    for start, stop in windows:
+        count = round((stop - start) / spacing)
+        points += [(start + index * spacing, "0") for index in range(count + 1)]
+    return points
