@@ -46,7 +46,7 @@ def data_run(folder, name, bit, bits, start=200 * NS, with_stress=True):
         print(f"stress_v = {stress(found):.4f}")
 
 
-def enable_run(folder, copies=4, name="enable"):
+def enable_run(folder, copies=1, name="enable_short"):
     """First correct edge and early-high time, worst of the phase copies."""
     names = ["v(pd)", "v(vdd)", "v(vdd_rx)"]
     for copy in range(1, copies + 1):
@@ -136,8 +136,8 @@ def groundlow_run(folder):
 
 def main():
     parser = argparse.ArgumentParser(prog="python3 -m measure")
-    parser.add_argument("bench", choices=["link", "swing", "fast", "enable", "enable_short", "supply", "powerdown",
-                                                          "idle", "groundlow"])
+    parser.add_argument("bench", choices=["link", "swing", "fast", "enable_short", "supply", "powerdown", "idle",
+                                          "groundlow"])
     parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR", "."))
     args = parser.parse_args()
     try:
@@ -147,8 +147,6 @@ def main():
             data_run(args.folder, "swing", 20 * NS, 127)
         elif args.bench == "fast":
             data_run(args.folder, "fast", 10 * NS, 127, with_stress=False)
-        elif args.bench == "enable":
-            enable_run(args.folder)
         elif args.bench == "enable_short":
             enable_run(args.folder, copies=1, name="enable_short")
         elif args.bench == "supply":

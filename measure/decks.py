@@ -30,6 +30,18 @@ def levels(code, bits=BITS):
     return [(code >> bit) & 1 for bit in reversed(range(bits))]
 
 
+def is_sample(header):
+    """Whether signoff's header switches mismatch on, which makes the run a sample."""
+    try:
+        text = Path(header).read_text()
+    except OSError as problem:
+        raise MeasureError(f"the header can't be read: {problem}") from None
+    found = re.findall(r"^\.param\s+MC_MM_SWITCH\s*=\s*(\S+)\s*$", text, re.MULTILINE | re.IGNORECASE)
+    if len(found) != 1 or found[0] not in ("0", "1"):
+        raise MeasureError(f"{header} does not set MC_MM_SWITCH to 0 or 1 exactly once")
+    return found[0] == "1"
+
+
 def parse_codes(text):
     """(rise, fall) from 'R,F'."""
     try:

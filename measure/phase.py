@@ -4,7 +4,7 @@ import argparse
 import sys
 from pathlib import Path
 
-from . import MeasureError, decks, enable, measured, waves
+from . import MeasureError, decks, enable, measured, prbs, waves
 from .edges import first_crossing
 
 NS = 1e-9
@@ -32,15 +32,17 @@ def pin_levels(codes=(decks.NOMINAL, decks.NOMINAL)):
     return found
 
 
-def fixture(copies, stop, codes=(decks.NOMINAL, decks.NOMINAL), until_release=False):
+def fixture(copies, stop, codes=(decks.NOMINAL, decks.NOMINAL), until_release=False, release=RELEASE, step=STEP,
+            grid=None, data=DATA):
     """Supplies, pd, trim pins and one link, Din buffer and Dout load for each {copy: Din PWL points}.
 
     Each copy has its own pd resistor, so that its rst falls when it falls in the run with one copy. With
-    until_release the run stops once rst of the first copy has fallen."""
+    until_release the run stops once rst of the first copy has fallen. A grid (windows, spacing) puts a PWL
+    breakpoint every spacing within each window, and step is then the maximum step outside them."""
     pins = pin_levels(codes)
     lines = ["vvdd vdd 0 {vdd}", "vvss_rx vss_rx 0 0", "vvdd_rx vdd_rx vss_rx {vdd_rx}", "vbuffer vbuf 0 {vdd}",
              "vlow low vss_rx 0", "vhigh high vss_rx {vdd_rx}",
-             f"venable enable vss_rx pwl(0 {{vdd_rx}} {RELEASE:.6g} {{vdd_rx}} {RELEASE + EDGE:.6g} 0)"]
+             f"venable enable vss_rx pwl(0 {{vdd_rx}} {release:.6g} {{vdd_rx}} {release + EDGE:.6g} 0)"]
     lines += [f"r{pin} {pin} {level} 1k" for pin, level in pins.items()]
     saved = ["v(vdd)", "v(vdd_rx)"]
     for copy, points in copies.items():
@@ -52,21 +54,25 @@ def fixture(copies, stop, codes=(decks.NOMINAL, decks.NOMINAL), until_release=Fa
                   f" vcm{copy} vcm{copy} vcm{copy} vdd 0 vdd_rx vss_rx link",
                   f"cload{copy} dout{copy} vss_rx 100f"]
         saved += [f"v(pd{copy})", f"v(din{copy})", f"v(dout{copy})", f"v(xlink{copy}.rst)"]
-    lines += [f".tran 20p {stop:.6g} 0 {STEP:.6g}", ".save " + " ".join(saved), ".control", "set wr_singlescale",
+    if grid:
+        windows, spacing = grid
+        lines += prbs.source("vgrid", "grid", prbs.breakpoints(windows, spacing)).splitlines()
+        lines.append("rgrid grid 0 1meg")
+    lines += [f".tran 20p {stop:.6g} 0 {step:.6g}", ".save " + " ".join(saved), ".control", "set wr_singlescale",
               "set wr_vecnames"]
 
     # Stop once rst is well below half of the lowest supply
     if until_release:
         lines.append(f"stop when v(xlink{min(copies)}.rst) < {RELEASED:g}")
-    lines += ["run", "wrdata phase.dat " + " ".join(saved), ".endc"]
+    lines += ["run", f"wrdata {data} " + " ".join(saved), ".endc"]
     return lines, saved
 
 
 def compose(title, header, netlist, copies, stop, link_text, codes=(decks.NOMINAL, decks.NOMINAL),
-            until_release=False):
+            until_release=False, **options):
     """A deck of the link on signoff's models and cells, around the fixture."""
     lines = decks.deck_head(title, header, netlist, link_text)
-    body, saved = fixture(copies, stop, codes, until_release)
+    body, saved = fixture(copies, stop, codes, until_release, **options)
     return "\n".join(lines + body + [".end", ""]), saved
 
 
@@ -90,10 +96,10 @@ def rst_release(found, copy):
     return first_crossing(found["time"], found[f"v(xlink{copy}.rst)"], found["v(vdd_rx)"] / 2, -1, since=RELEASE)
 
 
-def judge(found, phases, released):
+def judge(found, phases, released, copies=None):
     """first_edge and early_high (seconds) of each copy, with the phase at which its Din rose."""
     time, results = found["time"], []
-    for copy in range(1, len(phases) + 1):
+    for copy in copies or range(1, len(phases) + 1):
         din, dout = found[f"v(din{copy})"], found[f"v(dout{copy})"]
         rise = first_crossing(time, din, found["v(vdd)"] / 2, 1, since=released)
         rst = rst_release(found, copy)
@@ -107,6 +113,16 @@ def worst(results):
     if not results:
         raise MeasureError("no phase was run")
     return max(result["first_edge"] for result in results), max(result["early_high"] for result in results)
+
+
+def phase_decks(copies, codes, sample):
+    """{deck name: copies} with one link a deck, or every link in one deck for a sample.
+
+    A sample keeps one deck so that each of its links takes its own mismatch draw."""
+    name = f"phases_{codes[0]}_{codes[1]}"
+    if sample:
+        return {f"{name}_all": copies}
+    return {f"{name}_{copy}": {copy: points} for copy, points in copies.items()}
 
 
 def measure(codes=(decks.NOMINAL, decks.NOMINAL)):
@@ -129,11 +145,13 @@ def measure(codes=(decks.NOMINAL, decks.NOMINAL)):
     # Raise Din at each phase before that release, then send 1010
     stop = rst + AFTER_RST
     copies = {copy: pattern(rst - phase * NS - EDGE / 2 - buffer, stop) for copy, phase in enumerate(PHASES, 1)}
-    deck, saved = compose(f"* Din phases before the release of rst at {label}", header, netlist, copies, stop,
-                          link_text, codes)
-    found = waves.read(run(folder, f"phases_{codes[0]}_{codes[1]}", deck), saved)
-    released = first_crossing(found["time"], found["v(pd1)"], found["v(vdd_rx)"] / 2, -1)
-    results = judge(found, PHASES, released)
+    results = []
+    for name, kept in phase_decks(copies, codes, decks.is_sample(header)).items():
+        deck, saved = compose(f"* Din phases before the release of rst at {label}, {name}", header, netlist, kept,
+                              stop, link_text, codes)
+        found = waves.read(run(folder, name, deck), saved)
+        released = first_crossing(found["time"], found[f"v(pd{min(kept)})"], found["v(vdd_rx)"] / 2, -1)
+        results += judge(found, [PHASES[copy - 1] for copy in kept], released, copies=list(kept))
     for result in results:
         if result["phase"] <= 0:
             raise MeasureError(f"Din rose {-result['phase'] / NS:.2f} ns after the release of rst")

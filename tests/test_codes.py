@@ -11,7 +11,7 @@ def pin_lines(text):
     return [line for line in text.splitlines() if decks.PIN.match(line)]
 
 
-@pytest.mark.parametrize("deck", ["enable.sp", "enable_short.sp", "link.sp"])
+@pytest.mark.parametrize("deck", ["enable_short.sp", "link.sp"])
 def test_codes_tie_every_trim_pin(deck):
     text = decks.with_codes((ROOT / "benches" / deck).read_text(), 0, 31)
     lines = pin_lines(text)
@@ -21,7 +21,7 @@ def test_codes_tie_every_trim_pin(deck):
 
 
 def test_codes_keep_the_bit_order():
-    text = decks.with_codes((ROOT / "benches/enable.sp").read_text(), 16, 1)
+    text = decks.with_codes((ROOT / "benches/enable_short.sp").read_text(), 16, 1)
     assert "rr4 r4 high 1k" in text and "rr0 r0 low 1k" in text
     assert "rf4 f4 low 1k" in text and "rf0 f0 high 1k" in text
 
@@ -32,7 +32,7 @@ def test_nominal_codes_leave_the_deck_as_it_is():
 
 
 def test_deck_without_its_pins_or_codes_out_of_range_fail():
-    text = (ROOT / "benches/enable.sp").read_text()
+    text = (ROOT / "benches/link.sp").read_text()
     with pytest.raises(MeasureError):
         decks.with_codes(text.replace("rr4 r4 low 1k\n", ""), 10, 10)
     with pytest.raises(MeasureError):

@@ -112,3 +112,19 @@ def test_command_fails_outside_signoff(tmp_path):
     done = subprocess.run([sys.executable, "-m", "measure.phase"], cwd=ROOT, capture_output=True, text=True,
                           env=environment)
     assert done.returncode != 0 and "=" not in done.stdout
+
+
+def test_nominal_phases_take_one_link_a_deck_and_a_sample_one_deck():
+    copies = {copy: phase.pattern(100 * NS + copy * NS, 300 * NS) for copy in range(1, 7)}
+    alone = phase.phase_decks(copies, (10, 10), sample=False)
+    assert list(alone) == [f"phases_10_10_{copy}" for copy in range(1, 7)]
+    assert all(list(kept) == [copy] and kept[copy] == copies[copy] for copy, kept in zip(range(1, 7), alone.values()))
+    assert phase.phase_decks(copies, (2, 2), sample=True) == {"phases_2_2_all": copies}
+
+
+def test_judge_reads_the_copies_that_a_deck_holds():
+    found = phase_record([277 * NS, 270 * NS], [317 * NS, 310 * NS])
+    released = phase.RELEASE + 0.05 * NS
+    result, = phase.judge(found, [10], released, copies=[2])
+    assert result["phase"] == pytest.approx(10 * NS, abs=0.05 * NS)
+    assert result["first_edge"] == pytest.approx(314.05 * NS - released, abs=0.1 * NS)
