@@ -76,28 +76,6 @@ def supply_run(folder, since=400 * NS, until=1400 * NS):
     print(f"current_ua = {supply.average(time, total, since, until) / UA:.3f}")
 
 
-def powerdown_run(folder):
-    """Power-down current, worse of Din high and Din low, and the stress of all copies."""
-    copies = ("high", "low", "toggling")
-    names = ["v(pd)", "v(vdd_rx)"]
-    for copy in copies:
-        names += stress_names(f"x{copy}")
-    for copy in copies[:2]:
-        names += [f"i(vvdd_{copy})", f"i(vvdd_rx_{copy})"]
-    found = waves.read(Path(folder) / "powerdown.dat", names)
-    time = found["time"]
-    asserted = first_crossing(time, found["v(pd)"], found["v(vdd_rx)"] / 2, 1)
-    currents = []
-    for copy in copies[:2]:
-        total = -(found[f"i(vvdd_{copy})"] + found[f"i(vvdd_rx_{copy})"])
-        current = supply.average(time, total, asserted + 1000 * NS, asserted + 2000 * NS)
-        print(f"powerdown: Din {copy}: {current / UA:.4f} uA", file=sys.stderr)
-        currents.append(current)
-    print(f"current_ua = {max(currents) / UA:.4f}")
-    worst = max(stress(found, f"x{copy}") for copy in copies)
-    print(f"stress_v = {worst:.4f}")
-
-
 def idle_run(folder):
     """Delay and distortion of the pulses that follow a long low and a long high idle."""
     found = waves.read(Path(folder) / "idle.dat", ["v(din)", "v(dout)", "v(vdd)", "v(vdd_rx)"])
@@ -136,8 +114,7 @@ def groundlow_run(folder):
 
 def main():
     parser = argparse.ArgumentParser(prog="python3 -m measure")
-    parser.add_argument("bench", choices=["link", "swing", "fast", "enable_short", "supply", "powerdown", "idle",
-                                          "groundlow"])
+    parser.add_argument("bench", choices=["link", "swing", "fast", "enable_short", "supply", "idle", "groundlow"])
     parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR", "."))
     args = parser.parse_args()
     try:
@@ -151,8 +128,6 @@ def main():
             enable_run(args.folder, copies=1, name="enable_short")
         elif args.bench == "supply":
             supply_run(args.folder)
-        elif args.bench == "powerdown":
-            powerdown_run(args.folder)
         elif args.bench == "groundlow":
             groundlow_run(args.folder)
         else:

@@ -66,32 +66,6 @@ def test_supply_missing_record_fails(tmp_path):
         benches.supply_run(tmp_path)
 
 
-def test_powerdown_takes_the_worse_copy_in_both_orders(tmp_path, capsys):
-    time = np.linspace(0, 2600 * NS, 2601)
-    pd = np.where(time > 500 * NS, 1.8, 0.0)
-    for high, low, worse in ((-1.5e-6, -0.5e-6, "1.5000"), (-0.5e-6, -1.5e-6, "1.5000")):
-        columns = {"time": time, "v(pd)": pd, "v(vdd_rx)": np.full_like(time, 1.8)}
-        for copy in ("high", "low", "toggling"):
-            for node, level in (("in_p", 0.9), ("in_n", 0.9), ("out_p", 1.0), ("out_n", 1.0),
-                                ("xfe.xlatch_tail", 0.2)):
-                columns[f"v(x{copy}.{node})"] = np.full_like(time, level)
-        columns["i(vvdd_high)"] = np.full_like(time, high / 2)
-        columns["i(vvdd_rx_high)"] = np.full_like(time, high / 2)
-        columns["i(vvdd_low)"] = np.full_like(time, low / 2)
-        columns["i(vvdd_rx_low)"] = np.full_like(time, low / 2)
-        write(tmp_path / "powerdown.dat", columns)
-        benches.powerdown_run(tmp_path)
-        printed = capsys.readouterr().out
-        assert f"current_ua = {worse}" in printed
-        assert "stress_v = 0.7000" in printed
-
-
-def test_powerdown_garbled_record_fails(tmp_path):
-    (tmp_path / "powerdown.dat").write_text("time v(pd)\n0 0\n1e-9 garbage\n")
-    with pytest.raises(MeasureError):
-        benches.powerdown_run(tmp_path)
-
-
 def figures_of(printed):
     return {name: float(value) for name, value in (line.split(" = ") for line in printed.splitlines())}
 
