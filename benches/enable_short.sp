@@ -34,8 +34,10 @@ xbuf1 pattern1 0 0 vbuf vbuf din1 sky130_fd_sc_hd__buf_2
 xlink1 din1 dout1 pd r4 r3 r2 r1 r0 f4 f3 f2 f1 f0 vcm1 vcm1 vcm1 vdd 0 vdd_rx vss_rx link
 cload1 dout1 vss_rx 100f
 
-* The 1 ns maximum step follows the enable bench, whose first copy this run repeats.
-.tran 20p 1.24u 0 1n
+* Step at 20 ns in power-down and at most 1 ns from the release, through a 2.5 ns breakpoint grid
+.include ../tests/cases/enable_grid.spice
+rgrid grid 0 1meg
+.tran 20p 1.24u 0 20n
 .save v(pd) v(vdd) v(vdd_rx) v(din1) v(dout1)
 .control
 set wr_singlescale
