@@ -67,6 +67,7 @@ MODEL_WAVES = {"model": ("model_prbs7.raw", "v(din)", "dout_rx"),
 LINK_WINDOW = (180 * NS, 780 * NS)
 ZOOM = 12 * NS
 ENABLE_WINDOW = (-20 * NS, 180 * NS)
+ENABLE_RECORDS = "enable_10_10_[0-9]*.dat"
 BLUE, RED, GREEN, ORANGE, GREY = "#34558b", "#c0392b", "#27ae60", "#e67e22", "0.45"
 
 
@@ -435,10 +436,11 @@ def collect(run, run_name):
     slowest = max((entry for entry in values["delay"] if entry.sample is None), key=lambda entry: entry.value).corner
     latest = max((entry for entry in values["enable_time"] if entry.sample is None),
                  key=lambda entry: entry.value).corner
-    for path in [link / "spec" / "link" / corner / "link.dat" for corner in ("tt", slowest)] + \
-                [link / "spec" / "enable" / corner / "enable.dat" for corner in ("tt", latest)]:
+    for path in [link / "spec" / "link" / corner / "link.dat" for corner in ("tt", slowest)]:
         if not path.is_file():
             raise DatasheetError(f"{path}: no such waveform file")
+    for corner in ("tt", latest):
+        enable_records(link / "spec" / "enable" / corner)
 
     # Look for the model's records
     model_folder = link / "spec" / MODEL_BENCH
@@ -754,40 +756,52 @@ def plot_timing(data, path):
          footer(data, "link and idle benches", row_words(data, "delay")), data["run"])
 
 
+def enable_records(folder):
+    """The enable bench's records at the nominal codes, one a Din phase."""
+    records = sorted(Path(folder).glob(ENABLE_RECORDS))
+    if not records:
+        raise DatasheetError(f"{folder}: no enable record")
+    return records
+
+
 def plot_enable(data, path):
     """Draw the enable sequence and return a note on the signals that the bench does not record."""
     plt = pyplot()
     corners = ["tt", data["latest"]]
     figure, panels = plt.subplots(1, len(corners), figsize=(7.2, 3.7), sharey=True)
     for axes, corner in zip(panels, corners):
-        record = data["run"] / "link" / "spec" / "enable" / corner / "enable.dat"
-        header = read_text(record).split("\n", 1)[0].split()
-        optional = [name for name in header if re.search(r"\b(rst|ready)\)", name)]
-        copies = sorted(int(match[1]) for name in header if (match := re.fullmatch(r"v\(din(\d+)\)", name)))
-        if not copies:
-            raise DatasheetError(f"{record}: no Din copy")
-        names = ["v(pd)", "v(vdd)", "v(vdd_rx)"] + optional + \
-            [f"v({signal}{copy})" for copy in copies for signal in ("din", "dout")]
-        found = read_waves(record, names)
-        time = found["time"]
-        try:
-            released = first_crossing(time, found["v(pd)"], found["v(vdd_rx)"] / 2, -1)
-        except MeasureError:
-            raise DatasheetError(f"{record}: pd is never released") from None
+        traces = []
+        for index, record in enumerate(enable_records(data["run"] / "link" / "spec" / "enable" / corner)):
+            header = read_text(record).split("\n", 1)[0].split()
+            copies = sorted(int(match[1]) for name in header if (match := re.fullmatch(r"v\(din(\d+)\)", name)))
+            if not copies:
+                raise DatasheetError(f"{record}: no Din copy")
+            pd = f"v(pd{copies[0]})" if f"v(pd{copies[0]})" in header else "v(pd)"
+            optional = [name for name in header if re.search(r"\b(rst|ready)\)", name)] if index == 0 else []
+            names = [pd, "v(vdd)", "v(vdd_rx)"] + optional + \
+                [f"v({signal}{copy})" for copy in copies for signal in ("din", "dout")]
+            found = read_waves(record, names)
+            time = found["time"]
+            try:
+                released = first_crossing(time, found[pd], found["v(vdd_rx)"] / 2, -1)
+            except MeasureError:
+                raise DatasheetError(f"{record}: pd is never released") from None
 
-        # Stack every trace, each scaled to its own supply
-        keep = (time >= released + ENABLE_WINDOW[0]) & (time <= released + ENABLE_WINDOW[1])
-        shown = (time[keep] - released) / NS
-        receive = found["v(vdd_rx)"]
-        traces = [("pd", found["v(pd)"] / receive, "0.3")]
-        traces += [(name[2:-1].split(".")[-1], found[name] / receive, "0.3") for name in optional]
-        for copy in copies:
-            traces += [(f"Din{copy}", found[f"v(din{copy})"] / found["v(vdd)"], BLUE),
-                       (f"Dout{copy}", found[f"v(dout{copy})"] / receive, RED)]
+            # Stack every trace, each scaled to its own supply and timed from its own release
+            keep = (time >= released + ENABLE_WINDOW[0]) & (time <= released + ENABLE_WINDOW[1])
+            shown = (time[keep] - released) / NS
+            receive = found["v(vdd_rx)"][keep]
+            if index == 0:
+                traces += [("pd", shown, found[pd][keep] / receive, "0.3")]
+                traces += [(name[2:-1].split(".")[-1], shown, found[name][keep] / receive, "0.3")
+                           for name in optional]
+            for copy in copies:
+                traces += [(f"Din{copy}", shown, found[f"v(din{copy})"][keep] / found["v(vdd)"][keep], BLUE),
+                           (f"Dout{copy}", shown, found[f"v(dout{copy})"][keep] / receive, RED)]
         levels = [1.5 * (len(traces) - 1 - index) for index in range(len(traces))]
-        for (label, trace, colour), level in zip(traces, levels):
-            axes.plot(shown, trace[keep] + level, color=colour)
-        axes.set_yticks([level + 0.5 for level in levels], [label for label, _, _ in traces])
+        for (label, shown, trace, colour), level in zip(traces, levels):
+            axes.plot(shown, trace + level, color=colour)
+        axes.set_yticks([level + 0.5 for level in levels], [label for label, _, _, _ in traces])
 
         # Mark the first correct edge of the latest copy
         first = nominal(data["values"], "enable_time", corner)
@@ -797,7 +811,8 @@ def plot_enable(data, path):
         axes.set_title(corner_words(data, corner), loc="left")
         axes.set_xlabel("time from the release of pd (ns)")
         axes.grid(True, axis="x", color="0.92")
-    note = "" if optional else "rst and ready are not recorded by this bench."
+    note = "" if any(label in ("rst", "ready") for label, _, _, _ in traces) else \
+        "rst and ready are not recorded by this bench."
     figure.tight_layout(pad=0.3, rect=(0, 0.07, 1, 1))
     save(plt, figure, path, "Enable sequence",
          footer(data, "enable bench", row_words(data, "enable_time")) + (" " + note if note else ""), data["run"])
@@ -884,7 +899,7 @@ def draw(data, doc):
 
     note = plot_enable(data, doc / PNG["enable"])
     captions["enable"] = (f"Enable sequence at tt and at {data['latest']}, the corner with the latest first correct "
-                          f"edge, with Din started at four phases in four copies (enable bench, {name}, "
+                          f"edge, with Din started at four phases, one run each (enable bench, {name}, "
                           f"{row_words(data, 'enable_time')}). {note}").strip()
 
     plot_thresholds(data, doc / PNG["thresholds"])

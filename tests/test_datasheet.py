@@ -293,3 +293,11 @@ def test_trim_folder_other_than_a_sample_fails(tmp_path):
     (run / "searches").mkdir()
     with pytest.raises(DatasheetError, match="not a sample folder"):
         datasheet.read_trim(run, CORNERS)
+
+
+def test_enable_records_are_the_nominal_phases_in_order(tmp_path):
+    for name in ("enable_10_10_2.dat", "enable_10_10_1.dat", "enable_2_2_1.dat", "enable_10_10_1.sp"):
+        (tmp_path / name).write_text("time v(pd1)\n")
+    assert [path.name for path in datasheet.enable_records(tmp_path)] == ["enable_10_10_1.dat", "enable_10_10_2.dat"]
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.enable_records(tmp_path / "missing")
