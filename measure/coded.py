@@ -73,14 +73,22 @@ def enable_phases(codes, folder, header, netlist, corner, label=""):
     link_text = decks.LINK.read_text()
     stop = RELEASE + AFTER
     grid = ([(RELEASE - 1 * NS, stop)], GRID_SPACING)
-    results = {}
+    results, failures = {}, []
     for name, copies in enable_decks(codes, sample).items():
         print(f"enable: codes {codes[0]} {codes[1]}{label}: {name}, {len(copies)} link(s)", file=sys.stderr)
         deck, saved = phase.compose(f"* Enable at {corner}, codes {codes[0]} {codes[1]}{label}, {name}", header,
                                     netlist, copies, stop, link_text, codes, release=RELEASE,
                                     step=POWERED_DOWN_STEP, grid=grid, data=f"{name}.dat")
-        found = waves.read(decks.batch(folder, name, deck, f"{name}.dat"), saved)
-        results.update(judge_enable(found, copies))
+        try:
+            found = waves.read(decks.batch(folder, name, deck, f"{name}.dat"), saved)
+            results.update(judge_enable(found, copies))
+        except MeasureError as problem:
+            failures.append(f"{name}: {problem}")
+            print(f"enable: {failures[-1]}", file=sys.stderr)
+
+    # Fail on any phase without figures, after every phase has run
+    if failures:
+        raise MeasureError("; ".join(failures))
     for copy, figures in sorted(results.items()):
         print(f"enable: phase {copy}: first edge {figures['first_edge'] / NS:.2f} ns, "
               f"early high {figures['early_high'] / NS:.2f} ns", file=sys.stderr)
