@@ -772,3 +772,86 @@ What is left
 ~~~~~~~~~~~~
 
 The enable group is the largest gap. The enable bench runs its four phases as four links in one deck, and every copy's edges shorten the steps of all four, so one run takes 93.6 s at ss_cold while the one-link enable_short takes 7.4 s. Running each phase as a deck of its own, and the same for the six links of the phase bench and the three copies of the powerdown bench, is the next cut and was not tried. The link bench and its seed twins (37.3 CPU-minutes) were not cut, because 500 ps already moved the distortion by more than a tenth of its margin.
+
+CI time, fourth pass
+--------------------
+
+Two changes cut the benches whose activity follows known Din edges.
+
+The first is a breakpoint grid. A flat PWL source on its own node (vgrid, 1 MOhm to ground) puts a breakpoint every spacing inside each window, and the transient's maximum step is coarse outside them. After each breakpoint ngspice cuts the step to a tenth of the gap and lets it grow again, so a grid of spacing g steps at about g/4 on average and at most 0.4 g, at about five time points a spacing. A 1 ns grid therefore costs about as much as a plain 250 ps step inside its windows, and a 250 ps grid about four times as much. The link and swing benches take tests/cases/link_grid.spice (1 ns from pd release to the first data, and from 1 ns before each Din edge to 10 ns after it, 5 ns outside). The short enable bench takes tests/cases/enable_grid.spice (2.5 ns, so at most 1 ns a step as before, from 1 ns before the release of pd to the end, 20 ns while pd is held). scripts/patterns.py writes both files. The grid is a stepping aid only and touches no node of the link.
+
+The second runs each link of a multi-link deck as a deck of its own, because every copy's edges shortened the steps of all the others. The enable bench is now a command (`python3 -m measure.coded enable --codes 10,10`) that runs one link a deck at each of the four Din phases, holds pd for 1 us as the verification plan defines the bench, and steps at 20 ns until 1 ns before the release. The phase bench (measure/phase.py) runs its six phases the same way, and the power-down bench (`python3 -m measure.powerdown`) runs Din high, low and toggling as three decks, each link on its own supplies. A mismatch sample keeps one deck with every link in it, so that each link still takes its own draw as before. No CI row runs these benches with samples, but `make seeds` does for the enable bench. Every phase and every code runs before the bench fails on any of them.
+
+Checks against the present form
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Each line compares `signoff sim signoff/link.toml BENCH --corner CORNER --samples 0 -j 1` on the commit before this pass with the same command after it, or with a rerun of that run's deck with the one line changed (front end extracted, the other blocks as schematics). CPU is user and system time of one run, and other work shared the machine.
+
+=============  =======  =========================================  =========================================  ==================
+bench          corner   before                                     after                                      margin / 10
+=============  =======  =========================================  =========================================  ==================
+link           ss_cold  250 ps: 0 errors, 4.6518 ns, 0.1797 ns,    grid: 0 errors, 4.6751 ns, 0.2812 ns,      0.33 ns, 0.18 ns
+                        1.5514 V, 44.9 s                           1.5514 V, 25.7 s
+link           ss_hot   250 ps: 0 errors, 2.7973 ns, 0.1123 ns,    grid: 0 errors, 2.8512 ns, 0.1909 ns,      0.52 ns, 0.18 ns
+                        1.5601 V, 42.6 s                           1.5600 V, 26.2 s
+link, seed 1   ss_cold  250 ps: 0 errors, 5.134 ns, 1.0224 ns      grid: 0 errors, 5.0105 ns, 0.9305 ns       0.29 ns, 0.10 ns
+link, seed 2   ss_cold  250 ps: 0 errors, 4.8243 ns, 1.1727 ns     grid: 0 errors, 4.8995 ns, 1.2118 ns       0.32 ns, 0.08 ns
+swing          ss_cold  250 ps: 0 errors, 1.5514 V, 43.0 s         grid: 0 errors, 1.5514 V, 25.4 s           0.04 V
+enable         ss_cold  four links, pd 200 ns, 1 ns: 108.31 ns,    one link a deck, pd 1 us: 108.48 ns,       4.2 ns
+                        0 ns early, 98.5 s                         0 ns early, 31.0 s
+enable_codes   ss_cold  (0,0) 108.32 ns, (2,2) 108.32 ns,          (0,0) 108.49 ns, (2,2) 108.49 ns,          4.2 ns
+                        (31,31) no edge reproduced, 345.7 s        (31,31) no edge reproduced, 87.5 s
+enable_short   ss_cold  1 ns: 103.52 ns, 8.9 s                     grid: 103.48 ns, 7.2 s                     4.6 ns
+enable_short,  ss_cold  1 ns: 103.34 and 103.79 ns                 grid: 103.38 and 103.77 ns                 4.6 ns
+seeds 1 and 2
+enable_phase   ss_hot   six links: 104.12 ns, 0 ns early, Din      one link a deck: 104.04 ns, 0 ns early,    4.6 ns
+                        0.51 to 12.01 ns before rst, 122.2 s       Din 0.51 to 12.00 ns before rst, 35.8 s
+powerdown      ff_hot   three links at 1 ns: 1.3803 uA,            one link a deck, 20 ns in power-down:      0.06 uA, 9 mV
+                        1.8900 V, 117.3 s                          1.3803 uA, 1.8901 V, 32.4 s
+=============  =======  =========================================  =========================================  ==================
+
+The link bench's distortion moves by up to 0.10 ns, most of a tenth of its margin on seed 1, so both forms were also held against a plain 100 ps step (reruns of the same decks). At the nominal point the 100 ps step gives 4.6520 ns and 0.2969 ns, and each Din edge's delay lies within 0.041 ns of it on the grid against 0.115 ns at 250 ps. On seed 1 it gives 5.0367 ns and 0.8985 ns, within 0.080 ns of the grid edge by edge against 0.118 ns at 250 ps. The grid is therefore nearer the fine step than the 250 ps step that it replaces. A 1.5 ns grid took 20.2 s but moved an edge by 0.125 ns, and a 0.5 ns grid took 34.8 s for no better agreement, so neither was taken. enable_phase_codes at ss_hot gives 183.016 ns at (31, 31), as in the last pass (183.02 ns), in 101.5 s against 424.5 s. The (31, 31) misses of enable_codes and enable_phase_codes are those of Enable at other codes and are unchanged.
+
+Estimate
+~~~~~~~~
+
+`make ci-time` (scripts/ci_time.py) timed one run of each bench at its binding corner after these changes. enable_codes was timed again after every phase of a failing code was made to run (87.5 s against the 66.3 s of the first timing, which stopped at the first failing phase).
+
+=======================  =====  =======  ===========  ==========  ===========  ===========
+bench                    runs   corner   before (s)   after (s)   before       after
+                                                                  (min)        (min)
+=======================  =====  =======  ===========  ==========  ===========  ===========
+link                     25     ss_cold  47.0         26.6        19.6         11.1
+link_trimmed             20     ss_cold  53.2         41.4        17.7         13.8
+trim                     100    ss_cold  13.9         18.8        23.1         31.3
+enable                   5      ss_cold  93.6         31.9        7.8          2.7
+enable_codes             1      ss_cold  330.4        87.5        5.5          1.5
+enable_short             40     ss_cold  7.4          5.9         4.9          3.9
+enable_short_codes       5      ss_cold  20.4         15.8        1.7          1.3
+enable_short_trimmed     40     ss_cold  14.6         13.6        9.7          9.1
+enable_phase             3      ss_hot   145.9        37.7        7.3          1.9
+enable_phase_codes       1      ss_hot   424.5        101.5       7.1          1.7
+powerdown                2      ff_hot   131.8        38.9        4.4          1.3
+poweron                  5      ss_cold  71.7         76.2        6.0          6.4
+reset_trip               45     ss_cold  4.8          5.5         3.6          4.1
+swing                    5      ss_cold  50.3         27.9        4.2          2.3
+swing_fast               2      ss_cold  101.6        100.0       3.4          3.3
+model                    5      ss_cold  67.0         61.4        5.6          5.1
+idle                     5      ss_cold  20.4         23.3        1.7          1.9
+startup                  5      ss_cold  30.4         36.1        2.5          3.0
+fast                     5      ss_cold  33.1         32.3        2.8          2.7
+supply                   1      tt       31.4         36.0        0.5          0.6
+hold                     1      ss_cold  38.4         37.0        0.6          0.6
+ramp                     5      ss_cold  10.2         11.7        0.8          1.0
+loop                     5      ss_cold  1.8          2.0         0.1          0.2
+fault reset_hysteresis   5      ss_cold  4.8          5.5         0.4          0.5
+fault model_record       5      ss_cold  67.0         61.4        5.6          5.1
+total                                                             146.8        116.3
+=======================  =====  =======  ===========  ==========  ===========  ===========
+
+The benches that did not change came out 5 to 20% slower or faster than in the last pass, which is the load of the shared machine, and trim was timed at ss_cold (18.8 s) where the last pass took tt (13.9 s). With trim at the last pass's 13.9 s the total is about 108 CPU-minutes. Against the lines of the budget, the link with its seeds now takes 24.9 CPU-minutes of 30, the enable group 21.4 of 20, powerdown 1.3 of 5, swing and swing_fast 5.6 of 10, and trim 23 to 31 of 25.
+
+What is left
+~~~~~~~~~~~~
+
+The link is still about 10 to 16 CPU-minutes over the aim of about 100. The largest lines are now trim and the searches inside link_trimmed and enable_short_trimmed, which this pass did not touch. The fast bench (every window of a 100 Mb/s pattern overlaps the next), swing_fast, poweron and the model bench's transistor runs were not converted to a grid, and the supply bench was left at 250 ps because it runs once. A grid on the model bench's transistor runs would change the characterisation that the model takes its parameters from, so it needs its own check of model_delay before it is taken.
