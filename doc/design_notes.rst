@@ -802,8 +802,8 @@ enable         ss_cold  four links, pd 200 ns, 1 ns: 108.31 ns,    one link a de
 enable_codes   ss_cold  (0,0) 108.32 ns, (2,2) 108.32 ns,          (0,0) 108.49 ns, (2,2) 108.49 ns,          4.2 ns
                         (31,31) no edge reproduced, 345.7 s        (31,31) no edge reproduced, 87.5 s
 enable_short   ss_cold  1 ns: 103.52 ns, 8.9 s                     grid: 103.48 ns, 7.2 s                     4.6 ns
-enable_short,  ss_cold  1 ns: 103.34 and 103.79 ns                 grid: 103.38 and 103.77 ns                 4.6 ns
-seeds 1 and 2
+enable_short   ss_cold  seeds 1 and 2 at 1 ns: 103.34 and          grid: 103.38 and 103.77 ns                 4.6 ns
+                        103.79 ns
 enable_phase   ss_hot   six links: 104.12 ns, 0 ns early, Din      one link a deck: 104.04 ns, 0 ns early,    4.6 ns
                         0.51 to 12.01 ns before rst, 122.2 s       Din 0.51 to 12.00 ns before rst, 35.8 s
 powerdown      ff_hot   three links at 1 ns: 1.3803 uA,            one link a deck, 20 ns in power-down:      0.06 uA, 9 mV
