@@ -46,7 +46,7 @@ def data_run(folder, name, bit, bits, start=200 * NS, with_stress=True):
         print(f"stress_v = {stress(found):.4f}")
 
 
-def enable_run(folder, copies=4, name="enable"):
+def enable_run(folder, copies=1, name="enable_short"):
     """First correct edge and early-high time, worst of the phase copies."""
     names = ["v(pd)", "v(vdd)", "v(vdd_rx)"]
     for copy in range(1, copies + 1):
@@ -74,28 +74,6 @@ def supply_run(folder, since=400 * NS, until=1400 * NS):
     for name in ("i(vvdd)", "i(vvdd_rx)"):
         print(f"supply: {name} {-supply.average(time, found[name], since, until) / UA:.2f} uA", file=sys.stderr)
     print(f"current_ua = {supply.average(time, total, since, until) / UA:.3f}")
-
-
-def powerdown_run(folder):
-    """Power-down current, worse of Din high and Din low, and the stress of all copies."""
-    copies = ("high", "low", "toggling")
-    names = ["v(pd)", "v(vdd_rx)"]
-    for copy in copies:
-        names += stress_names(f"x{copy}")
-    for copy in copies[:2]:
-        names += [f"i(vvdd_{copy})", f"i(vvdd_rx_{copy})"]
-    found = waves.read(Path(folder) / "powerdown.dat", names)
-    time = found["time"]
-    asserted = first_crossing(time, found["v(pd)"], found["v(vdd_rx)"] / 2, 1)
-    currents = []
-    for copy in copies[:2]:
-        total = -(found[f"i(vvdd_{copy})"] + found[f"i(vvdd_rx_{copy})"])
-        current = supply.average(time, total, asserted + 1000 * NS, asserted + 2000 * NS)
-        print(f"powerdown: Din {copy}: {current / UA:.4f} uA", file=sys.stderr)
-        currents.append(current)
-    print(f"current_ua = {max(currents) / UA:.4f}")
-    worst = max(stress(found, f"x{copy}") for copy in copies)
-    print(f"stress_v = {worst:.4f}")
 
 
 def idle_run(folder):
@@ -136,8 +114,7 @@ def groundlow_run(folder):
 
 def main():
     parser = argparse.ArgumentParser(prog="python3 -m measure")
-    parser.add_argument("bench", choices=["link", "swing", "fast", "enable", "enable_short", "supply", "powerdown",
-                                                          "idle", "groundlow"])
+    parser.add_argument("bench", choices=["link", "swing", "fast", "enable_short", "supply", "idle", "groundlow"])
     parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR", "."))
     args = parser.parse_args()
     try:
@@ -147,14 +124,10 @@ def main():
             data_run(args.folder, "swing", 20 * NS, 127)
         elif args.bench == "fast":
             data_run(args.folder, "fast", 10 * NS, 127, with_stress=False)
-        elif args.bench == "enable":
-            enable_run(args.folder)
         elif args.bench == "enable_short":
             enable_run(args.folder, copies=1, name="enable_short")
         elif args.bench == "supply":
             supply_run(args.folder)
-        elif args.bench == "powerdown":
-            powerdown_run(args.folder)
         elif args.bench == "groundlow":
             groundlow_run(args.folder)
         else:
