@@ -3,7 +3,7 @@
 .include preamp.spice
 .include trimdac.spice
 
-.subckt frontend tx_p tx_n in_p in_n vcm_p vcm_n vcm out_p out_n itail idac rst pd trim_rise[4] trim_rise[3] trim_rise[2] trim_rise[1] trim_rise[0] trim_fall[4] trim_fall[3] trim_fall[2] trim_fall[1] trim_fall[0] vdd_rx vss_rx
+.subckt frontend tx_p tx_n in_p in_n vcm_p vcm_n vcm out_p out_n itail idac rst pd trim_rise[4] trim_rise[3] trim_rise[2] trim_rise[1] trim_rise[0] trim_fall[4] trim_fall[3] trim_fall[2] trim_fall[1] trim_fall[0] vdd_rx vss_rx vss
 
 * Couple the pulses across the barrier
 * Each capacitor is two units, drawn ABBA in a row, with the area and perimeter of the former single 6.9 um square.
@@ -56,6 +56,9 @@ xdac_ref25 idac idac vss_rx vss_rx sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.
 xdac_ref26 idac idac vss_rx vss_rx sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xdac_ref27 idac idac vss_rx vss_rx sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xdac_off idac pd vss_rx vss_rx sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* Tie the substrate ring to vss
+* The ring holds no device, so vss reaches the extraction only through the substrate under the capacitors and the well.
 
 * Latch the pulses
 * The tail net carries the name that the extraction gives it, so the benches probe the same net on the schematic.
