@@ -70,7 +70,7 @@ proc via1 {x y} {
 
 proc via2 {x y} {
     rect m2 [expr {$x - 0.19}] [expr {$y - 0.14}] [expr {$x + 0.19}] [expr {$y + 0.14}]
-    rect m3 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+    rect m3 [expr {$x - 0.21}] [expr {$y - 0.21}] [expr {$x + 0.21}] [expr {$y + 0.21}]
     rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
 }
 
@@ -285,7 +285,7 @@ proc spine {net x channels} {
         set low [expr {min($low, $y)}]
         set high [expr {max($high, $y)}]
     }
-    rect m3 [expr {$x - 0.15}] [expr {$low - 0.2}] [expr {$x + 0.15}] [expr {$high + 0.2}]
+    rect m3 [expr {$x - 0.21}] [expr {$low - 0.21}] [expr {$x + 0.21}] [expr {$high + 0.21}]
     vertical $net $x $low $high
 }
 
@@ -295,7 +295,7 @@ proc vertical {net x low high} {
     global verticals
     foreach other $verticals {
         lassign $other who a b c
-        if {$who ne $net && abs($x - $a) < 0.69 && $low < $c + 0.7 && $b < $high + 0.7} {
+        if {$who ne $net && abs($x - $a) < 0.719 && $low < $c + 0.7 && $b < $high + 0.7} {
             error "metal 3 of $net at $x meets $who at $a"
         }
     }
@@ -320,7 +320,7 @@ proc draw_tracks {} {
         }
         lappend used($slot) [list $x1 $x2 $net]
         set y $track_y($key)
-        rect m2 [expr {$x1 - 0.18}] [expr {$y - 0.1}] [expr {$x2 + 0.18}] [expr {$y + 0.1}]
+        rect m2 [expr {$x1 - 0.19}] [expr {$y - 0.14}] [expr {$x2 + 0.19}] [expr {$y + 0.14}]
     }
 }
 
@@ -378,9 +378,9 @@ set pl pfet_01v8_lvt
 # rows sit to the right of a gutter of metal 3 spines.
 set gutter_x 14.0
 foreach {net index} {vss_rx 0 vcm 1 idac 2 rise_gate_p 3 rise_gate_n 4 fall_gate_p 5 fall_gate_n 6 vdd_rx 7} {
-    set gutter($net) [expr {$gutter_x + 0.35 + 0.7 * $index}]
+    set gutter($net) [expr {$gutter_x + 0.4 + 0.75 * $index}]
 }
-set xr [expr {$gutter_x + 0.7 * 8 + 0.6}]
+set xr [expr {$gutter_x + 0.75 * 8 + 0.6}]
 
 # Bias resistor tracks and the PMOS row's source and drain tracks
 set bias_top_bottom [channel bias_top 0 {{vcm_p} {vcm_n}}]
@@ -558,7 +558,7 @@ proc stub_contact {x y} {
 foreach first {0 20} {
     set pmos_left [expr {[lindex [dict get [lindex $switch_devices $first] body] 0] - 0.4}]
     set pmos_right [expr {[lindex [dict get [lindex $switch_devices [expr {$first + 4}]] body] 2] + 0.4}]
-    rect nwell $pmos_left [expr {$tap_y - 0.5}] $pmos_right $switch_edge
+    rect nwell $pmos_left [expr {$tap_y - 0.5}] $pmos_right [expr {$switch_edge + 0.3}]
     tap n [expr {$pmos_left + 0.3}] [expr {$pmos_right - 0.3}] $tap_y 0
     set last [lindex $switch_devices [expr {$first + 19}]]
     tap p [expr {$pmos_right + 0.5}] [expr {[dict get $last right] + 0.2}] $tap_y 0
@@ -685,8 +685,7 @@ for {set r 0} {$r < $rows} {incr r} {
         to_line [lindex $top 0] $drain_y [expr {$x0 + [lindex $slots $slot]}] $c,$slot $net
         if {$bit >= 1 && $bit <= 4} {
             set slot [expr {$half + 2}]
-            set bar_x [expr {([lindex $drain 0] + [lindex $middle 0]) / 2}]
-            to_line $bar_x $bar_y [expr {$x0 + [lindex $slots $slot]}] $c,$slot ${dac}_cascode$bit
+            to_line [lindex $middle 0] $bar_y [expr {$x0 + [lindex $slots $slot]}] $c,$slot ${dac}_cascode$bit
         }
     }
 }
@@ -697,7 +696,7 @@ foreach key [array names line_net] {
     set x [expr {$array_x + $c * $tile_pitch + [lindex $slots $slot]}]
     set net $line_net($key)
     set y $track_y(bus,$net)
-    rect m3 [expr {$x - 0.15}] [expr {$line_low($key) - 0.2}] [expr {$x + 0.15}] [expr {$y + 0.2}]
+    rect m3 [expr {$x - 0.21}] [expr {$line_low($key) - 0.21}] [expr {$x + 0.21}] [expr {$y + 0.21}]
     vertical $net $x $line_low($key) $y
     via2 $x $y
     extend bus $net $x
@@ -724,9 +723,9 @@ foreach dac {rise fall} {
 
 # Spines of the latch, beside its loads
 spine out_p [expr {$xr + 1.0}] {pmos_sd pmos_g input_sd row3_sd row3_g}
-spine out_n [expr {$xr + 1.7}] {pmos_sd pmos_g input_sd row3_sd row3_g}
-spine load [expr {$xr + 2.4}] {pmos_sd row3_sd}
-spine pd [expr {$xr + 3.1}] {pmos_g row3_g}
+spine out_n [expr {$xr + 1.75}] {pmos_sd pmos_g input_sd row3_sd row3_g}
+spine load [expr {$xr + 2.5}] {pmos_sd row3_sd}
+spine pd [expr {$xr + 3.25}] {pmos_g row3_g}
 set input_pair [lindex $input_devices 1]
 spine xlatch_tail [expr {[dict get $input_pair right] + 0.2}] {input_sd row3_sd}
 set tail_row [lindex $row3_devices 5]
@@ -812,12 +811,12 @@ cap_tops $load_centres $load_geometry $cap_y $bus_offset
 
 # Run the top-plate buses into the well and drop them onto the input tracks
 set bus_left [expr {[lindex $couple_centres 1 0] - 0.5}]
-foreach net {in_p in_n} sign {1 -1} x {0.35 1.05} {
+foreach net {in_p in_n} sign {1 -1} x {0.35 1.1} {
     set y [expr {$cap_y + $sign * $bus_offset}]
     rect m4 $bus_left [expr {$y - 0.4}] [expr {$x + 0.2}] [expr {$y + 0.4}]
     via3 $x $y
     set yt $track_y(input_g,$net)
-    rect m3 [expr {$x - 0.15}] [expr {min($y,$yt) - 0.2}] [expr {$x + 0.15}] [expr {max($y,$yt) + 0.2}]
+    rect m3 [expr {$x - 0.21}] [expr {min($y,$yt) - 0.21}] [expr {$x + 0.21}] [expr {max($y,$yt) + 0.21}]
     vertical $net $x [expr {min($y,$yt)}] [expr {max($y,$yt)}]
     via2 $x $yt
     extend input_g $net $x
@@ -885,13 +884,13 @@ foreach {x1 y1 x2 y2} [list \
 }
 set ring_top [expr {$dnw_top - 0.6}]
 tap_ring n [expr {$dnw_left + 0.6}] [expr {$dnw_bottom + 0.6}] [expr {$dnw_right - 0.6}] $ring_top
-foreach x [list [expr {$xr + 0.5}] [expr {$pmos_right - 0.5}]] {
+foreach x [list $gutter(vdd_rx) [expr {$pmos_right + 0.6}]] {
     tie pmos_sd vdd_rx $x $ring_top
 }
 puts "frontend: deep n-well [format %.2f [expr {$dnw_right - $dnw_left}]] um by [format %.2f [expr {$dnw_top - $dnw_bottom}]] um, [format %.0f [expr {($dnw_right - $dnw_left) * ($dnw_top - $dnw_bottom)}]] um2"
 
 # Join the PMOS row's n-well to the ring above it and on its right
-rect nwell [expr {$xr - 0.6}] $pmos_bottom $dnw_right $dnw_top
+rect nwell [expr {$xr - 0.6}] [expr {$pmos_bottom - 0.3}] $dnw_right $dnw_top
 
 # Substrate ring tied to vss around the well and both arrays
 set sub_left [expr {$couple_left - 3.0}]
