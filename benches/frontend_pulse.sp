@@ -35,7 +35,7 @@ rf0 f0 low 1k
 
 * Transmitter, front end, bias block, and the post-amplifier as the latch's load
 xtx din tx_p tx_n vdd 0 tx
-xfe tx_p tx_n in_p in_n vcm vcm vcm out_p out_n itail idac rst pd r4 r3 r2 r1 r0 f4 f3 f2 f1 f0 vdd_rx vss_rx frontend
+xfe tx_p tx_n in_p in_n vcm vcm vcm out_p out_n itail idac rst pd r4 r3 r2 r1 r0 f4 f3 f2 f1 f0 vdd_rx vss_rx 0 frontend
 xbias pd itail idac vcm rst ready vdd_rx vss_rx bias
 xpost out_p out_n dout pd ready vdd_rx vss_rx postamp
 cload dout vss_rx 100f

@@ -8,7 +8,7 @@ Bias and post-amplifier start-up
 .subckt receiver pd out_p out_n vdd vss vdd_rx vss_rx
 xtx vss tx_p tx_n vdd vss tx
 xfe tx_p tx_n in_p in_n vcm vcm vcm out_p out_n itail_fe idac rst pd
-+ r4 r3 r2 r1 r0 f4 f3 f2 f1 f0 vdd_rx vss_rx frontend
++ r4 r3 r2 r1 r0 f4 f3 f2 f1 f0 vdd_rx vss_rx vss frontend
 xpost out_p out_n dout pd ready vdd_rx vss_rx postamp
 xbias pd itail idac vcm rst ready vdd_rx vss_rx bias
 vsense itail itail_fe 0

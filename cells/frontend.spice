@@ -57,8 +57,8 @@ xdac_ref26 idac idac vss_rx vss_rx sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.
 xdac_ref27 idac idac vss_rx vss_rx sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xdac_off idac pd vss_rx vss_rx sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* Tie the substrate ring to vss
-* The ring holds no device, so vss reaches the extraction only through the substrate under the capacitors and the well.
+* Substrate ring on vss
+* The ring ties no device, so in the extraction vss carries only the substrate's capacitance to the other nets.
 
 * Latch the pulses
 * The tail net carries the name that the extraction gives it, so the benches probe the same net on the schematic.

@@ -14,7 +14,7 @@ xtx din tx_p tx_n vdd vss tx
 * Receive side in the deep n-well
 xfe tx_p tx_n in_p in_n vcm_p vcm_n vcm out_p out_n itail idac rst pd
 + trim_rise[4] trim_rise[3] trim_rise[2] trim_rise[1] trim_rise[0]
-+ trim_fall[4] trim_fall[3] trim_fall[2] trim_fall[1] trim_fall[0] vdd_rx vss_rx frontend
++ trim_fall[4] trim_fall[3] trim_fall[2] trim_fall[1] trim_fall[0] vdd_rx vss_rx vss frontend
 xpost out_p out_n dout pd ready vdd_rx vss_rx postamp
 xbias pd itail idac vcm rst ready vdd_rx vss_rx bias
 
@@ -27,9 +27,10 @@ xwires tx_p tx_n out_p out_n itail idac vcm rst ready pd vss vdd_rx vss_rx link_
 .subckt link_wires tx_p tx_n out_p out_n itail idac vcm rst ready pd vss vdd_rx vss_rx
 
 * Well diodes
-* The deep n-well of about 120 um by 90 um carries the displacement current of the ground swing.
-xdnw vss vdd_rx sky130_fd_pr__model__parasitic__diode_ps2dn area=10800 perim=420
-xpw vss_rx vdd_rx sky130_fd_pr__model__parasitic__diode_pw2dn area=9000 perim=380
+* Areas and perimeters are those of the drawn deep n-well (120.06 um by 108.75 um) and of its p-well.
+* The extraction also holds Magic's linear estimate of both well capacitances, so the junction charge is counted twice, which overstates the ground swing's displacement current. The diodes stay for their leakage at 125 C.
+xdnw vss vdd_rx sky130_fd_pr__model__parasitic__diode_ps2dn area=13057 perim=458
+xpw vss_rx vdd_rx sky130_fd_pr__model__parasitic__diode_pw2dn area=11211 perim=488
 
 * Estimated wire loads
 * The front end's own wiring comes from its extraction, so only the routes between blocks are left here, about 2 fF for each 50 um route.
