@@ -167,12 +167,6 @@ proc place {name x y} {
     return $moved
 }
 
-# MOS device with its gate contacts below the channel, or above it when flipped
-proc mos {kind w l nf x y {flip 0}} {
-    set name [device_cell $kind w $w l $l nf $nf guard 0 topc $flip botc [expr {!$flip}]]
-    return [place $name $x $y]
-}
-
 proc resistor {l x y} {
     global res_w
     set name [device_cell res_high_po_0p69 w $res_w l $l guard 0 nx 1]
