@@ -379,7 +379,7 @@ set xr [expr {$gutter_x + 0.75 * 8 + 0.6}]
 # Bias resistor tracks and the PMOS row's source and drain tracks
 set bias_top_bottom [channel bias_top 0 {{vcm_p} {vcm_n}}]
 set pmos_sd_bottom [channel pmos_sd 0 {
-    {vdd_rx} {load rise_rload fall_rload} {out_p fall_drain_n} {out_n fall_drain_p}
+    {load rise_rload fall_rload} {out_p fall_drain_n} {vdd_rx} {out_n fall_drain_p}
     {rise_drain_n fall_fulldiode} {rise_drain_p fall_fold} {rise_fold} {rise_fulldiode}
     {rise_gate_p} {fall_gate_p}}]
 
@@ -401,7 +401,7 @@ foreach dac {rise fall} {
 }
 set pmos_edge [expr {$pmos_sd_bottom - 0.3}]
 set pmos_g_bottom [channel pmos_g [expr {$pmos_edge - [row_height $pmos_row] - 0.2}] {
-    {pd} {out_p rise_drain_n} {out_n rise_drain_p} {fall_drain_n} {fall_drain_p} {vdd_rx fall_fulldiode}
+    {out_p rise_drain_n} {pd} {out_n rise_drain_p} {fall_drain_n} {fall_drain_p} {vdd_rx fall_fulldiode}
     {rise_fulldiode}}]
 lassign [row $pmos_row $xr $pmos_edge pmos_sd pmos_g] pmos_right pmos_bottom pmos_devices
 
@@ -409,8 +409,8 @@ lassign [row $pmos_row $xr $pmos_edge pmos_sd pmos_g] pmos_right pmos_bottom pmo
 # Each pair is ABBA in one diffusion with dummies at its ends, and the replicas copy the input
 # pair's finger width, so the main pair and its replicas drift together.
 set input_sd_bottom [channel input_sd [expr {$pmos_g_bottom - 0.6}] {
-    {vss_rx} {-} {out_n rise_drain_p fall_drain_p} {out_p rise_drain_n fall_drain_n}
-    {xlatch_tail rise_rtail fall_rtail}}]
+    {vss_rx} {-} {out_n rise_drain_p fall_drain_p} {xlatch_tail rise_rtail fall_rtail}
+    {out_p rise_drain_n fall_drain_n}}]
 set dummy [list $n $input_finger $input_l 1 {vss_rx vss_rx} {vss_rx}]
 set input_row [list [concat $dummy 0] \
     [list $n $input_finger $input_l 12 \
@@ -477,7 +477,7 @@ foreach top {- rise_gate_p rise_gate_n rise_gate_n rise_gate_p fall_gate_p fall_
 # The tail row is one diffusion of two-finger units with the replica tails inside it and a shorted
 # dummy finger at each end.
 set row3_sd_bottom [channel row3_sd [expr {$input_g_bottom - 0.3}] {
-    {vss_rx} {-} {out_p} {out_n} {load} {hold_rise} {hold_fall} {xlatch_tail} {rise_rtail} {fall_rtail}
+    {vss_rx} {-} {out_p} {load} {out_n} {hold_rise} {hold_fall} {xlatch_tail} {rise_rtail} {fall_rtail}
     {itail rise_fold} {idac fall_fold}}]
 set row3 [list \
     [list $n 1.0 $small_l 1 {out_p vss_rx} {rst} 0] \
@@ -500,7 +500,7 @@ foreach dac {rise fall} {
 }
 set row3_edge [expr {$row3_sd_bottom - 0.3}]
 set row3_g_bottom [channel row3_g [expr {$row3_edge - [row_height $row3] - 0.2}] {
-    {rst rise_fold fall_fold} {pd} {out_p} {out_n} {itail} {-} {vss_rx}}]
+    {out_p} {pd} {out_n} {rst rise_fold fall_fold} {itail} {-} {vss_rx}}]
 lassign [row $row3 $xr $row3_edge row3_sd row3_g] row3_right - row3_devices
 
 # Code inverters and steering switches of each DAC, gates above
@@ -716,9 +716,10 @@ foreach dac {rise fall} {
 }
 
 # Spines of the latch, beside its loads
+# The load spine runs between out_p and out_n, and every channel puts a quiet track between them, because their mutual capacitance counts twice in the latch's regeneration.
 spine out_p [expr {$xr + 1.0}] {pmos_sd pmos_g input_sd row3_sd row3_g}
-spine out_n [expr {$xr + 1.75}] {pmos_sd pmos_g input_sd row3_sd row3_g}
-spine load [expr {$xr + 2.5}] {pmos_sd row3_sd}
+spine load [expr {$xr + 1.75}] {pmos_sd row3_sd}
+spine out_n [expr {$xr + 2.5}] {pmos_sd pmos_g input_sd row3_sd row3_g}
 spine pd [expr {$xr + 3.25}] {pmos_g row3_g}
 set input_pair [lindex $input_devices 1]
 spine xlatch_tail [expr {[dict get $input_pair right] + 0.2}] {input_sd row3_sd}
