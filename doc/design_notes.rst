@@ -949,3 +949,63 @@ The link benches could not read the schematic's tail net
 --------------------------------------------------------
 
 The link, swing and powerdown benches save v(xlink.xfe.xlatch_tail), the name that the extraction gives the latch's tail. On the schematic that net was xfe.xlatch.tail, and the powerdown bench stopped with "no such vector" on the schematic at ff_hot. The preamp now brings its tail out as a port, and the front end names the net xlatch_tail, so both views carry the same name.
+
+The front end redrawn for the steering DAC
+------------------------------------------
+
+layout/frontend.tcl now draws the netlist of The steering trim DAC. Every device is placed at coordinates that the script computes from the sizes at its top, and every wire is drawn from an explicit list. Each device row has a channel of metal 2 tracks above it for its sources and drains and one below it for its gates. A channel lists its tracks by net, and nets whose spans never overlap share a track, which the script checks before it draws the tracks. Metal 3 spines at fixed x positions join a net's tracks across channels, and the script stops if two spines or lines come closer than 0.72 um. The MIM arrays keep the arrangement of the first drawing.
+
+=================================  ===========================================================================
+group                              arrangement
+=================================  ===========================================================================
+coupling and load capacitors       ABBA along the middle row of a 6 by 3 array with a ring of dummy units, over the substrate left of the well, tx_p and tx_n outermost
+input pair                         one diffusion of twelve fingers of w=2.665 in ABBA order, a dummy at each end
+replica pairs                      one diffusion of four fingers of w=2.665 each, ABBA, dummies at the ends, beside the input pair
+latch loads                        diodes and cross-coupled devices each as one ABBA diffusion of four fingers, dummies at the row's ends
+tail mirror                        one diffusion of two-finger units: tail0, rise replica tail, tail1, reference, fall replica tail, tail2, with a shorted dummy finger at each end
+replica loads                      xload_n and xcopy_n as one ABBA diffusion of four fingers of w=1.335, l=4
+DAC units and reference            8 by 19 map of unit and cascode tiles inside a ring of dummy tiles, the 28 reference units in the middle columns, every group split between the upper half of a column and the lower half of the column mirrored about the centre
+R_T and the input resistors        one column of ten R_T units with shorted dummies at the ends, and the two input resistors between shorted dummies above it
+=================================  ===========================================================================
+
+A DAC tile is a unit of w=1, l=2 with its cascode beside it, joined by a metal 1 bar. Each column carries up to six metal 3 lines, three for the tiles of its upper half and three for its lower half, and every line runs up to its net's track in the bus above the array. The steering switches and the code inverters sit in a flipped row above that bus, the inverters' PMOS in n-well islands tapped from local interconnect under the row.
+
+Results
+~~~~~~~
+
+The deep n-well is 120.06 um by 108.75 um, 13,057 um2 (printed by `make layout`), against 46,000 um2 before. Its p-well, the well less the n-well ring and the PMOS row's n-well, is 11,211 um2 with a perimeter of 488 um, measured on build/layout/frontend.gds with KLayout. The well diodes in cells/link.spice take these figures. The whole drawn block with its capacitor arrays and substrate ring covers 28,184 um2 (frontend.area_um2).
+
+`signoff run signoff/frontend.toml` on commit 0871f78 ended SIGNOFF PASS: both DRC decks clean, LVS matched, the planted input finger slip caught by LVS, and input_pulse at 693.4 mV at ss_cold and up to 806.5 mV (extracted). After the change below, DRC and LVS were run again (`signoff run signoff/frontend.toml --only drc,lvs,pex`) and passed. The other figures below come from `signoff sim signoff/link.toml BENCH --corner CORNER --samples 0`, with the front end extracted and the other blocks schematic.
+
+=========  =======  ========================================================  ==================
+bench      corner   result                                                    limit
+=========  =======  ========================================================  ==================
+link       tt       0 errors, 3.31 ns delay, 0.06 ns distortion               0, 8 ns, 2 ns
+link       ss_cold  0 errors, 6.14 ns delay, 3.20 ns distortion               0, 8 ns, 2 ns
+idle       ss_cold  6.07 ns delay, 0.28 ns distortion                         8 ns, 2 ns
+swing      ss_cold  0 errors (3.29 ns distortion)                             0
+powerdown  ff_hot   1.371 uA                                                  2 uA
+pulse      tt       761.5 mV                                                  400 mV
+=========  =======  ========================================================  ==================
+
+The pulse-width distortion of the link bench at ss_cold misses its 2 ns. The extraction gives out_p 32.7 fF and out_n 31.7 fF of wiring in all, of which 4.1 fF lies between the two, 7.4 and 6.3 fF to the latch's load node and about 7 fF to vss_rx (build/extracted/frontend.spice from `signoff extract signoff/frontend.toml frontend`). The schematic with 15 fF more on each output gave 0.11 ns (Latch outputs with added load), so the loss is in the extra wiring. The latch outputs run from the PMOS row through the input row to the steering row, about 34 um of spine each, and are tapped in five channels.
+
+The latch outputs coupled to each other
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first clean drawing put the out_p and out_n spines 0.75 um apart and their tracks next to each other in every channel. The extraction gave 11.4 fF between them, 35.4 fF on out_p and 33.6 fF on out_n, and the link bench at ss_cold gave 3.96 ns of distortion and 6.80 ns of delay. The load spine now runs between the two spines, and each channel has a quiet track (vdd_rx, pd, the tail or the load node) between out_p and out_n, which brought the mutual capacitance to 4.1 fF and the distortion to 3.20 ns.
+
+Deep n-well capacitance in the extraction
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With the substrate tied to vss by the ring, the extraction holds 1,614.6 fF between vdd_rx and vss. That is Magic's area capacitance of the deep n-well (120 aF/um2 over 13,057 um2) and its perimeter, so the extraction already contains the well to substrate capacitance that the ps2dn diode in cells/link.spice also carries. Magic adds the p-well to deep n-well capacitance the same way. The diodes stay, because they carry the junction leakage at 125 C that the power-down row budgets, so the well capacitance is counted twice. The error is on the pessimistic side for the ground swing, whose displacement current it overstates.
+
+DRC of the first drawing
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first drawing matched in LVS and failed DRC on five rules. The cells' own n-well reaches 15 nm past their extent, so the PMOS row's n-well and the inverter islands left slivers under nwell.2a, and both now reach 0.3 um past the cells. Via pads taller than their 0.2 um track left notches under met2.2, so the tracks are as tall as the pads. Spines on a 0.7 um pitch with 0.42 um pads broke met3.2 and now sit on 0.75 um. A middle-node via beside the unit's drain strip left a 50 nm notch in metal 1 and now sits on the cascode's source strip.
+
+What is left
+~~~~~~~~~~~~
+
+The pulse-width distortion at ss_cold is the open row. Shorter latch outputs need the steering pair and the reset and power-down devices moved into the input row beside the input pair, so that the spines end there, and a layout with the PMOS loads directly over the input pair. The script is about 930 lines, longer than the first drawing, mostly in the DAC array and the capacitor arrays. The middle rows leave about a third of the well's width empty, so the well can shrink further once the latch is reordered. The seed rows of the link bench ran once on the first clean drawing (tt and ss_cold, 20 seeds, extracted) and missed at ss_cold with up to 7.17 ns of distortion. The enable, supply, fast, ramp and trim benches were not run on this drawing.
