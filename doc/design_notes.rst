@@ -975,7 +975,7 @@ Results
 
 The deep n-well is 120.06 um by 108.75 um, 13,057 um2 (printed by `make layout`), against 46,000 um2 before. Its p-well, the well less the n-well ring and the PMOS row's n-well, is 11,211 um2 with a perimeter of 488 um, measured on build/layout/frontend.gds with KLayout. The well diodes in cells/link.spice take these figures. The whole drawn block with its capacitor arrays and substrate ring covers 28,184 um2 (frontend.area_um2).
 
-`signoff run signoff/frontend.toml` on commit 0871f78 ended SIGNOFF PASS: both DRC decks clean, LVS matched, the planted input finger slip caught by LVS, and input_pulse at 693.4 mV at ss_cold and up to 806.5 mV (extracted). After the change below, DRC and LVS were run again (`signoff run signoff/frontend.toml --only drc,lvs,pex`) and passed. The other figures below come from `signoff sim signoff/link.toml BENCH --corner CORNER --samples 0`, with the front end extracted and the other blocks schematic.
+`signoff run signoff/frontend.toml -j 2` on commit ef96aa0 ended SIGNOFF PASS: both DRC decks clean, LVS matched, the planted input finger slip caught by LVS, and input_pulse at 693.2 mV at ss_cold and up to 806.3 mV (extracted). The other figures below come from `signoff sim signoff/link.toml BENCH --corner CORNER --samples 0`, with the front end extracted and the other blocks schematic.
 
 =========  =======  ========================================================  ==================
 bench      corner   result                                                    limit
