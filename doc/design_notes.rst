@@ -1028,6 +1028,11 @@ total                                                             146.8        1
 
 The benches that did not change came out 5 to 20% slower or faster than in the last pass, which is the load of the shared machine, and trim was timed at ss_cold (18.8 s) where the last pass took tt (13.9 s). With trim at the last pass's 13.9 s the total is about 108 CPU-minutes. Against the lines of the budget, the link with its seeds now takes 24.9 CPU-minutes of 30, the enable group 21.4 of 20, powerdown 1.3 of 5, swing and swing_fast 5.6 of 10, and trim 23 to 31 of 25.
 
+What is left of the CI time
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The link is still about 10 to 16 CPU-minutes over the aim of about 100. The largest lines are now trim and the searches inside link_trimmed and enable_short_trimmed, which this pass did not touch. The fast bench (every window of a 100 Mb/s pattern overlaps the next), swing_fast, poweron and the model bench's transistor runs were not converted to a grid, and the supply bench was left at 250 ps because it runs once. A grid on the model bench's transistor runs would change the characterisation that the model takes its parameters from, so it needs its own check of model_delay before it is taken.
+
 The front end redrawn for the steering DAC
 ------------------------------------------
 
@@ -1085,7 +1090,5 @@ The first drawing matched in LVS and failed DRC on five rules. The cells' own n-
 
 What is left
 ~~~~~~~~~~~~
-
-The link is still about 10 to 16 CPU-minutes over the aim of about 100. The largest lines are now trim and the searches inside link_trimmed and enable_short_trimmed, which this pass did not touch. The fast bench (every window of a 100 Mb/s pattern overlaps the next), swing_fast, poweron and the model bench's transistor runs were not converted to a grid, and the supply bench was left at 250 ps because it runs once. A grid on the model bench's transistor runs would change the characterisation that the model takes its parameters from, so it needs its own check of model_delay before it is taken.
 
 The pulse-width distortion at ss_cold is the open row. Shorter latch outputs need the steering pair and the reset and power-down devices moved into the input row beside the input pair, so that the spines end there, and a layout with the PMOS loads directly over the input pair. The script is about 930 lines, longer than the first drawing, mostly in the DAC array and the capacitor arrays. The middle rows leave about a third of the well's width empty, so the well can shrink further once the latch is reordered. The seed rows of the link bench ran once on the first clean drawing (tt and ss_cold, 20 seeds, extracted) and missed at ss_cold with up to 7.17 ns of distortion. The enable, supply, fast, ramp and trim benches were not run on this drawing.
