@@ -36,10 +36,14 @@ xninjinv inject injectb vss_rx vss_rx sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0
 xpinject vn injectb vdd_rx vdd_rx sky130_fd_pr__pfet_01v8 w=0.84 l=1.0 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ charges vn
 xninject vp inject vss_rx vss_rx sky130_fd_pr__nfet_01v8 w=0.42 l=3.0 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ discharges vp, long L limits the overshoot
 * Source the tail current
-xptail1 itail vp vdd_rx vdd_rx sky130_fd_pr__pfet_01v8 w=2.0 l=1.0 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ four units give 10 uA
-xptail2 itail vp vdd_rx vdd_rx sky130_fd_pr__pfet_01v8 w=2.0 l=1.0 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ four units give 10 uA
-xptail3 itail vp vdd_rx vdd_rx sky130_fd_pr__pfet_01v8 w=2.0 l=1.0 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ four units give 10 uA
-xptail4 itail vp vdd_rx vdd_rx sky130_fd_pr__pfet_01v8 w=2.0 l=1.0 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ four units give 10 uA
+xptail1 itail vp vdd_rx vdd_rx sky130_fd_pr__pfet_01v8 w=2.0 l=1.0 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ eight units give 20 uA
+xptail2 itail vp vdd_rx vdd_rx sky130_fd_pr__pfet_01v8 w=2.0 l=1.0 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ eight units give 20 uA
+xptail3 itail vp vdd_rx vdd_rx sky130_fd_pr__pfet_01v8 w=2.0 l=1.0 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ eight units give 20 uA
+xptail4 itail vp vdd_rx vdd_rx sky130_fd_pr__pfet_01v8 w=2.0 l=1.0 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ eight units give 20 uA
+xptail5 itail vp vdd_rx vdd_rx sky130_fd_pr__pfet_01v8 w=2.0 l=1.0 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ eight units give 20 uA
+xptail6 itail vp vdd_rx vdd_rx sky130_fd_pr__pfet_01v8 w=2.0 l=1.0 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ eight units give 20 uA
+xptail7 itail vp vdd_rx vdd_rx sky130_fd_pr__pfet_01v8 w=2.0 l=1.0 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ eight units give 20 uA
+xptail8 itail vp vdd_rx vdd_rx sky130_fd_pr__pfet_01v8 w=2.0 l=1.0 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ eight units give 20 uA
 * Copy a gate-source voltage onto a resistor
 * ctat carries the gate-source voltage of xnctat over three core resistor units, about 6 uA at tt.
 xpctatbias ctatgate vp vdd_rx vdd_rx sky130_fd_pr__pfet_01v8 w=2.0 l=1.0 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ one mirror unit biases the sensing device
