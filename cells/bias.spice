@@ -61,11 +61,14 @@ xcctat ctatgate vss_rx sky130_fd_pr__cap_mim_m3_1 w=4.0 l=4.0 $ dominant pole of
 * ratio that cancels their slopes at 27 C. The front end divides idac by 28 for the DAC unit.
 xpdacptat idac vp vdd_rx vdd_rx sky130_fd_pr__pfet_01v8 w=0.47 l=1.0 ad=0.1363 as=0.1363 pd=1.52 ps=1.52 $ PTAT share
 xpdacctat idac ctatload vdd_rx vdd_rx sky130_fd_pr__pfet_01v8_lvt w=6.2 l=4.0 ad=1.798 as=1.798 pd=13.98 ps=13.98 $ CTAT share
-* Kick the DAC reference until settled
-* The replica and code mirrors run on about 1 uA into long devices, so without this the holding currents take some 300 ns after rst to settle, and mismatch seeds lose the first long run of ones.
+* Kick the DAC reference until vcm is good
+* The unit gate line carries about 3 pF on 3.35 uA, and the full-scale mirror of each DAC starts 0.7 V from its
+* operating point, so both are slewed hard and the kick ends at vcm good, some 10 ns before rst is released at
+* ss_cold. They then settle from above, where the thresholds are too large and never too small.
 xpkickon kicktop pd vdd_rx vdd_rx sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ switch, off in power-down
-xpkick kickmid vss_rx kicktop vdd_rx sky130_fd_pr__pfet_01v8 w=1.0 l=1.0 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ fully on, some tens of uA, needs no reference
-xpkickstop idac st kickmid vdd_rx sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ switch, off once the settled state is latched
+xpkick kickmid vss_rx kicktop vdd_rx sky130_fd_pr__pfet_01v8 w=4.0 l=1.0 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ fully on, about 18 uA at ss_cold, needs no reference
+xpkickgood kickgood vcmgood kickmid vdd_rx sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ switch, off once vcm is good
+xpkickstop idac st kickgood vdd_rx sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ switch, keeps the kick off after a later dip of vcm good
 * Replicate the input pair for vcm
 xpvcm1 vref vp vdd_rx vdd_rx sky130_fd_pr__pfet_01v8 w=1.0 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ short L gives about 4.4 uA each on little gate area
 xpvcm2 vref vp vdd_rx vdd_rx sky130_fd_pr__pfet_01v8 w=1.0 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ short L gives about 4.4 uA each on little gate area

@@ -78,8 +78,8 @@ xfull29 fullcasc29 unit vss_rx vss_rx sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as
 xfullcascode29 fulldiode vcm fullcasc29 vss_rx sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xfull30 fullcasc30 unit vss_rx vss_rx sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xfullcascode30 fulldiode vcm fullcasc30 vss_rx sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xfulldiode fulldiode fulldiode vdd_rx vdd_rx sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ low threshold for the cascode's headroom at ss_cold
-xfullsource gate_p fulldiode vdd_rx vdd_rx sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ long against drain-voltage error
+xfulldiode fulldiode fulldiode vdd_rx vdd_rx sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ low threshold for the cascode's headroom at ss_cold, l=2 so that its gate follows the units at start-up
+xfullsource gate_p fulldiode vdd_rx vdd_rx sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ at l=4 the source lagged the units by some 100 ns after rst at ss_cold
 
 * Steer each binary group to the bottom of R_T for a 1 and back to the top for a 0
 * Every unit stays on, so the mirrors run at full scale at every code and no switch leakage enters the code current.

@@ -24,7 +24,7 @@ set copy_finger   1.335 ;# two fingers make each 2.67 um replica load
 set copy_w        2.67
 set copy_l        4.0
 set full_w        4.0
-set full_l        4.0
+set full_l        2.0
 set fold_w        4.0
 set fold_l        2.0
 set res_w         0.69
