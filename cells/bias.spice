@@ -66,7 +66,7 @@ xpdacctat idac ctatload vdd_rx vdd_rx sky130_fd_pr__pfet_01v8_lvt w=6.2 l=4.0 ad
 * operating point, so both are slewed hard and the kick ends at vcm good, some 10 ns before rst is released at
 * ss_cold. They then settle from above, where the thresholds are too large and never too small.
 xpkickon kicktop pd vdd_rx vdd_rx sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ switch, off in power-down
-xpkick kickmid vss_rx kicktop vdd_rx sky130_fd_pr__pfet_01v8 w=4.0 l=1.0 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ fully on, about 18 uA at ss_cold, needs no reference
+xpkick kickmid vss_rx kicktop vdd_rx sky130_fd_pr__pfet_01v8 w=8.0 l=1.0 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ fully on, about 20 uA at ss_cold, needs no reference
 xpkickgood kickgood vcmgood kickmid vdd_rx sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ switch, off once vcm is good
 xpkickstop idac st kickgood vdd_rx sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ switch, keeps the kick off after a later dip of vcm good
 * Replicate the input pair for vcm
