@@ -1092,3 +1092,62 @@ What is left
 ~~~~~~~~~~~~
 
 The pulse-width distortion at ss_cold is the open row. Shorter latch outputs need the steering pair and the reset and power-down devices moved into the input row beside the input pair, so that the spines end there, and a layout with the PMOS loads directly over the input pair. The script is about 930 lines, longer than the first drawing, mostly in the DAC array and the capacitor arrays. The middle rows leave about a third of the well's width empty, so the well can shrink further once the latch is reordered. The seed rows of the link bench ran once on the first clean drawing (tt and ss_cold, 20 seeds, extracted) and missed at ss_cold with up to 7.17 ns of distortion. The enable, supply, fast, ramp and trim benches were not run on this drawing.
+
+The latch was too slow on its extracted outputs
+-----------------------------------------------
+
+With the redrawn front end the latch outputs carry about 32 fF of wiring each. On four tail units of the bias block (10 uA into itail) the link bench at ss_cold gave 3.33 ns of pulse-width distortion and 6.0 ns of delay (extracted), because the latch needed about 4.8 ns to cross after each pulse. The bias block now sources itail from eight units (xptail1 to xptail8, 20 uA), which doubles the latch's tail and both replica tails. The link bench at ss_cold then gives 0.36 ns of distortion and 3.85 ns of delay, and 0 to 1.10 ns and 3.38 to 4.37 ns over its 10 mismatch seeds (`signoff sim signoff/link.toml link --corner ss_cold --samples 10 -j 2`, extracted). The supply current at tt is given under Start-up of the holding path below.
+
+Start-up of the holding path
+----------------------------
+
+With the doubled tail, the link bench at ss_cold lost one bit on samples 2 and 4 of its 10 mismatch seeds (extracted, commit 3f8e32d). In both, the latch flipped high by itself 55 to 80 ns after rst fell, so Dout rose with Din low.
+
+Cause
+~~~~~
+
+A probe rerun of sample 2 (the run folder's deck cut to 400 ns, with the replica gates, the full-scale mirror, the unit gate line and the currents of the reference, the kick, the full-scale source and the hold units saved) gave the figures below. pd is released at 20 ns and rst falls at 75.7 ns.
+
+=====  ========  ===========  ==============  ===========  ============
+t      idac (V)  V_T rise     full-scale      hold_rise    out_p / out_n
+(ns)             (mV)         source (uA)     (uA)         (V)
+=====  ========  ===========  ==============  ===========  ============
+70     0.559     -1.2         0.00            0.00         0.17 / 1.30
+78     0.599     -0.2         0.00            0.00         0.54 / 1.41
+110    0.622     -12.9        0.01            0.45         0.66 / 0.93
+140    0.634     +6.0         1.69            0.24         0.72 / 0.83
+200    0.642     +35.5        3.41            12.7         1.36 / 0.56
+300    0.643     +37.6        3.54            14.0         1.38 / 0.54
+=====  ========  ===========  ==============  ===========  ============
+
+Three lags add up:
+
+- The unit gate line (idac) holds the gates of 152 units of w=1, l=2 and about 0.38 pF of wiring, about 3 pF in all, and the reference feeds it 3.35 uA. The kick (about 9 uA) ended at st, when idac was still 44 mV short, so the units carried about a fifth of their final current.
+- The full-scale mirror's gate (fulldiode) sits at 1.36 V in power-down and must fall to 0.63 V, on about 90 fF of wiring and the gates of two pfet_01v8_lvt of w=4, l=4. On a fifth of 31 units it took until about 200 ns. Until then the steered units pulled gate_p down with no source against them, so V_T was negative.
+- While V_T is negative, the replica's difference diode is off, its gate (drain_p) sits near vdd_rx and the fold diode of the hold units is discharged. Each must slew again once V_T turns positive, which takes another 20 to 40 ns.
+
+The latch thus held with no holding current for some 60 ns after rst, and a seed whose offset exceeds the latch's own hysteresis drifts across. vcm overshoot (0.968 V at 70 ns, 0.902 V settled) moves both ends of R_T together and was not the cause. Note that the hold units cannot carry current while rst holds out_p low, so the holding current itself always starts at the release.
+
+Attempts
+~~~~~~~~
+
+The probe runs (p) rerun one sample deck of the link bench at ss_cold with an edited copy of its netlist. The link runs are `signoff sim signoff/link.toml link --corner ss_cold --samples 10 -j 2`. Every run simulates the front end from its extraction.
+
+====  ======================================================================  ==================================================================
+run   change                                                                  result
+====  ======================================================================  ==================================================================
+a0    commit 3f8e32d: kick of w=1 until st, full-scale mirror l=4             samples 2 and 4 lose one bit each
+p1    a0 with the CTAT mirror at l=2 (w=8 and 3.1)                            CTAT share settled by 60 ns, but its final current rose from 2.61
+                                                                              to 3.25 uA through the drain-voltage difference of the mirror,
+                                                                              which breaks the flat reference; dropped
+p2    a0 with the full-scale mirror at l=1                                    no change at release, since the units are still short; at l=1
+                                                                              the settled V_T of sample 9 moves by 3 mV against l=2; dropped
+a1    kick of w=4 (about 18 uA) until vcm good, full-scale mirror l=2         samples 2 and 4 pass, sample 9 loses one bit: its kick left idac
+                                                                              near its final value, the full-scale source still lagged,
+                                                                              V_T was -17 mV at rst and the latch flipped at 117.7 ns
+a2    a1 with the kick at w=8 (about 20 uA)                                   0 errors on all 10 seeds
+====  ======================================================================  ==================================================================
+
+In a2 the kick overdrives the unit gate line before vcm turns the cascodes on (about 60 ns at ss_cold), so the full-scale mirror slews within a few nanoseconds of the steered units. The kick stops at vcm good, and st keeps it off after any later dip of the detector. From there idac settles from above, and every threshold is too large and never too small. On sample 9 the probe gives V_T = +68 mV at the release of rst (75.5 ns) against +33 mV settled, +43 mV at 100 ns and +37 mV at 120 ns. The holding current follows from about 90 ns.
+
+The full-scale mirror is at l=2. Its settled V_T on sample 2 moves from 37.6 to 38.4 mV against l=4, and `signoff run signoff/frontend.toml -j 2` ends SIGNOFF PASS with full_l at 2 in the layout script.
