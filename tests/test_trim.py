@@ -264,6 +264,13 @@ def test_dout_that_disagrees_with_the_latch_fails(dout, latch):
         tester.high({"dout": dout, "ground": 0.0, "supply": 1.8, "latch": latch, "time": 3.6e-6})
 
 
+# Before the last reading a disagreement is a flip on its way to Dout, in both directions
+@pytest.mark.parametrize("dout, latch", [(0.05, 0.7), (1.7, -0.7)])
+def test_dout_that_disagrees_before_the_last_reading_is_undecided(dout, latch):
+    tester = trim.Tester(None, 1.8)
+    assert tester.high({"dout": dout, "ground": 0.0, "supply": 1.8, "latch": latch, "time": 3.6e-6}, final=False) is None
+
+
 def test_search_deck_integrates_with_gear_and_saves_the_latch():
     deck = "\n".join(trim.search_fixture())
     assert ".option method=gear" in deck
