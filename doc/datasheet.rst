@@ -161,25 +161,29 @@ The case was run once outside sign-off, with vss_rx held at -1 V and both receiv
 Trim
 ----
 
-The latch's rising threshold must be trimmed to +40 mV and its falling threshold to -40 mV, each within 10 mV at every corner. You find both codes once per part, at 27 C with both supplies at 1.8 V and vss_rx at vss, and the chip keeps them on trim_rise[4:0] and trim_fall[4:0] from then on, because the macro holds no code of its own. The coupling capacitors block a slow input, so the tester reaches the pre-amplifier inputs through vcm_p and vcm_n instead. Drive vcm_p to vcm + v/2 and vcm_n to vcm - v/2 from sources stacked on vcm. The input resistors then carry the differential input v to the latch.
+The latch's rising threshold must be trimmed to +40 mV and its falling threshold to -40 mV, each within 10 mV at every corner. You find both codes once per part, at 27 C with both supplies at 1.8 V and vss_rx at vss, and the chip keeps them on trim_rise[4:0] and trim_fall[4:0] from then on, because the macro holds no code of its own. The coupling capacitors block a slow input, so the tester reaches the pre-amplifier inputs through vcm_p and vcm_n instead, which must not be joined to vcm while you trim. Read vcm with a meter, then drive vcm_p to vcm + v/2 and vcm_n to vcm - v/2. The input resistors carry no DC current, so the latch sees the differential input v once the pins have settled. Every decision below is read from Dout and is a DC hold, never a ramp, because a ramp through the tester's source impedance (about 1 kOhm and 50 pF a pin) lags the inputs by about 5 mV at 0.1 mV/ns.
 
-A hold tests one code against the target. For the rising code, the hold runs as follows:
+Prepare the part as follows:
 
-#. Assert pd, apply the codes and set v to -170 mV.
-#. Release pd and wait 580 ns, so that rst sets the latch low and the receiver is ready.
-#. Move v to +40 mV over 100 ns and hold it there for 300 ns.
-#. Read Dout at the end of the hold. Dout high means that the latch flipped, so the threshold at this code lies below the target.
+#. Hold Din low, assert pd, apply the nominal codes 10 (01010) on both trim buses and set v to -170 mV.
+#. Release pd and wait 400 ns. The receiver is then ready, the latch has been reset low, and the hold-low gate of the post-amplifier has opened on that low reading, so Dout follows the latch from now on.
+#. Read vcm with the meter.
 
-The rising code is found from the top bit down:
+One decision tests a code against a level:
 
-#. Set trim_fall to the nominal code 10 and start with a rising code of 0.
-#. For each bit from trim_rise[4] down to trim_rise[0], set the bit in a trial code and run a hold. Keep the bit if the latch flips.
-#. Ramp the two codes that straddle the target, the code found and the next one up (30 and 31 at the top of the range). Each ramp runs v from -170 mV to +170 mV at 0.1 mV/ns from the low state, and the threshold is the value of v where the latch flips.
-#. Keep the code whose threshold lies nearer +40 mV.
+#. Apply the codes.
+#. Drive v to the far end for 60 ns, -170 mV for a rising decision and +170 mV for a falling one, and check that Dout shows the state that the far end sets (low, or high). This is also the step that puts the latch in its high state before every falling decision.
+#. Move v to the level and hold it for 300 ns, six time constants of the tester's source.
+#. Read Dout at the end of the hold. A change of state means that the threshold at this code lies inside the level.
 
-The falling code is then found the same way with the rising code in place, with the target at -40 mV, the far end at +170 mV and the ramps running down. The search takes 10 holds and 4 ramps a part, about 26 us of stimulus before the extra step that the falling code needs (see below).
+The rising code is found first, with trim_fall at 10:
 
-Note that the hold-low gate of the post-amplifier keeps Dout low until the latch first reads low after ready. For the falling code, release pd with v at -170 mV, then move v to +170 mV so that the latch flips high and Dout follows it, and only then start the hold or the ramp. The testbenches set the high state through rst with v at +170 mV and read the latch outputs directly, so this sequence through Dout has not been simulated. A tester also reads each threshold at the Dout edge, while the testbenches read it when the latch output leaves its held level by 5%. At 0.1 mV/ns each nanosecond between the two adds 0.1 mV to the reading.
+#. For each bit from trim_rise[4] down to trim_rise[0], set the bit in a trial code and make a decision at +40 mV. Keep the bit if Dout flips. The result is the largest code c that flips at +40 mV.
+#. Make one more decision with code c at +38 mV, half an LSB inside the target. If Dout does not flip, keep c. Otherwise use c + 1.
+
+The falling code is then found the same way with the rising code in place, at -40 mV and -38 mV. The whole procedure takes 12 decisions, about 4.5 us of stimulus after the first 400 ns.
+
+The trim bench runs exactly these steps on the link, with the tester's sources, at 27 C, typical process and 1.8 V, for each mismatch seed, and then reads both thresholds with the codes found at every corner by a slow ramp at the pre-amplifier inputs. The threshold that a DC hold finds lies 1 to 3 mV nearer zero than the ramp's reading of the same code, because the ramp reads the flip after the latch output has started to move, so the codes found from the pins read up to about 3 mV beyond the target by the ramp, against 2 mV of quantisation. The codes near the top of the range are not usable, as the Open items say.
 
 The codes found at 27 C are judged at every corner. The figure shows the thresholds of every mismatch seed before and after trim.
 

@@ -3,6 +3,7 @@
 import argparse
 import contextlib
 import io
+import itertools
 import sys
 from pathlib import Path
 
@@ -37,7 +38,7 @@ def run(bench, codes, folder, header, netlist, corner, label=""):
     deck_name, data, figures = BENCHES[bench]
     rise, fall = codes
     text = decks.with_codes((decks.ROOT / "benches" / deck_name).read_text(), rise, fall)
-    name = f"{bench}_{rise}_{fall}"
+    name = f"{bench}_{rise}_{fall}" + (f"_{corner}" if label.startswith(" at ") else "")
     deck = decks.compose(text, header, netlist, f"* {bench} at {corner}, codes {rise} {fall}{label}")
     print(f"{bench}: codes {rise} {fall}{label}", file=sys.stderr)
     written = decks.batch(folder, name, deck, data)
@@ -133,6 +134,20 @@ def worst(results):
     return {name: max(figures[name] for _, figures in results) for name in sorted(names)}
 
 
+def at_corners(folder, header, names):
+    """{corner: header file} of the named corners, each the run's header moved there with its seed and mismatch."""
+    table = trim.corners()
+    unknown = [name for name in names if name not in table]
+    if unknown:
+        raise MeasureError("no corner " + ", ".join(unknown))
+    text = Path(header).read_text()
+    places = {}
+    for name in names:
+        places[name] = Path(folder) / f"header_{name}.spice"
+        places[name].write_text(trim.moved(text, **table[name]))
+    return places
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m measure.coded")
     parser.add_argument("bench", choices=sorted(BENCHES) + ["enable"])
@@ -140,6 +155,9 @@ def main(argv=None):
     group.add_argument("--codes", nargs="+", help="rising and falling codes as R,F")
     group.add_argument("--trimmed", action="store_true",
                        help="the codes that the search from the pins finds for this sample at 27 C, tt, 1.8 V")
+    parser.add_argument("--at", nargs="+", metavar="CORNER",
+                        help="run the bench at these corners of the project, with the sample's mismatch, in place "
+                             "of the run's own corner; the search then runs once for all of them")
     args = parser.parse_args(argv)
     try:
         folder = Path(decks.setting("SIGNOFF_DIR"))
@@ -150,15 +168,17 @@ def main(argv=None):
             chosen = [(found["rise"], found["fall"])]
         else:
             chosen = [decks.parse_codes(text) for text in args.codes]
+        places = at_corners(folder, header, args.at) if args.at else {corner: header}
         results, failures = [], []
-        for codes in chosen:
+        for (place, place_header), codes in itertools.product(places.items(), chosen):
+            label = f" at {place}" if args.at else ""
             try:
-                results.append((codes, run(args.bench, codes, folder, header, netlist, corner)))
+                results.append((codes, run(args.bench, codes, folder, place_header, netlist, place, label)))
             except MeasureError as problem:
-                failures.append(f"codes {codes[0]} {codes[1]}: {problem}")
+                failures.append(f"codes {codes[0]} {codes[1]}{label}: {problem}")
                 print(f"{args.bench}: {failures[-1]}", file=sys.stderr)
                 continue
-            print(f"{args.bench}: codes {codes[0]} {codes[1]}: " +
+            print(f"{args.bench}: codes {codes[0]} {codes[1]}{label}: " +
                   ", ".join(f"{name} {value:g}" for name, value in results[-1][1].items()), file=sys.stderr)
 
         # Fail on any code that gave no figures, after every code has run

@@ -4,6 +4,7 @@ import os
 import re
 import subprocess
 import sys
+import tomllib
 from pathlib import Path
 
 import numpy as np
@@ -22,6 +23,7 @@ CHOICE = TARGET - LSB / 2
 ROOT = Path(__file__).resolve().parent.parent
 FIXTURE = ROOT / "benches" / "ramp.sp"
 LINK = ROOT / "cells" / "link.spice"
+CORNERS = ROOT / "signoff" / "link.limits.toml"
 DATA = "trim.dat"
 MARK = "trim-search-ready"
 FIGURE = re.compile(r"^tester_(\w+)\s*=\s*(\S+)\s*$")
@@ -36,9 +38,10 @@ METER_AT = 400 * NS
 PRESET = 60 * NS
 HOLD = 300 * NS
 EXTRA = 100 * NS
-SEARCH_STEP = 10 * NS
+SEARCH_STEP = 2 * NS
 # A step of several nanoseconds crosses a flip in one or two steps, and the trapezoidal rule then rings on the small
-# nodes of the post-amplifier's hold-low gate and can leave it closed. Gear integration does not ring.
+# nodes of the post-amplifier's hold-low gate and can leave it closed. Gear integration rings less, but at 5 and 10 ns
+# it still left the gate closed on 2 to 4 of 20 seeds at tt; at 2 ns all 20 passed.
 SEARCH_METHOD = ".option method=gear"
 SEARCH_STOP = 20000 * NS
 FAR = ramp.SWEEP
@@ -58,16 +61,23 @@ TAIL = 10 * NS
 
 TYPICAL_TEMP = 27
 TYPICAL_SUPPLY = 1.8
+TYPICAL = "tt"
 
-# Kit files of the typical process, resistors and capacitors, in place of the corner's
-KIT_FILES = [
-    (re.compile(r"(/continuous/parameters_fet_)\w+(\.spice)"), r"\g<1>tt\g<2>"),
-    (re.compile(r"(/continuous/parameters_res_)\w+(\.spice)"), r"\g<1>nom\g<2>"),
-    (re.compile(r"(/continuous/parameters_cap_)\w+(\.spice)"), r"\g<1>nom\g<2>"),
-    (re.compile(r"(/corners/)\w+(\.spice)"), r"\g<1>tt\g<2>"),
-    (re.compile(r"(/corners/)\w+(/specialized_cells\.spice)"), r"\g<1>tt\g<2>"),
-    (re.compile(r"(/rescap/)res_\w+?__cap_\w+?(__lin)?(\.spice)"), r"\g<1>res_typical__cap_typical\g<2>\g<3>"),
-]
+# Kit files of a process and of its resistors and capacitors, in place of the header's
+def kit_files(process, res, cap):
+    """(pattern, replacement) of each kit file that a corner sets; res and cap are "high", "low" or "nom"."""
+    rescap = {"nom": "typical"}
+    return [
+        (re.compile(r"(/continuous/parameters_fet_)\w+(\.spice)"), rf"\g<1>{process}\g<2>"),
+        (re.compile(r"(/continuous/parameters_res_)\w+(\.spice)"), rf"\g<1>{res}\g<2>"),
+        (re.compile(r"(/continuous/parameters_cap_)\w+(\.spice)"), rf"\g<1>{cap}\g<2>"),
+        (re.compile(r"(/corners/)\w+(\.spice)"), rf"\g<1>{process}\g<2>"),
+        (re.compile(r"(/corners/)\w+(/specialized_cells\.spice)"), rf"\g<1>{process}\g<2>"),
+        (re.compile(r"(/rescap/)res_\w+?__cap_\w+?(__lin)?(\.spice)"),
+         rf"\g<1>res_{rescap.get(res, res)}__cap_{rescap.get(cap, cap)}\g<2>\g<3>"),
+    ]
+
+
 SUPPLY_PARAMETERS = ("vdd", "vdd_rx")
 
 
@@ -91,33 +101,59 @@ def choose(flips_at, top=TOP):
     return code
 
 
-def typical(header):
-    """The corner's header moved to 27 C, typical process and 1.8 V, keeping its seed and mismatch switches."""
-    files = [0] * len(KIT_FILES)
+def moved(header, process="tt", res="nom", cap="nom", temp=TYPICAL_TEMP, vdd=TYPICAL_SUPPLY, vdd_rx=TYPICAL_SUPPLY):
+    """The header moved to another process, passives, temperature and supplies, keeping its seed and mismatch."""
+    patterns = kit_files(process, res, cap)
+    files = [0] * len(patterns)
+    supplies = {"vdd": vdd, "vdd_rx": vdd_rx}
     lines, found = [], {"temp": 0, **{name: 0 for name in SUPPLY_PARAMETERS}}
     for line in header.splitlines():
         words = line.split()
         word = words[0].lower() if words else ""
         if word == ".include":
-            for index, (pattern, replacement) in enumerate(KIT_FILES):
+            for index, (pattern, replacement) in enumerate(patterns):
                 line, count = pattern.subn(replacement, line)
                 files[index] += count
         elif word == ".temp":
-            line = f".temp {TYPICAL_TEMP}"
+            line = f".temp {temp:g}"
             found["temp"] += 1
         elif word == ".param":
             match = re.fullmatch(r"\.param\s+(\w+)\s*=\s*\S+\s*", line, re.IGNORECASE)
             if match and match[1].lower() in SUPPLY_PARAMETERS:
-                line = f".param {match[1]}={TYPICAL_SUPPLY:g}"
+                line = f".param {match[1]}={supplies[match[1].lower()]:g}"
                 found[match[1].lower()] += 1
         lines.append(line)
 
     # Fail on a header whose corner can't be moved
     missing = [name for name, count in found.items() if not count]
-    missing += [pattern.pattern for (pattern, _), count in zip(KIT_FILES, files) if count < 1]
+    missing += [pattern.pattern for (pattern, _), count in zip(patterns, files) if count < 1]
     if missing:
-        raise MeasureError("the header sets no " + ", ".join(missing) + " to move to the typical corner")
+        raise MeasureError("the header sets no " + ", ".join(missing) + " to move to another corner")
     return "\n".join(lines) + "\n"
+
+
+def typical(header):
+    """The corner's header moved to 27 C, typical process and 1.8 V, keeping its seed and mismatch switches."""
+    return moved(header)
+
+
+def corners(path=CORNERS):
+    """{name: settings of moved()} of every corner of the project, in its order."""
+    try:
+        table = tomllib.loads(Path(path).read_text()).get("corner", [])
+    except (OSError, tomllib.TOMLDecodeError) as problem:
+        raise MeasureError(f"the corners can't be read: {problem}") from None
+    found = {}
+    for corner in table:
+        try:
+            found[corner["name"]] = {"process": corner["process"], "res": corner.get("res", "nom"),
+                                     "cap": corner.get("cap", "nom"), "temp": corner["temp"], "vdd": corner["vdd"],
+                                     "vdd_rx": corner["params"]["vdd_rx"]}
+        except (KeyError, TypeError) as problem:
+            raise MeasureError(f"corner {corner.get('name', '?')} lacks {problem}") from None
+    if TYPICAL not in found or len(found) < 2:
+        raise MeasureError(f"{path} holds no typical corner and others")
+    return found
 
 
 def compose(fixture, link, header, netlist, title):
@@ -417,8 +453,33 @@ class Bench:
         return readings
 
 
+def worst(errors):
+    """Largest of {corner: error}, which must hold at least one corner."""
+    if not errors:
+        raise MeasureError("no corner was read")
+    return max(errors.values())
+
+
+def read_corner(folder, name, header, netlist, vdd_rx, codes, seed):
+    """Trimmed and untrimmed thresholds of one sample at one corner, from the ramps at the preamp inputs."""
+    (folder / f"trim_{name}.sp").write_text(compose(FIXTURE.read_text(), LINK.read_text(), header, netlist,
+                                                    f"* Trim reading at {name}, seed {seed}"))
+    print(f"reading at {name}", file=sys.stderr)
+    bench = Bench(Simulator(f"trim_{name}.sp", folder, f"trim_{name}.log"), vdd_rx)
+    try:
+        trimmed = bench.both(codes)
+        nominal = {edge: NOMINAL for edge in EDGES}
+        untrimmed = trimmed if codes == nominal else bench.both(nominal)
+    finally:
+        bench.simulator.close()
+    return trimmed, untrimmed
+
+
 def measure():
-    """Figures of one sample: both codes, the trimmed and the untrimmed thresholds and their errors."""
+    """Figures of one sample: both codes, the trimmed and the untrimmed thresholds and their errors.
+
+    At the typical corner the same sample, trimmed once, is also read at every other corner of the project, as a
+    part trimmed on the tester meets them all. The worst of those corners gives corners_error_mv."""
     folder = Path(setting("SIGNOFF_DIR"))
     corner = setting("SIGNOFF_CORNER")
     seed = os.environ.get("SIGNOFF_SEED") or "none"
@@ -433,21 +494,24 @@ def measure():
     figures = {f"{edge}_code": code for edge, code in codes.items()}
 
     # Read both thresholds at the corner with the codes found and with the nominal codes
-    (folder / "trim.sp").write_text(compose(FIXTURE.read_text(), LINK.read_text(), header, netlist,
-                                            f"* Trim reading at {corner}, seed {seed}"))
-    print(f"reading at {corner}", file=sys.stderr)
-    bench = Bench(Simulator("trim.sp", folder, "trim.log"), vdd_rx)
-    try:
-        trimmed = bench.both(codes)
-        nominal = {edge: NOMINAL for edge in EDGES}
-        untrimmed = trimmed if codes == nominal else bench.both(nominal)
-    finally:
-        bench.simulator.close()
-
+    trimmed, untrimmed = read_corner(folder, corner, header, netlist, vdd_rx, codes, seed)
     figures["rise_mv"], figures["fall_mv"] = trimmed["rise"], trimmed["fall"]
     figures["error_mv"] = ramp.error(trimmed["rise"], trimmed["fall"])
     figures["untrimmed_rise_mv"], figures["untrimmed_fall_mv"] = untrimmed["rise"], untrimmed["fall"]
     figures["untrimmed_error_mv"] = ramp.error(untrimmed["rise"], untrimmed["fall"])
+
+    # Read the same sample at the other corners
+    if corner == TYPICAL:
+        text = header.read_text()
+        others = {name: settings for name, settings in corners().items() if name != TYPICAL}
+        for name, settings in others.items():
+            (folder / f"header_{name}.spice").write_text(moved(text, **settings))
+            trimmed, untrimmed = read_corner(folder, name, folder / f"header_{name}.spice", netlist,
+                                             settings["vdd_rx"], codes, seed)
+            figures[f"error_mv_{name}"] = ramp.error(trimmed["rise"], trimmed["fall"])
+            figures[f"untrimmed_error_mv_{name}"] = ramp.error(untrimmed["rise"], untrimmed["fall"])
+        figures["corners_error_mv"] = worst({name: figures[f"error_mv_{name}"] for name in others})
+        figures["corners_untrimmed_error_mv"] = worst({name: figures[f"untrimmed_error_mv_{name}"] for name in others})
     return figures
 
 
@@ -496,6 +560,9 @@ def main():
         print(f"{edge}_code = {figures[edge + '_code']}")
     for name in ("rise_mv", "fall_mv", "error_mv", "untrimmed_rise_mv", "untrimmed_fall_mv", "untrimmed_error_mv"):
         print(f"{name} = {figures[name] / MV:.3f}")
+    for name, value in figures.items():
+        if name.startswith(("error_mv_", "untrimmed_error_mv_", "corners_")):
+            print(f"{name} = {value / MV:.3f}")
 
 
 if __name__ == "__main__":

@@ -58,5 +58,6 @@ def test_table_adds_runs_times_seconds_and_fails_on_a_missing_time():
 
 def test_configuration_counts_the_link():
     totals, faults = ci_time.count(ci_time.configuration())
-    assert totals["trim"] == 100 and totals["link"] == 25 and totals["enable_short"] == 40
+    assert totals["trim"] == 20 and totals["link"] == 25 and totals["enable_short"] == 40
+    assert totals["link_trimmed"] == 10 and totals["enable_short_trimmed"] == 20
     assert set(faults) == {"hysteresis_switch_on_pdb", "restore_pullup_long"}

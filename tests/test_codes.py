@@ -79,3 +79,19 @@ def test_worst_of_the_codes_in_both_orders():
         coded.worst([])
     with pytest.raises(MeasureError):
         coded.worst([runs[0], ((2, 2), {"first_edge_ns": 80.0})])
+
+
+# Corners named with --at, each the run's header moved there with its seed
+def test_named_corners_get_moved_headers(tmp_path):
+    header = ROOT / "tests" / "cases" / "header_ss_cold.spice"
+    places = coded.at_corners(tmp_path, header, ["ff_hot", "ss_cold"])
+    assert list(places) == ["ff_hot", "ss_cold"]
+    hot = places["ff_hot"].read_text()
+    assert ".temp 125" in hot and ".param vdd_rx=1.98" in hot and "parameters_fet_ff.spice" in hot
+    assert ".option seed=1" in hot
+    assert places["ss_cold"].read_text() == header.read_text().rstrip("\n") + "\n"
+
+
+def test_unknown_corner_fails(tmp_path):
+    with pytest.raises(MeasureError, match="nokit_corner"):
+        coded.at_corners(tmp_path, ROOT / "tests" / "cases" / "header_ss_cold.spice", ["nokit_corner"])

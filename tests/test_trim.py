@@ -357,3 +357,56 @@ def test_header_without_a_corner_line_fails(line):
     header = "\n".join(kept for kept in CORNER_HEADER.read_text().splitlines() if kept != line)
     with pytest.raises(MeasureError):
         trim.typical(header)
+
+
+# Headers of the other corners, for the reading of a sample trimmed at tt
+def test_header_moves_to_a_fast_hot_corner_with_low_passives():
+    header = trim.typical(CORNER_HEADER.read_text())
+    changed = changed_lines(header, trim.moved(header, "ff", "low", "low", 125, 1.98, 1.98))
+    kit = "/opt/pdk/sky130A/libs.tech/combined/"
+    assert changed == {
+        f".include {kit}continuous/parameters_fet_tt.spice": f".include {kit}continuous/parameters_fet_ff.spice",
+        f".include {kit}continuous/parameters_res_nom.spice": f".include {kit}continuous/parameters_res_low.spice",
+        f".include {kit}continuous/parameters_cap_nom.spice": f".include {kit}continuous/parameters_cap_low.spice",
+        f".include {kit}corners/tt.spice": f".include {kit}corners/ff.spice",
+        f".include {kit}corners/tt/specialized_cells.spice": f".include {kit}corners/ff/specialized_cells.spice",
+        f".include {kit}rescap/res_typical__cap_typical.spice": f".include {kit}rescap/res_low__cap_low.spice",
+        f".include {kit}rescap/res_typical__cap_typical__lin.spice":
+            f".include {kit}rescap/res_low__cap_low__lin.spice",
+        ".temp 27": ".temp 125",
+        ".param vdd=1.8": ".param vdd=1.98",
+        ".param vdd_rx=1.8": ".param vdd_rx=1.98",
+    }
+
+
+def test_header_moved_back_to_its_own_corner_is_unchanged():
+    header = CORNER_HEADER.read_text()
+    assert trim.moved(trim.typical(header), "ss", "high", "high", -40, 1.62, 1.62) == header.rstrip("\n") + "\n"
+
+
+def test_corners_of_the_project_hold_the_typical_one_and_the_slow_cold_one():
+    found = trim.corners()
+    assert found["tt"] == {"process": "tt", "res": "nom", "cap": "nom", "temp": 27, "vdd": 1.8, "vdd_rx": 1.8}
+    assert found["ss_cold"] == {"process": "ss", "res": "high", "cap": "high", "temp": -40, "vdd": 1.62,
+                                "vdd_rx": 1.62}
+    assert len(found) == 5
+
+
+@pytest.mark.parametrize("text", ["[[corner]]\nname = 'tt'\nprocess = 'tt'\n", "[[corner\n", ""])
+def test_corners_missing_or_garbled_fail(tmp_path, text):
+    path = tmp_path / "corners.toml"
+    path.write_text(text)
+    with pytest.raises(MeasureError):
+        trim.corners(path)
+    with pytest.raises(MeasureError):
+        trim.corners(tmp_path / "none.toml")
+
+
+@pytest.mark.parametrize("errors, expected", [({"ss_cold": 7.5, "ff_hot": 3.2}, 7.5), ({"ss_cold": 3.2, "ff_hot": 7.5}, 7.5)])
+def test_worst_corner_in_both_orders(errors, expected):
+    assert trim.worst(errors) == expected
+
+
+def test_worst_of_no_corner_fails():
+    with pytest.raises(MeasureError):
+        trim.worst({})
