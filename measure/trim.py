@@ -38,10 +38,13 @@ METER_AT = 400 * NS
 PRESET = 60 * NS
 HOLD = 300 * NS
 EXTRA = 100 * NS
-SEARCH_STEP = 2 * NS
-# A step of several nanoseconds crosses a flip in one or two steps, and the trapezoidal rule then rings on the small
-# nodes of the post-amplifier's hold-low gate and can leave it closed. Gear integration rings less, but at 5 and 10 ns
-# it still left the gate closed on 2 to 4 of 20 seeds at tt; at 2 ns all 20 passed.
+SEARCH_STEP = 10 * NS
+FINE_STEP = 2 * NS
+# A step of several nanoseconds can cross a slow flip under a DC hold in one or two steps, and the post-amplifier's
+# hold-low gate, which holds either state once lo has fallen, can then come out of the step closed with the latch
+# high. Gear integration at 10 ns left it closed on 2 of 20 seeds at tt, and so did 4 ns and 10 ns with trtol=1, while
+# 2 ns passed all 20. The check of Dout against the latch catches a closed gate, and the whole search then runs again
+# at the fine step; a gate that also closes there fails the sample.
 SEARCH_METHOD = ".option method=gear"
 SEARCH_STOP = 20000 * NS
 FAR = ramp.SWEEP
@@ -174,7 +177,7 @@ def compose(fixture, link, header, netlist, title):
     return "\n".join(lines + [".end", ""])
 
 
-def search_fixture():
+def search_fixture(step=SEARCH_STEP):
     """The tester around the link: every pin through 1 kOhm with 50 pF on it, a meter on vcm and Dout's load.
 
     Din is held low through the same standard cell as in the other benches, and the buffer comes before the link,
@@ -192,14 +195,18 @@ def search_fixture():
     lines += ["rmeter vcm vss_rx 10meg",
               "xlink din dout pd " + " ".join(f"{edge}{bit}" for edge in EDGES for bit in range(BITS - 1, -1, -1)) +
               " vcm vcm_p vcm_n vdd 0 vdd_rx vss_rx link", "cload dout vss_rx 100f",
-              SEARCH_METHOD, f".tran 1n {SEARCH_STOP:.6g} 0 {SEARCH_STEP:.6g}",
+              SEARCH_METHOD, f".tran 1n {SEARCH_STOP:.6g} 0 {step:.6g}",
               ".save v(dout) v(vcm) v(vdd_rx) v(vss_rx) v(vcm_p) v(vcm_n) v(xlink.out_p) v(xlink.out_n)"]
     return lines
 
 
-def search_deck(link, header, netlist, title):
+def search_deck(link, header, netlist, title, step=SEARCH_STEP):
     """The search deck: the link driven and read from its pins alone, with Din static."""
-    return "\n".join(deck_head(title, header, netlist, link) + search_fixture() + [".end", ""])
+    return "\n".join(deck_head(title, header, netlist, link) + search_fixture(step) + [".end", ""])
+
+
+class GateClosed(MeasureError):
+    """Dout reads against the latch at the last reading of a decision."""
 
 
 class Simulator:
@@ -284,8 +291,8 @@ class Tester:
     VALUES = {"time": "time", "dout": "v(dout)", "ground": "v(vss_rx)", "supply": "v(vdd_rx)", "vcm": "v(vcm)",
               "pins": "v(vcm_p) - v(vcm_n)", "latch": "v(xlink.out_p) - v(xlink.out_n)"}
 
-    def __init__(self, simulator, vdd_rx):
-        self.simulator, self.vdd_rx = simulator, vdd_rx
+    def __init__(self, simulator, vdd_rx, step=SEARCH_STEP):
+        self.simulator, self.vdd_rx, self.step = simulator, vdd_rx, step
         self.now, self.started, self.vcm, self.holds = 0.0, False, None, 0
 
     def advance(self, span):
@@ -299,7 +306,7 @@ class Tester:
         missing = [name for name in self.VALUES if name not in found]
         if missing:
             raise MeasureError("ngspice printed no " + ", ".join(missing))
-        if found["time"] < self.now - SEARCH_STEP:
+        if found["time"] < self.now - self.step:
             raise MeasureError(f"the transient stopped at {found['time'] / NS:.1f} ns, before {self.now / NS:.1f} ns")
         return found
 
@@ -317,7 +324,7 @@ class Tester:
         if high != (found["latch"] > 0) and not final:
             return None
         if high != (found["latch"] > 0):
-            raise MeasureError(f"Dout reads {'high' if high else 'low'} with the latch "
+            raise GateClosed(f"Dout reads {'high' if high else 'low'} with the latch "
                                f"{'high' if found['latch'] > 0 else 'low'} at {found['time'] / NS:.1f} ns")
         return high
 
@@ -371,31 +378,48 @@ class Tester:
         return flipped
 
 
+def coarse_then_fine(search):
+    """search(step) at the search step, and once more at the fine step where the hold-low gate closed."""
+    try:
+        return search(SEARCH_STEP)
+    except GateClosed as problem:
+        print(f"{problem} at the {SEARCH_STEP / NS:g} ns step, so the search runs again at {FINE_STEP / NS:g} ns",
+              file=sys.stderr)
+        return search(FINE_STEP)
+
+
 def find_codes(folder, header, netlist, link=None):
     """Both codes that the tester's procedure finds on a header moved to 27 C, typical process and 1.8 V."""
     folder = Path(folder)
     try:
-        moved = typical(Path(header).read_text())
+        moved_header = typical(Path(header).read_text())
     except OSError as problem:
         raise MeasureError(f"the header can't be read: {problem}") from None
-    (folder / "typical.spice").write_text(moved)
+    (folder / "typical.spice").write_text(moved_header)
     link = LINK.read_text() if link is None else link
-    (folder / "search.sp").write_text(search_deck(link, folder / "typical.spice", netlist,
-                                                  "* Trim search from the pins at 27 C, typical process, 1.8 V"))
-    print(f"search from the pins at 27 C, typical process, {TYPICAL_SUPPLY:g} V", file=sys.stderr)
 
-    # Search the rising code first, and the falling code with the rising code in place
-    tester = Tester(Simulator("search.sp", folder, "search.log"), TYPICAL_SUPPLY)
-    try:
-        tester.start()
-        codes = {edge: NOMINAL for edge in EDGES}
-        for edge in EDGES:
-            codes[edge] = choose(lambda trial, level: tester.hold(edge, {**codes, edge: trial}, level))
-            print(f"{edge} code {codes[edge]}", file=sys.stderr)
-        print(f"{tester.holds} holds, {tester.now / NS:.0f} ns", file=sys.stderr)
-    finally:
-        tester.simulator.close()
-    return codes
+    def search_at(step):
+        name = "search" if step == SEARCH_STEP else "search_fine"
+        (folder / f"{name}.sp").write_text(search_deck(link, folder / "typical.spice", netlist,
+                                                       "* Trim search from the pins at 27 C, typical process, 1.8 V",
+                                                       step))
+        print(f"search from the pins at 27 C, typical process, {TYPICAL_SUPPLY:g} V, step {step / NS:g} ns",
+              file=sys.stderr)
+
+        # Search the rising code first, and the falling code with the rising code in place
+        tester = Tester(Simulator(f"{name}.sp", folder, f"{name}.log"), TYPICAL_SUPPLY, step)
+        try:
+            tester.start()
+            codes = {edge: NOMINAL for edge in EDGES}
+            for edge in EDGES:
+                codes[edge] = choose(lambda trial, level: tester.hold(edge, {**codes, edge: trial}, level))
+                print(f"{edge} code {codes[edge]}", file=sys.stderr)
+            print(f"{tester.holds} holds, {tester.now / NS:.0f} ns", file=sys.stderr)
+        finally:
+            tester.simulator.close()
+        return codes
+
+    return coarse_then_fine(search_at)
 
 
 def reading_points(lead=LEAD, span=SPAN, start=READ_START):

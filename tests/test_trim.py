@@ -410,3 +410,42 @@ def test_worst_corner_in_both_orders(errors, expected):
 def test_worst_of_no_corner_fails():
     with pytest.raises(MeasureError):
         trim.worst({})
+
+
+# A closed hold-low gate reruns the search at the fine step once; other failures do not
+def test_closed_gate_reruns_the_search_at_the_fine_step():
+    steps = []
+
+    def search(step):
+        steps.append(step)
+        if step == trim.SEARCH_STEP:
+            raise trim.GateClosed("Dout reads low with the latch high at 1940.5 ns")
+        return {"rise": 9, "fall": 12}
+
+    assert trim.coarse_then_fine(search) == {"rise": 9, "fall": 12}
+    assert steps == [trim.SEARCH_STEP, trim.FINE_STEP]
+
+
+def test_gate_closed_at_the_fine_step_fails():
+    def search(step):
+        raise trim.GateClosed(f"closed at {step}")
+
+    with pytest.raises(MeasureError, match="closed at"):
+        trim.coarse_then_fine(search)
+
+
+def test_other_search_failure_is_not_rerun():
+    steps = []
+
+    def search(step):
+        steps.append(step)
+        raise MeasureError("the far end does not set Dout low before the rise hold")
+
+    with pytest.raises(MeasureError, match="far end"):
+        trim.coarse_then_fine(search)
+    assert steps == [trim.SEARCH_STEP]
+
+
+def test_fine_step_is_finer_than_the_search_step():
+    assert trim.FINE_STEP < trim.SEARCH_STEP
+    assert f"0 {trim.FINE_STEP:.6g}" in "\n".join(trim.search_fixture(trim.FINE_STEP))
