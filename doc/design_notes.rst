@@ -1151,3 +1151,69 @@ a2    a1 with the kick at w=8 (about 20 uA)                                   0 
 In a2 the kick overdrives the unit gate line before vcm turns the cascodes on (about 60 ns at ss_cold), so the full-scale mirror slews within a few nanoseconds of the steered units. The kick stops at vcm good, and st keeps it off after any later dip of the detector. From there idac settles from above, and every threshold is too large and never too small. On sample 9 the probe gives V_T = +68 mV at the release of rst (75.5 ns) against +33 mV settled, +43 mV at 100 ns and +37 mV at 120 ns. The holding current follows from about 90 ns.
 
 The full-scale mirror is at l=2. Its settled V_T on sample 2 moves from 37.6 to 38.4 mV against l=4, and `signoff run signoff/frontend.toml -j 2` ends SIGNOFF PASS with full_l at 2 in the layout script.
+
+The trim search closed the hold-low gate again
+----------------------------------------------
+
+The whole CI run of commit 247420c (.ci/run in a fresh clone) failed threshold_trimmed: samples 13 and 17 of the trim bench stopped with "Dout reads low with the latch high", at 1940.5 ns during a rising hold and at 4420.8 ns during the far-end set before the falling choice. Since the search runs at 27 C, typical process, whatever the corner, the same two samples failed at all five corners, and the trimmed twins of the enable bench failed with them. The search decks ran at 10 ns with Gear integration, which The trim search closed the hold-low gate on seed 3 had found to pass. The search was rerun on the same 20 samples with other steps (`signoff sim signoff/link.toml trim --corner CORNER --samples 20`, front end extracted):
+
+=================================  ==========  ====================================
+search deck                        corner      samples with the gate closed
+=================================  ==========  ====================================
+Gear, 10 ns                        tt          13 and 17
+Gear, 5 ns                         tt          4 of 20
+Gear, 4 ns                         ss_cold     2 of 20
+Gear, 10 ns, trtol=1               ss_cold     2 of 20
+Gear, 2 ns                         tt          none; 20 searches of about 44 s each
+=================================  ==========  ====================================
+
+At 2 ns the search takes about 44 s of CPU against about 17 s at 10 ns. The search now runs at 10 ns, and where the check of Dout against the latch finds the gate closed, the whole search runs again from the start at 2 ns in a new simulator (search_fine.sp), whose decisions alone count. A gate that also closes at 2 ns fails the sample, so a gate that closes in the circuit is still caught. The measurement tests cover the rerun, the failure at the fine step and a failure of another kind, which is not rerun. Note that a tester's run of the procedure reads only Dout, so a real closed gate would give a wrong code; the circuit's gate cannot close while ready and pd hold (The hold-low gate closed in the trim search).
+
+The planted output fault stopped failing model_record
+-----------------------------------------------------
+
+In the same CI run the planted fault restore_pullup_long was not caught: no item of model_record went from pass to fail. With the doubled tail the latch flips sooner, and the faulted rising delay at ss_cold fell from 21.7 ns to 20.1 ns on the transistors and 19.8 ns on the model, so the model's PRBS-15 record no longer lost bits at 20 ns a bit. Its model_delay was 32.2% at ss_cold and 29.9% at ss_hot, against at most 5.2% without the fault, because the model no longer follows the faulted falling delay (8.0 ns on the transistors against 5.4 ns). The fault entry now names model_delay.
+
+One search a sample
+-------------------
+
+The same CI run took 32.5 min of wall time on 8 cores and 229.3 CPU-minutes (user 224.4, system 4.9), against the 120 of the plan's budget. The table gives the CPU of each bench in that run, from the times of the files in each run folder (one ngspice thread a run, eight runs at a time).
+
+=====================  =====  ==============  =============
+bench                  runs   CPU a run (s)   CPU-minutes
+=====================  =====  ==============  =============
+trim                   100    33.8            56.3
+link_trimmed           20     80.4            26.8
+link                   25     58.1            24.2
+enable_short_trimmed   40     35.7            23.8
+poweron                5      165.4           13.8
+enable_short           40     15.4            10.3
+model                  5      100.8           8.4
+swing_fast             2      189.7           6.3
+enable                 5      67.7            5.6
+fast                   5      65.7            5.5
+swing                  5      61.4            5.1
+startup                5      61.1            5.1
+enable_phase           3      86.4            4.3
+enable_phase_codes     1      246.8           4.1
+enable_codes           1      205.7           3.4
+reset_trip             45     4.5             3.4
+enable_short_codes     5      39.2            3.3
+idle                   5      36.3            3.0
+powerdown              2      73.0            2.4
+ramp                   5      18.7            1.6
+hold                   1      92.4            1.5
+supply                 1      67.0            1.1
+loop                   5      0.9             0.1
+total                                         219.5
+=====================  =====  ==============  =============
+
+The enable_codes, enable_short_codes and enable_phase_codes runs stopped early where codes (31,31) failed, so their full cost is higher.
+
+A sample's search runs at 27 C, typical process and 1.8 V whatever the corner, so the trim bench ran the same search five times a sample, and each trimmed twin ran it again at each of its corners. The search now runs once a run, and the run reads or runs the same part at the corners that its rows need, by moving its own header to each corner with its seed and mismatch switches kept (measure.trim.moved, which the tests check against a corner's header):
+
+- the trim bench runs at tt with 20 samples, reads tt for threshold_trimmed and the four other corners for threshold_trimmed_corners, whose figure is the worst of the four;
+- link_trimmed runs at tt with 10 samples and runs the link at ss_hot and ss_cold;
+- enable_short_trimmed runs at tt with 20 samples and enables the link at ss_cold and ff_cold.
+
+Each row keeps its samples and corners; signoff names the run tt, and the row's reason says where it was read. The trim bench's first sample gave the same error at ss_cold, 3.786 mV, in its own ss_cold run and as a corner of its tt run.

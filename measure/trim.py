@@ -484,8 +484,10 @@ def worst(errors):
     return max(errors.values())
 
 
-def read_corner(folder, name, header, netlist, vdd_rx, codes, seed):
-    """Trimmed and untrimmed thresholds of one sample at one corner, from the ramps at the preamp inputs."""
+def read_corner(folder, name, header, netlist, vdd_rx, codes, seed, untrimmed=True):
+    """Trimmed and untrimmed thresholds of one sample at one corner, from the ramps at the preamp inputs.
+
+    Without untrimmed, the nominal codes are not read and the second result is None."""
     (folder / f"trim_{name}.sp").write_text(compose(FIXTURE.read_text(), LINK.read_text(), header, netlist,
                                                     f"* Trim reading at {name}, seed {seed}"))
     print(f"reading at {name}", file=sys.stderr)
@@ -493,17 +495,18 @@ def read_corner(folder, name, header, netlist, vdd_rx, codes, seed):
     try:
         trimmed = bench.both(codes)
         nominal = {edge: NOMINAL for edge in EDGES}
-        untrimmed = trimmed if codes == nominal else bench.both(nominal)
+        untrimmed_found = None if not untrimmed else trimmed if codes == nominal else bench.both(nominal)
     finally:
         bench.simulator.close()
-    return trimmed, untrimmed
+    return trimmed, untrimmed_found
 
 
 def measure():
     """Figures of one sample: both codes, the trimmed and the untrimmed thresholds and their errors.
 
     At the typical corner the same sample, trimmed once, is also read at every other corner of the project, as a
-    part trimmed on the tester meets them all. The worst of those corners gives corners_error_mv."""
+    part trimmed on the tester meets them all. The worst of those corners gives corners_error_mv. The nominal codes
+    are read at the run's corner alone, because the ramp bench reads them at every corner."""
     folder = Path(setting("SIGNOFF_DIR"))
     corner = setting("SIGNOFF_CORNER")
     seed = os.environ.get("SIGNOFF_SEED") or "none"
@@ -530,12 +533,10 @@ def measure():
         others = {name: settings for name, settings in corners().items() if name != TYPICAL}
         for name, settings in others.items():
             (folder / f"header_{name}.spice").write_text(moved(text, **settings))
-            trimmed, untrimmed = read_corner(folder, name, folder / f"header_{name}.spice", netlist,
-                                             settings["vdd_rx"], codes, seed)
+            trimmed, _ = read_corner(folder, name, folder / f"header_{name}.spice", netlist, settings["vdd_rx"],
+                                     codes, seed, untrimmed=False)
             figures[f"error_mv_{name}"] = ramp.error(trimmed["rise"], trimmed["fall"])
-            figures[f"untrimmed_error_mv_{name}"] = ramp.error(untrimmed["rise"], untrimmed["fall"])
         figures["corners_error_mv"] = worst({name: figures[f"error_mv_{name}"] for name in others})
-        figures["corners_untrimmed_error_mv"] = worst({name: figures[f"untrimmed_error_mv_{name}"] for name in others})
     return figures
 
 
@@ -585,7 +586,7 @@ def main():
     for name in ("rise_mv", "fall_mv", "error_mv", "untrimmed_rise_mv", "untrimmed_fall_mv", "untrimmed_error_mv"):
         print(f"{name} = {figures[name] / MV:.3f}")
     for name, value in figures.items():
-        if name.startswith(("error_mv_", "untrimmed_error_mv_", "corners_")):
+        if name.startswith(("error_mv_", "corners_")):
             print(f"{name} = {value / MV:.3f}")
 
 
