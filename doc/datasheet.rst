@@ -28,11 +28,11 @@ Pins
    * - dout
      - vdd_rx, vss_rx
      - output
-     - Data out, for a load of 100 fF. Dout is held low in power-down and until the receiver is ready and the latch reads low.
+     - Data out, for a load of 100 fF. Dout is held low in power-down, while the power-on reset holds, and until the receiver is ready and the latch reads low.
    * - pd
      - vdd_rx, vss_rx
      - input
-     - Power-down, active high. It turns off every receiver bias current and holds Dout low.
+     - Power-down, active high. It turns off every receiver bias current and holds Dout low. The power-on reset acts as pd while vdd_rx lies below its trip.
    * - trim_rise[4:0]
      - vdd_rx, vss_rx
      - input
@@ -44,11 +44,11 @@ Pins
    * - vcm
      - vdd_rx, vss_rx
      - output
-     - Input common mode from the bias block.
+     - Input common mode, driven by a buffer in the bias block with 3.7 pF inside the macro. Load it with a meter alone (the trim bench reads it through 10 MOhm).
    * - vcm_p, vcm_n
      - vdd_rx, vss_rx
      - input
-     - Bias ends of the two 4.5 kOhm input resistors. Join both to vcm in normal use, and drive them around vcm only to trim.
+     - Bias ends of the two 4.5 kOhm input resistors. Join both to vcm in normal use, and drive them around vcm only to trim (see Trim).
    * - vdd
      - transmit
      - supply
@@ -125,7 +125,7 @@ Every value below except the model's comes from transistor-level simulation in n
    :start-after: .. datasheet-part: characteristics
    :end-before: .. datasheet-end: characteristics
 
-The specification sets the supply current at tt, where the table gives it. The Bazes post-amplifier and the bias draw more at the fast corners and 1.98 V. The supply bench run once at the other corners with ``signoff sim`` on the circuit of commit 01ea377 (front end extracted) gave 162.2 uA at ss_cold, 235.1 uA at ss_hot, 469.2 uA at ff_hot and 396.7 uA at ff_cold. No row bounds these figures.
+The specification sets the supply current at tt, where the table gives it. The Bazes post-amplifier and the latch's tail draw more at the fast corners and 1.98 V. The supply bench run once at the other corners with ``signoff sim signoff/link.toml supply`` on the final circuit (front end extracted) gave 236.5 uA at ss_cold, 328.5 uA at ss_hot, 603.5 uA at ff_hot and 495.1 uA at ff_cold. No row bounds these figures.
 
 Timing
 ~~~~~~
@@ -143,11 +143,29 @@ Dout follows Din with the delay and pulse-width distortion of the table. The PRB
 Enable and power-down
 ---------------------
 
-Hold pd high until both supplies are up, and release it with Din low. The bias core starts, vcm charges, the latch is held low by rst, and ready rises once the core current and vcm have settled. rst is released shortly before ready, and the hold-low gate of the post-amplifier opens only when the latch reads low after ready, so Dout stays low through the whole sequence. The enable time of the table runs from the release of pd to the Dout edge of the first Din rising edge that is reproduced with every later edge. Din edges that come before the receiver is ready are not reproduced. The enable bench starts 1010 at four phases, 20, 25, 30 and 35 ns after the release, in four copies of the link.
+Hold pd high until both supplies are up, and release it with Din low, or tie pd low and let the power-on reset below release the receiver. The bias core starts, vcm charges, the latch is held low by rst, and ready rises once the core current and vcm have settled. rst is released shortly before ready, and the hold-low gate of the post-amplifier opens only when the latch reads low after ready, so Dout stays low through the whole sequence. The enable time of the table runs from the release of pd to the Dout edge of the first Din rising edge that is reproduced with every later edge. Din edges that come before the receiver is ready are not reproduced. The enable bench starts 1010 at four phases, 20, 25, 30 and 35 ns after the release, in four copies of the link.
 
 .. include:: datasheet_figures.rst
    :start-after: .. datasheet-part: enable
    :end-before: .. datasheet-end: enable
+
+Power-on reset
+~~~~~~~~~~~~~~
+
+A power-on reset inside the bias block watches vdd_rx and acts as pd while vdd_rx is low. It releases the receiver when vdd_rx rises through its rising trip and holds it in power-down again when vdd_rx falls below its falling trip, which lies at or above 1.30 V, the lowest receive supply at which the enabled link still met its delay at ss_cold. A dip below the falling trip therefore runs the whole start-up again, with rst and the hold-low gate, so Dout stays low until the first Din edge after the receiver is ready. You may tie pd low: the link then starts by itself once vdd_rx passes the rising trip. If Din is high when the reset releases, Dout stays low until Din's next rising edge, because the hold-low gate opens only on a low reading of the latch; data count from the first edge that Dout reproduces. The reset draws no current in power-down, because pd cuts its divider and its detector.
+
+The trips come from the reset_trip bench, which ramps vdd_rx from 1.0 V to 1.98 V and back at 0.1 mV/ns on the bias block with the front end's loads (schematic, whole CI run of commit 247420c):
+
+========================  ====================  ====================  ==============================
+figure                    five corners          20 seeds, ss_cold     limit
+                                                and ff_hot
+========================  ====================  ====================  ==============================
+rising trip               1.423 to 1.466 V      up to 1.503 V         at most 1.55 V
+falling trip              1.343 to 1.382 V      from 1.328 V          at least 1.30 V
+hysteresis                79.5 to 89.0 mV       78.5 to 93.4 mV       50 to 100 mV
+========================  ====================  ====================  ==============================
+
+The poweron bench ramps both supplies from zero with pd tied low, over 1 us with Din high at tt, ss_hot and ff_hot and over 10 us with Din low at ss_cold and ff_cold, then dips vdd_rx to 1.0 V and to just above the falling trip. In the same run the link made no bit error after its first correct edge, Dout was never high with Din low from vdd_rx passing 0.9 V, and the first correct edge came at most 47.7 ns after the reset released at the end of the deep dip.
 
 When you assert pd, every receiver bias current stops and Dout is held low. Keep Din static in power-down, because each toggling coupling capacitor draws about 1 uA at 25 MHz, and the power-down current of the table is measured with Din held high and held low.
 
@@ -185,7 +203,7 @@ The falling code is then found the same way with the rising code in place, at -4
 
 The trim bench runs exactly these steps on the link, with the tester's sources, at 27 C, typical process and 1.8 V, for each mismatch seed, and then reads both thresholds with the codes found at every corner by a slow ramp at the pre-amplifier inputs. The threshold that a DC hold finds lies 1 to 3 mV nearer zero than the ramp's reading of the same code, because the ramp reads the flip after the latch output has started to move, so the codes found from the pins read up to about 3 mV beyond the target by the ramp, against 2 mV of quantisation. The codes near the top of the range are not usable, as the Open items say.
 
-The codes found at 27 C are judged at every corner. The figure shows the thresholds of every mismatch seed before and after trim.
+The codes found at 27 C are judged at every corner: each run of the trim bench trims its part once and reads the same part at tt and at the four other corners. The figure shows the thresholds of every mismatch seed before and after trim at tt, and the nominal codes without mismatch at every corner. At the other corners the run prints each seed's error alone; over the 20 seeds the worst is 5.39 mV at ss_cold, 2.74 mV at ss_hot, 4.61 mV at ff_hot and 3.24 mV at ff_cold.
 
 .. include:: datasheet_figures.rst
    :start-after: .. datasheet-part: thresholds

@@ -1096,7 +1096,7 @@ The pulse-width distortion at ss_cold is the open row. Shorter latch outputs nee
 The latch was too slow on its extracted outputs
 -----------------------------------------------
 
-With the redrawn front end the latch outputs carry about 32 fF of wiring each. On four tail units of the bias block (10 uA into itail) the link bench at ss_cold gave 3.33 ns of pulse-width distortion and 6.0 ns of delay (extracted), because the latch needed about 4.8 ns to cross after each pulse. The bias block now sources itail from eight units (xptail1 to xptail8, 20 uA), which doubles the latch's tail and both replica tails. The link bench at ss_cold then gives 0.36 ns of distortion and 3.85 ns of delay, and 0 to 1.10 ns and 3.38 to 4.37 ns over its 10 mismatch seeds (`signoff sim signoff/link.toml link --corner ss_cold --samples 10 -j 2`, extracted). The supply current at tt is given under Start-up of the holding path below.
+With the redrawn front end the latch outputs carry about 32 fF of wiring each. On four tail units of the bias block (10 uA into itail) the link bench at ss_cold gave 3.33 ns of pulse-width distortion and 6.0 ns of delay (extracted), because the latch needed about 4.8 ns to cross after each pulse. The bias block now sources itail from eight units (xptail1 to xptail8, 20 uA), which doubles the latch's tail and both replica tails. The link bench at ss_cold then gives 0.36 ns of distortion and 3.85 ns of delay, and 0 to 1.10 ns and 3.38 to 4.37 ns over its 10 mismatch seeds (`signoff sim signoff/link.toml link --corner ss_cold --samples 10 -j 2`, extracted). The supply current at tt is given under Start-up of the holding path below (Results).
 
 Start-up of the holding path
 ----------------------------
@@ -1151,6 +1151,11 @@ a2    a1 with the kick at w=8 (about 20 uA)                                   0 
 In a2 the kick overdrives the unit gate line before vcm turns the cascodes on (about 60 ns at ss_cold), so the full-scale mirror slews within a few nanoseconds of the steered units. The kick stops at vcm good, and st keeps it off after any later dip of the detector. From there idac settles from above, and every threshold is too large and never too small. On sample 9 the probe gives V_T = +68 mV at the release of rst (75.5 ns) against +33 mV settled, +43 mV at 100 ns and +37 mV at 120 ns. The holding current follows from about 90 ns.
 
 The full-scale mirror is at l=2. Its settled V_T on sample 2 moves from 37.6 to 38.4 mV against l=4, and `signoff run signoff/frontend.toml -j 2` ends SIGNOFF PASS with full_l at 2 in the layout script.
+
+Results
+~~~~~~~
+
+The whole CI run of commit 9d8a9b8 (.ci/run in a fresh clone, front end extracted, the other blocks schematic) holds the doubled tail and the kick until vcm good. function_seeds is met with 0 bits on all 20 runs (10 seeds at ss_hot and at ss_cold), delay_seeds gives at most 4.37 ns and pulse_width_distortion_seeds at most 1.10 ns, both at ss_cold. At each seed's trimmed codes the link gives 0 bits, at most 4.17 ns and 0.47 ns at ss_hot and ss_cold. enable_time is at most 118.3 ns (ss_hot) with 0 ns early high at every corner, and 105.2 ns over 40 seeds at ss_cold and ff_cold. The supply current at tt is 375.7 uA of 400, and the power-down current at ff_hot 1.38 uA of 2. The link bench gives 3.84 ns of delay and 0.22 ns of distortion at ss_cold.
 
 The trim search closed the hold-low gate again
 ----------------------------------------------
@@ -1217,3 +1222,5 @@ A sample's search runs at 27 C, typical process and 1.8 V whatever the corner, s
 - enable_short_trimmed runs at tt with 20 samples and enables the link at ss_cold and ff_cold.
 
 Each row keeps its samples and corners; signoff names the run tt, and the row's reason says where it was read. The trim bench's first sample gave the same error at ss_cold, 3.786 mV, in its own ss_cold run and as a corner of its tt run.
+
+The whole CI run of commit 9d8a9b8 (.ci/run in a fresh clone) then took 1957 s of wall time and 223.7 CPU-minutes, and ended SIGNOFF OPEN with only the rows at codes (31,31) missed. The trim bench took 104.6 s of CPU a run (20 runs, 34.9 CPU-minutes against 56.3), link_trimmed 149.5 s (10 runs, 24.9 against 26.8) and enable_short_trimmed 56.3 s (20 runs, 18.8 against 23.8). Every other bench ran about 20% slower than in the run of commit 247420c (68.9 s a link run against 58.1 s) with nothing else on the machine, so the saving of about 28 CPU-minutes at the earlier speed shows as 5.6 in the total. Two of the 20 trim searches reran at 2 ns. The CI budget stays missed; the extracted front end's 519 devices and 1,233 capacitors in every link run set it, and fewer seeds or corners in the own rows, or a netlist of the DAC with fewer devices, are the steps left.

@@ -1,7 +1,7 @@
 Design review
 =============
 
-Each finding of the reviews of the plan is listed with its failing case, its severity, the fix and the test or run that covers it. R1 to R10 come from the first review, S1 to S5 from a second reading of the plan, and R11 to R15 from the review of the revised plan, which draws the front end and holds the trimmed threshold at every corner. Every test and run named below is built, and each runs in the whole CI run of the README's Results unless the row names a script outside CI.
+Each finding of the reviews of the plan is listed with its failing case, its severity, the fix and the test or run that covers it. R1 to R10 come from the first review, S1 to S5 from a second reading of the plan, R11 to R15 from the review of the revised plan, which draws the front end and holds the trimmed threshold at every corner, and R16 to R29 from the review of the plan for margin and a safe start (threshold matching, the steering DAC, the power-on reset, the vcm buffer, the trim from the pins, the tight layout and the CI budget). Every test and run named below is built, and each runs in the whole CI run of the README's Results unless the row names a script outside CI. Where a row's test is missed, the row says so and the pending list gives its figure.
 
 .. list-table::
    :header-rows: 1
@@ -105,9 +105,79 @@ Each finding of the reviews of the plan is listed with its failing case, its sev
      - high
      - extraction loads the latch outputs at ss_cold, where the distortion was already 1.89 to 1.94 ns of 2 ns, and dropping all of the front end's wire loads would also drop the routes between blocks and the MIM bottom plate
      - the post-amplifier decides where its x and y outputs cross, which gave at most 0.44 ns on the schematic with 15 fF more on each latch output, before the latch loads became the low-threshold devices of the final threshold circuit; only the loads inside the front end left cells/link.spice, and the routes between blocks and the bottom-plate estimate stay
-     - make loaded (recorded in the design notes, not rerun on the final threshold circuit); rows pulse_width_distortion and idle_pulse_width_distortion at ss_cold on the extracted front end, in the whole run of the README's Results
+     - make loaded, rerun on the final circuit at ss_cold, ss_hot and fs_cold (README, Results); rows pulse_width_distortion and idle_pulse_width_distortion at ss_cold on the extracted front end, in the whole run of the README's Results
    * - R15
      - low
      - the untrimmed mismatch run at ss_cold misses the corner where the pulse is smallest together with the widest threshold and slowest latch
      - the 10-seed link run at the nominal codes goes to ss_hot and ss_cold
      - own rows function_seeds, delay_seeds and pulse_width_distortion_seeds of the link bench
+   * - R16
+     - high
+     - the trimmed threshold reaches 9.53 mV of 10 at ss_cold over 20 seeds and passes 10 mV on some of another 100 seeds at ff_hot, the nominal code reads 31.5 mV at fs, 125 C, and the untrimmed sigma is about 12 mV, set by the lvt latch loads and a difference current made of two large copies
+     - input pair widened to w=16 with replicas of w=5.33, so the PMOS-born offset reaches the input through a larger transconductance; the replica copies only its n-side current, so the difference is no longer the small difference of two large copies; steering DAC with a full-scale bank
+     - rows threshold_trimmed (tt) and threshold_trimmed_corners (the other four corners, read in the same runs), 20 seeds each; the trim bench at every crossing of make crossings with 20 seeds (doc/crossings.rst); make seeds with 200 seeds at ss_cold and ff_hot (built, not yet run on the final circuit; on the pending list)
+   * - R17
+     - high
+     - seed 7 at ss_cold flips the latch high 35 ns after rst falls, because the trim DAC's code and difference mirrors settle some 200 ns after the core at a code-dependent rate
+     - every DAC unit stays on and is steered to R_T or to the other end, and a fixed full-scale bank feeds R_T, so the mirrors run at full scale at every code and settle with the core
+     - own rows function_seeds, delay_seeds, pulse_width_distortion_seeds, enable_time_seeds and enable_quiet_seeds, and their twins at each seed's trimmed codes (link_trimmed, enable_short_trimmed); the hold bench (stretch rows hold_settling and hold_settling_time), which stops at codes (31,30) and is on the pending list
+   * - R18
+     - high
+     - both supplies ramped over 5 us with pd tied low leave st set and rst never asserted, and Dout stays high with Din low at ss, -40 C and fs, -40 C
+     - power-on reset on vdd_rx inside the bias block, which holds the sequence and st in their power-down state below its trip and re-arms on any dip
+     - poweron bench (1 us ramp with Din high at tt, ss_hot and ff_hot, 10 us ramp with Din low at ss_cold and ff_cold, a dip to 1.0 V and a dip to just above the falling trip), own rows poweron_errors, poweron_quiet, poweron_recovery and their slow twins
+   * - R19
+     - high
+     - the trim and ramp benches read the latch outputs and set the falling state through rst, which a tester cannot see, and no tester source impedance was simulated
+     - the trim bench runs the tester's procedure from the pins alone (1 kOhm and 50 pF sources, a meter on vcm, decisions read from Dout, the pre-step that sets the high state through Dout); the datasheet gives the same procedure
+     - trim command bench (rows threshold_trimmed and threshold_trimmed_corners); the comparison of pin and preamp codes over 20 seeds at tt in the design notes (section Codes from the pins against codes from the preamp inputs)
+   * - R20
+     - medium
+     - a 200 V/us ground swing at ss_cold with vdd_rx at 1.98 V loses 53 bits, because vcm's 25 kOhm output takes the inputs' common-mode current
+     - vcm driven by a push-pull transconductance amplifier around the replica, with a 3.7 pF reservoir
+     - swing_fast bench at 100 V/us, stretch row swing_fast_errors and own row vcm_swing at ss_cold and ff_hot; the 200 V/us case run once outside CI (design notes)
+   * - R21
+     - medium
+     - the drawn well is 46,000 um2 around 844 um2 of diffusion, cells/link.spice assumes 10,800 um2, and the extraction leaves the substrate floating
+     - well redrawn tight, a p+ substrate ring tied to vss around the well and the capacitors, a vss port on the front end, well diodes from the drawn areas
+     - signoff/frontend.toml (DRC, LVS, frontend.area_um2); rows ground_swing and powerdown_current on the new extraction
+   * - R22
+     - low
+     - the pending row on signoff's "on the schematic" label was not true: signoff writes it whenever any block of a deck, the kit's Din buffer included, is simulated from SPICE
+     - row withdrawn; the README says which blocks are simulated from SPICE
+     - README (Results)
+   * - R23
+     - medium
+     - the trim bench shared each seed's search between the corners of a run through a file record
+     - every run searches for itself, once, in one transient for both thresholds, and reads or runs the same part at the corners that its rows need
+     - trim, link_trimmed and enable_short_trimmed command benches; CI time in the README
+   * - R24
+     - medium
+     - CI took 185 CPU-minutes on 8 cores, 95 of the 120 that a 2-core machine would allow before any new bench
+     - coarser maximum steps where the deck only holds a level, breakpoint grids at Din's edges, single-link decks in place of several links, a planted bias fault on a 5 s bench
+     - CPU time of each bench and of .ci/run in the README; the budget is still missed and stands on the pending list
+   * - R25
+     - high
+     - a release that waits for the holding currents never fires at code 0, and the code mirror settles at a code-dependent rate
+     - steering DAC (R17); rst released on the core and vcm detectors plus a fixed delay; settled means each threshold within 1 mV of its final value
+     - enable_codes, enable_short_codes and enable_phase_codes at codes (0,0), (2,2) and (31,31), with their own rows, of which those at (31,31) are missed and on the pending list; the hold bench, whose measurement test takes a final holding current of zero as settled
+   * - R26
+     - high
+     - a tester's ramp through 1 kOhm and 50 pF lags the inputs by about 5 mV, so the nearer-code rule always keeps the lower code
+     - every decision is a DC hold of 300 ns, six source time constants, and a hold at 38 mV chooses between the two last codes
+     - measurement test of the choice (ramp readings of 38.5 and 42.45 mV with a 5.6 mV lag choose the upper code); trim bench; the pin and preamp codes compared over 20 seeds at tt
+   * - R27
+     - high
+     - a cross-coupled ratio below 1.15 or standard-threshold latch loads bring back the pulse loss and distortion at ss_cold
+     - ratio kept at 1.15, lvt loads kept at l=0.5, the offset reduced through the input pair; at least 50 mV of Vds - Vdsat on the on-side input device at ss_cold and fs_cold
+     - make loaded with 15 fF more on each latch output at ss_cold, ss_hot and fs_cold (README, Results); the operating-point table of the input devices in the design notes
+   * - R28
+     - medium
+     - a reset bounded only by 1.2 to 1.5 V can fail to release at 1.62 V or release 0.4 V below any verified supply, and a dip to 1.0 V always costs bits
+     - rising trip at most 1.55 V, falling trip at or above the 1.30 V working floor found by a slow ramp at ss_cold and fs_cold, hysteresis 50 to 100 mV; the dip judged by recovery and by errors after the first correct edge
+     - reset_trip bench (rows reset_rising, reset_falling, reset_hysteresis at every corner and their seed rows, 20 seeds at ss_cold and ff_hot); poweron bench
+   * - R29
+     - medium
+     - the 120 CPU-minute budget was already exceeded, and the new benches add 35 to 110 more
+     - a CPU line for each bench, the search cut to short holds in one transient, the power-on deck at one link
+     - make ci-time (scripts/ci_time.py) and the CPU time of .ci/run in the README; still missed, on the pending list

@@ -40,13 +40,17 @@ PNG = {
 }
 
 VALUES_HEADER = ["row", "where", "value", "unit", "netlist"]
-WHERE = re.compile(r"(?P<corner>\w+)(?: sample (?P<sample>\d+))?")
+# A corner, its sample, and the settings of a row's at (as "ramp_us=10"), which signoff appends
+WHERE = re.compile(r"(?P<corner>\w+)(?: sample (?P<sample>\d+))?(?P<at>(?: \w+=[^\s,]+)*)")
 PRINTED = re.compile(r"^(\w+) = (\S+)$")
-STRETCH_NOTE = re.compile(r"^stretch row (\w+), (met|missed|measured)\b")
+STRETCH_NOTE = re.compile(r"^stretch row (\w+), (met|missed|measured|not measured)\b")
 
 # Figures taken from one block alone, whatever else the deck holds
 ALONE = {"loop.bias_margin_db": ("bias", "bias block"),
-         "startup.postamp_ns": ("postamp", "post-amplifier")}
+         "startup.postamp_ns": ("postamp", "post-amplifier"),
+         "reset_trip.rising_v": ("bias", "bias block"),
+         "reset_trip.falling_v": ("bias", "bias block"),
+         "reset_trip.hysteresis_mv": ("bias", "bias block")}
 
 NAMES = {"frontend": "the front end", "tx": "the transmitter", "postamp": "the post-amplifier",
          "bias": "the bias block", "sky130_fd_sc_hd__buf_2": "the kit's Din buffer"}
@@ -54,6 +58,7 @@ NAMES = {"frontend": "the front end", "tx": "the transmitter", "postamp": "the p
 TRIM_KEYS = ["rise_code", "fall_code", "rise_mv", "fall_mv", "error_mv", "untrimmed_rise_mv", "untrimmed_fall_mv",
              "untrimmed_error_mv"]
 CODE_TOP = 31
+TRIM_CORNER = re.compile(r"^((?:error_mv_\w+)|corners_error_mv) = (\S+)\s*$")
 
 # values.csv and the command logs both print three decimals
 RECORD_TOLERANCE = 0.0015
@@ -83,10 +88,13 @@ class Entry:
     sample: int | None
     value: float
     unit: str
+    at: str = ""
 
     @property
     def folder(self):
-        return self.corner if self.sample is None else f"{self.corner}_sample_{self.sample}"
+        """The run folder: the corner, its sample, and each setting of at as _name_value."""
+        base = self.corner if self.sample is None else f"{self.corner}_sample_{self.sample}"
+        return base + "".join("_" + setting.replace("=", "_") for setting in self.at.split())
 
 
 def progress(text):
@@ -123,7 +131,7 @@ def read_values(path, corners):
         if not row or not unit or not place or place["corner"] not in corners:
             raise DatasheetError(f"{path}:{number}: no row, unit or known corner in {','.join(fields)!r}")
         sample = int(place["sample"]) if place["sample"] else None
-        found.setdefault(row, []).append(Entry(row, where, place["corner"], sample, value, unit))
+        found.setdefault(row, []).append(Entry(row, where, place["corner"], sample, value, unit, place["at"]))
     if not found:
         raise DatasheetError(f"{path}: no values")
     return found
@@ -152,6 +160,14 @@ def read_printed(path, keys):
 def read_trim_log(path):
     """Codes and thresholds (mV) of one sample from the trim bench's command log."""
     figures = read_printed(path, TRIM_KEYS)
+    # A run at tt also reads the same part at the other corners, and prints each error and their worst
+    for line in read_text(path).splitlines():
+        match = TRIM_CORNER.match(line)
+        if match:
+            try:
+                figures[match[1]] = float(match[2])
+            except ValueError:
+                raise DatasheetError(f"{path}: {match[1]} = {match[2]!r} is not a number") from None
     for key in ("rise_code", "fall_code"):
         code = figures[key]
         if code != int(code) or not 0 <= code <= CODE_TOP:
@@ -262,8 +278,15 @@ def read_report(path):
         raise DatasheetError(f"{path}: no spec check with items and notes") from None
     found = {}
     for item in items:
-        if item.get("status") not in ("pass", "fail"):
+        if item.get("status") not in ("pass", "fail", "error"):
             raise DatasheetError(f"{path}: row {item.get('name')} has the status {item.get('status')!r}")
+        if item["status"] == "error":
+            # Some runs gave no value; keep how many, which the report's text opens with
+            runs = re.match(r"(\d+ of \d+ runs gave no value)", item.get("text", ""))
+            if not runs:
+                raise DatasheetError(f"{path}: row {item['name']} has an error without its count of runs")
+            found[item["name"]] = ("error", item.get("pending"), runs[1])
+            continue
         found[item["name"]] = (item["status"], item.get("pending"))
     for note in notes:
         match = STRETCH_NOTE.match(note)
@@ -355,24 +378,30 @@ def status_text(name, statuses, summary):
     """The row's status in the run's report, with the worst place of a miss."""
     if name not in statuses:
         raise DatasheetError(f"the report judges no row {name}")
-    status, pending = statuses[name]
+    status, pending = statuses[name][:2]
     suffix = ", pending" if pending else ""
+    if status == "error":
+        return f"missed, {statuses[name][2]}{suffix}"
     if status == "pass":
         return "met"
     if status == "fail":
         return f"missed at {summary['worst'].where}{suffix}" if summary else f"not measured{suffix}"
     where = f" at {summary['worst'].where}" if summary else ""
     return {"stretch met": "met, stretch", "stretch missed": f"missed{where}, stretch",
-            "stretch measured": "reported"}[status]
+            "stretch measured": "reported", "stretch not measured": "not measured, stretch"}[status]
 
 
 def judge(row, values, spec, statuses):
     """A row of the table: its values, summary, source and status."""
     entries = values.get(row["name"], [])
     bench = row["figure"].split(".", 1)[0]
-    if not entries and bench != MODEL_BENCH:
+    if not entries and bench != MODEL_BENCH and \
+            statuses.get(row["name"], ("",))[0] not in ("error", "stretch not measured"):
         raise DatasheetError(f"the run has no value of row {row['name']} ({row['figure']})")
     folders = [spec / bench / entry.folder for entry in entries]
+    if not entries and bench != MODEL_BENCH:
+        # A row whose every run gave no value takes its source from the bench's run folders
+        folders = sorted(path for path in (spec / bench).glob("*") if path.is_dir())
     for folder in folders:
         if not folder.is_dir():
             raise DatasheetError(f"{folder}: no records of {row['name']}")

@@ -1,5 +1,6 @@
 """Tests of the datasheet's reading of a sign-off run."""
 
+import json
 import importlib.util
 import shutil
 from pathlib import Path
@@ -301,3 +302,42 @@ def test_enable_records_are_the_nominal_phases_in_order(tmp_path):
     assert [path.name for path in datasheet.enable_records(tmp_path)] == ["enable_10_10_1.dat", "enable_10_10_2.dat"]
     with pytest.raises(datasheet.DatasheetError):
         datasheet.enable_records(tmp_path / "missing")
+
+
+# A row's at settings follow the corner in values.csv
+def test_values_with_at_settings_keep_their_corner(tmp_path):
+    path = tmp_path / "values.csv"
+    path.write_text("row,where,value,unit,netlist\npoweron_errors,tt din_start=1,0.0,bits,schematic\n"
+                    "poweron_slow_recovery,ss_cold ramp_us=10,26.88,ns,schematic\n")
+    values = datasheet.read_values(path, CORNERS)
+    assert values["poweron_errors"][0].corner == "tt"
+    assert values["poweron_slow_recovery"][0].corner == "ss_cold"
+    assert values["poweron_slow_recovery"][0].value == pytest.approx(26.88)
+    assert values["poweron_errors"][0].folder == "tt_din_start_1"
+    assert values["poweron_slow_recovery"][0].folder == "ss_cold_ramp_us_10"
+
+
+def test_values_with_a_garbled_setting_fail(tmp_path):
+    path = tmp_path / "values.csv"
+    path.write_text("row,where,value,unit,netlist\npoweron_errors,tt din_start,0.0,bits,schematic\n")
+    with pytest.raises(DatasheetError, match="known corner"):
+        datasheet.read_values(path, CORNERS)
+
+
+# A row whose runs gave no value keeps the count of those runs
+def test_row_with_runs_that_gave_no_value_is_missed(tmp_path):
+    report = {"checks": {"spec": {"items": [
+        {"name": "enable_time_codes", "status": "error", "pending": "codes (31,31)",
+         "text": "1 of 1 runs gave no value: at ss_cold, the command exited with 1"}], "notes": []}}}
+    path = tmp_path / "report.json"
+    path.write_text(json.dumps(report))
+    _, statuses = datasheet.read_report(path)
+    assert datasheet.status_text("enable_time_codes", statuses, None) == "missed, 1 of 1 runs gave no value, pending"
+
+
+def test_error_without_its_count_fails(tmp_path):
+    report = {"checks": {"spec": {"items": [{"name": "a", "status": "error", "text": "crashed"}], "notes": []}}}
+    path = tmp_path / "report.json"
+    path.write_text(json.dumps(report))
+    with pytest.raises(DatasheetError, match="count"):
+        datasheet.read_report(path)
