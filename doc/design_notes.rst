@@ -1224,3 +1224,8 @@ A sample's search runs at 27 C, typical process and 1.8 V whatever the corner, s
 Each row keeps its samples and corners; signoff names the run tt, and the row's reason says where it was read. The trim bench's first sample gave the same error at ss_cold, 3.786 mV, in its own ss_cold run and as a corner of its tt run.
 
 The whole CI run of commit 9d8a9b8 (.ci/run in a fresh clone) then took 1957 s of wall time and 223.7 CPU-minutes, and ended SIGNOFF OPEN with only the rows at codes (31,31) missed. The trim bench took 104.6 s of CPU a run (20 runs, 34.9 CPU-minutes against 56.3), link_trimmed 149.5 s (10 runs, 24.9 against 26.8) and enable_short_trimmed 56.3 s (20 runs, 18.8 against 23.8). Every other bench ran about 20% slower than in the run of commit 247420c (68.9 s a link run against 58.1 s) with nothing else on the machine, so the saving of about 28 CPU-minutes at the earlier speed shows as 5.6 in the total. Two of the 20 trim searches reran at 2 ns. The CI budget stays missed; the extracted front end's 519 devices and 1,233 capacitors in every link run set it, and fewer seeds or corners in the own rows, or a netlist of the DAC with fewer devices, are the steps left.
+
+The datasheet generator stopped at the new rows
+-----------------------------------------------
+
+`make datasheet` on the closing CI run stopped four times before it wrote anything: on the poweron rows, whose values.csv places carry the row's settings ("tt din_start=1") and whose run folders carry them too (tt_din_start_1); on the rows at codes (31,31), whose report status is "error" because some or all runs gave no value; on the stretch rows of the hold bench, which were not measured; and on the reset_trip rows, whose deck holds the bias block alone. scripts/datasheet.py now reads the settings and finds their folders, gives an error row as missed with the report's count of runs without a value, gives a stretch row that was not measured as such, and names the bias block as the block that the reset_trip rows stand on alone. A report error without its count, and a garbled setting, still fail, and the tests cover both. The trim bench's tt runs now print each other corner's error, which the generator reads beside the required figures; the thresholds figure therefore shows the seeds at tt alone.
