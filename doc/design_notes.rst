@@ -1229,3 +1229,8 @@ The datasheet generator stopped at the new rows
 -----------------------------------------------
 
 `make datasheet` on the closing CI run stopped four times before it wrote anything: on the poweron rows, whose values.csv places carry the row's settings ("tt din_start=1") and whose run folders carry them too (tt_din_start_1); on the rows at codes (31,31), whose report status is "error" because some or all runs gave no value; on the stretch rows of the hold bench, which were not measured; and on the reset_trip rows, whose deck holds the bias block alone. scripts/datasheet.py now reads the settings and finds their folders, gives an error row as missed with the report's count of runs without a value, gives a stretch row that was not measured as such, and names the bias block as the block that the reset_trip rows stand on alone. A report error without its count, and a garbled setting, still fail, and the tests cover both. The trim bench's tt runs now print each other corner's error, which the generator reads beside the required figures; the thresholds figure therefore shows the seeds at tt alone.
+
+Crossings on the final circuit
+------------------------------
+
+`python3 scripts/crossings.py --jobs 8` on the circuit of commit 9d8a9b8 (front end extracted, 242 CPU-minutes) met every figure at the 13 crossings, and the trimmed error over 20 seeds stayed within 10 mV at each of them: 8.62 mV at sf_cold, 7.94 mV at fs_hot and 7.19 mV at ff_hot with low supply were the largest. Before the doubled tail and the start-up kick the same crossings gave 10.82 mV at sf_cold and 12.67 mV at fs_hot. The 7 mV that the plan aims at over the five corners is not an aim at the crossings, and three of them exceed it.
