@@ -97,13 +97,29 @@ def table(header, lines):
     return [rule, line(header), rule] + [line(cells) for cells in lines] + [rule]
 
 
-def write(results, path, seconds, commit):
+def reused(bench, corner, out):
+    """The values file of an earlier run of one bench at one corner in out, which must exist."""
+    values = out / f"{bench}_{corner}" / "spec" / "values.csv"
+    if not values.is_file():
+        raise SystemExit(f"seeds: no earlier run of {bench} at {corner} in {out}")
+    print(f"seeds: {bench} at {corner} read from {values}", file=sys.stderr)
+    return values
+
+
+def write(results, path, seconds, commit, not_run=(), reused_runs=()):
     text = ["Mismatch seeds", "==============", "",
             "You generate this file with ``make seeds`` (scripts/seeds.py), so do not edit it by hand. Each bench runs "
             "with many mismatch seeds at one corner through ``signoff sim``, with the front end simulated from its "
             "extraction (capacitance only) and the other blocks from their schematics. The trim bench finds each "
             "seed's codes from the pins at 27 C, typical process and 1.8 V and reads the thresholds at the corner. "
-            f"The runs were made on commit {commit} and took {seconds / 60:.0f} CPU-minutes.", "",
+            f"The runs were made on commit {commit}"
+            + (f" and took {seconds / 60:.0f} CPU-minutes." if not reused_runs else
+               f"; {', '.join(reused_runs)} were read from an earlier run of this script in the same folder, whose "
+               f"CPU time this run did not measure, and the runs made here took {seconds / 60:.0f} CPU-minutes."),
+            ""]
+    if not_run:
+        text += ["Not run: " + ", ".join(not_run) + ". Their rows are not in the table below.", ""]
+    text += [
             "A sample that printed no figure counts as a failure and as over the limit. Sigma is the sample standard "
             "deviation of the figures that were measured.", ""]
     lines = []
@@ -125,6 +141,11 @@ def main(argv=None):
     parser.add_argument("--jobs", type=int, default=2)
     parser.add_argument("--out", default="build/seeds")
     parser.add_argument("--doc", default="doc/seeds.rst")
+    names = [f"{bench}_{corner}" for bench, corner, _, _ in RUNS]
+    parser.add_argument("--runs", nargs="+", choices=names, default=names,
+                        help="the runs to make; the document lists the others as not run")
+    parser.add_argument("--reuse", action="store_true",
+                        help="read the chosen runs from an earlier run of this script in --out instead of running them")
     args = parser.parse_args(argv)
     out = ROOT / args.out
     out.mkdir(parents=True, exist_ok=True)
@@ -137,10 +158,17 @@ def main(argv=None):
 
     # Run every bench and read its samples
     results, total = {}, 0.0
+    not_run = []
     for bench, corner, kind, wanted in RUNS:
         samples = args.trim_samples if kind == "trim" else args.samples
-        values, seconds = simulate(bench, corner, samples, args.jobs, out)
-        total += seconds
+        if f"{bench}_{corner}" not in args.runs:
+            not_run.append(f"{bench} at {corner} with {samples} seeds")
+            continue
+        if args.reuse:
+            values = reused(bench, corner, out)
+        else:
+            values, seconds = simulate(bench, corner, samples, args.jobs, out)
+            total += seconds
         try:
             found = read_values(values, wanted, corner)
         except SeedsError as problem:
@@ -150,7 +178,7 @@ def main(argv=None):
             limit = (known[row].get("min"), known[row].get("max"))
             results[(bench, corner, row, samples)] = (distribution(found[row], samples, *limit), limit)
 
-    write(results, ROOT / args.doc, total, commit)
+    write(results, ROOT / args.doc, total, commit, not_run, args.runs if args.reuse else ())
     failures = sum(found["failures"] for found, _ in results.values())
     print(f"seeds: {len(results)} distributions, {failures} failed samples, written to {args.doc}", file=sys.stderr)
 

@@ -62,3 +62,24 @@ def test_failed_and_missing_samples_count_over_the_limit():
 
 def test_reported_row_has_no_share():
     assert seeds.distribution({1: 4.0, 2: 6.0}, 2)["over"] is None
+
+
+# Runs read back from an earlier run of the script, and runs left out
+def test_reused_run_is_read_from_its_folder_and_a_missing_one_fails(tmp_path):
+    folder = tmp_path / "trim_ss_cold" / "spec"
+    folder.mkdir(parents=True)
+    (folder / "values.csv").write_text(VALUES)
+    assert seeds.reused("trim", "ss_cold", tmp_path) == folder / "values.csv"
+    with pytest.raises(SystemExit):
+        seeds.reused("trim", "ff_hot", tmp_path)
+
+
+def test_document_lists_runs_not_made_and_reused(tmp_path):
+    found = seeds.distribution({1: 4.0, 2: 12.0}, 2, None, 10)
+    path = tmp_path / "seeds.rst"
+    seeds.write({("trim", "ss_cold", "threshold_trimmed", 2): (found, (None, 10))}, path, 0.0, "abc1234",
+                ["link at ss_cold with 100 seeds"], ["trim_ss_cold"])
+    text = path.read_text()
+    assert "Not run: link at ss_cold with 100 seeds." in text
+    assert "trim_ss_cold were read from an earlier run" in text
+    assert "50.0 %" in text
