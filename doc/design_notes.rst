@@ -1234,3 +1234,10 @@ Crossings on the final circuit
 ------------------------------
 
 `python3 scripts/crossings.py --jobs 8` on the circuit of commit 9d8a9b8 (front end extracted, 242 CPU-minutes) met every figure at the 13 crossings, and the trimmed error over 20 seeds stayed within 10 mV at each of them: 8.62 mV at sf_cold, 7.94 mV at fs_hot and 7.19 mV at ff_hot with low supply were the largest. Before the doubled tail and the start-up kick the same crossings gave 10.82 mV at sf_cold and 12.67 mV at fs_hot. The 7 mV that the plan aims at over the five corners is not an aim at the crossings, and three of them exceed it.
+
+Seeds on the final circuit
+--------------------------
+
+`python3 scripts/seeds.py --jobs 8` ran the trim bench with 200 seeds at ss_cold (194.9 CPU-minutes) and at ff_hot (173.9 CPU-minutes) on the circuit of commit 9d8a9b8 and was then stopped, for lack of machine time, before its enable and link runs. signoff left both trim rows out of its values, because one sample failed, so scripts/seeds.py now reads the figures from each sample's command log in that case, and `--runs trim_ss_cold trim_ff_hot --reuse` wrote doc/seeds.rst from the stopped run. The trimmed error has a worst of 7.66 mV at ss_cold and 5.31 mV at ff_hot over 199 seeds each, so none is over 10 mV, against 6 of 100 over it at ff_hot on the first drawn front end.
+
+52 of the 400 searches found the hold-low gate closed at the 10 ns step and ran again at 2 ns. Seed 85, whose search is the same at both corners, found it closed again at 2 ns, 3340.2 ns into the fine search, and gave no codes. Whether the gate closes in the circuit under that seed's slow flip, or the 2 ns step is still too long for it, was not traced; a rerun of that seed's search at 0.5 ns, with the gate's nodes saved, is the next step.

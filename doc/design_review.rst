@@ -115,7 +115,7 @@ Each finding of the reviews of the plan is listed with its failing case, its sev
      - high
      - the trimmed threshold reaches 9.53 mV of 10 at ss_cold over 20 seeds and passes 10 mV on some of another 100 seeds at ff_hot, the nominal code reads 31.5 mV at fs, 125 C, and the untrimmed sigma is about 12 mV, set by the lvt latch loads and a difference current made of two large copies
      - input pair widened to w=16 with replicas of w=5.33, so the PMOS-born offset reaches the input through a larger transconductance; the replica copies only its n-side current, so the difference is no longer the small difference of two large copies; steering DAC with a full-scale bank
-     - rows threshold_trimmed (tt) and threshold_trimmed_corners (the other four corners, read in the same runs), 20 seeds each; the trim bench at every crossing of make crossings with 20 seeds (doc/crossings.rst); make seeds with 200 seeds at ss_cold and ff_hot (built, not yet run on the final circuit; on the pending list)
+     - rows threshold_trimmed (tt) and threshold_trimmed_corners (the other four corners, read in the same runs), 20 seeds each; the trim bench at every crossing of make crossings with 20 seeds (doc/crossings.rst); make seeds with 200 seeds at ss_cold and ff_hot (doc/seeds.rst; one seed of 200 gave no codes, on the pending list)
    * - R17
      - high
      - seed 7 at ss_cold flips the latch high 35 ns after rst falls, because the trim DAC's code and difference mirrors settle some 200 ns after the core at a code-dependent rate

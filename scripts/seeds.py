@@ -97,6 +97,27 @@ def table(header, lines):
     return [rule, line(header), rule] + [line(cells) for cells in lines] + [rule]
 
 
+TRIM_FIGURES = {"threshold_trimmed": "error_mv", "threshold_untrimmed": "untrimmed_error_mv"}
+
+
+def read_trim_logs(folder, wanted, corner, samples):
+    """{row: {sample: value or None}} from each trim sample's command log, for a run whose values.csv holds none.
+
+    signoff leaves a row out of values.csv once any of its samples failed, so the samples that printed are read
+    from their own logs, and a sample with no log or no figure counts as a failure."""
+    found = {row: {} for row in wanted}
+    for sample in range(1, samples + 1):
+        path = Path(folder) / "spec" / "trim" / f"{corner}_sample_{sample}" / "command.log"
+        text = path.read_text() if path.is_file() else ""
+        for row in wanted:
+            match = re.search(rf"^{TRIM_FIGURES[row]} = (\S+)\s*$", text, re.MULTILINE)
+            try:
+                found[row][sample] = float(match[1]) if match else None
+            except ValueError:
+                found[row][sample] = None
+    return found
+
+
 def reused(bench, corner, out):
     """The values file of an earlier run of one bench at one corner in out, which must exist."""
     values = out / f"{bench}_{corner}" / "spec" / "values.csv"
@@ -121,7 +142,8 @@ def write(results, path, seconds, commit, not_run=(), reused_runs=()):
         text += ["Not run: " + ", ".join(not_run) + ". Their rows are not in the table below.", ""]
     text += [
             "A sample that printed no figure counts as a failure and as over the limit. Sigma is the sample standard "
-            "deviation of the figures that were measured.", ""]
+            "deviation of the figures that were measured. signoff leaves a row out of its values once any sample "
+            "of it failed, so the trim bench's figures are then read from each sample's command log.", ""]
     lines = []
     for (bench, corner, row, samples), (found, limit) in results.items():
         limit_text = ("<= " + str(limit[1])) if limit[1] is not None else (">= " + str(limit[0])) \
@@ -174,6 +196,8 @@ def main(argv=None):
         except SeedsError as problem:
             print(f"seeds: {problem}", file=sys.stderr)
             found = {row: {} for row in wanted}
+        if kind == "trim" and not any(found.values()):
+            found = read_trim_logs(values.parent.parent, wanted, corner, samples)
         for row in wanted:
             limit = (known[row].get("min"), known[row].get("max"))
             results[(bench, corner, row, samples)] = (distribution(found[row], samples, *limit), limit)

@@ -83,3 +83,14 @@ def test_document_lists_runs_not_made_and_reused(tmp_path):
     assert "Not run: link at ss_cold with 100 seeds." in text
     assert "trim_ss_cold were read from an earlier run" in text
     assert "50.0 %" in text
+
+
+def test_trim_logs_give_each_sample_and_count_a_missing_one_as_failed(tmp_path):
+    for sample, text in ((1, "error_mv = 3.786\nuntrimmed_error_mv = 7.119\n"), (2, "Error: Dout reads low\n"),
+                         (3, "error_mv = 9.5\nuntrimmed_error_mv = 2.0\n")):
+        folder = tmp_path / "spec" / "trim" / f"ss_cold_sample_{sample}"
+        folder.mkdir(parents=True)
+        (folder / "command.log").write_text(text)
+    found = seeds.read_trim_logs(tmp_path, ["threshold_trimmed", "threshold_untrimmed"], "ss_cold", 4)
+    assert found["threshold_trimmed"] == {1: 3.786, 2: None, 3: 9.5, 4: None}
+    assert found["threshold_untrimmed"] == {1: 7.119, 2: None, 3: 2.0, 4: None}

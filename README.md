@@ -69,6 +69,7 @@ Other runs of the final circuit, outside CI:
 - `make crossings` (doc/crossings.rst, generated; run in the clone of commit 9d8a9b8 with scripts/crossings.toml as committed after it, whose added link bench make crossings does not run): every figure of the 13 crossings is met or only reported, and the trimmed error over 20 seeds stays within 10 mV at every crossing, worst 8.62 mV at sf_cold and 7.94 mV at fs_hot, against 10.82 and 12.67 mV before the doubled tail and the start-up kick. The run took 242 CPU-minutes.
 
 - `make loaded` with 15 fF more on each latch output, schematic (`python3 scripts/loaded.py --schematic --corners ss_cold,ss_hot`, and fs_cold through `--config scripts/crossings.toml`): link pulse-width distortion 0.11 ns at ss_cold, 0.08 ns at ss_hot and 0.10 ns at fs_cold (0.10, 0.07 and 0.08 ns plain), delay 3.75, 2.44 and 2.52 ns, 0 errors.
+- `make seeds`, trim runs only (doc/seeds.rst, generated, read back with `python3 scripts/seeds.py --runs trim_ss_cold trim_ff_hot --reuse` after the first pass was stopped): over 200 seeds the trimmed error is 3.54 mV mean, 1.52 mV sigma and 7.66 mV worst at ss_cold, and 2.73, 1.05 and 5.31 mV at ff_hot; seed 85 gave no codes at either corner, because its search found the hold-low gate closed also at the 2 ns step, and it is on the pending list. The two runs took 194.9 and 173.9 CPU-minutes. The enable and link runs with 100 seeds at ss_cold did not run, for lack of machine time.
 - The supply bench at the other corners (`signoff sim signoff/link.toml supply --corner ss_cold,ss_hot,ff_hot,ff_cold`, extracted): 236.5 uA at ss_cold, 328.5 uA at ss_hot, 603.5 uA at ff_hot and 495.1 uA at ff_cold. The specification sets the supply current at tt alone, where it is 375.7 uA; the doubled latch tail and the Bazes post-amplifier draw more at the fast corners and 1.98 V.
 
 ## Ports
