@@ -134,20 +134,6 @@ def worst(results):
     return {name: max(figures[name] for _, figures in results) for name in sorted(names)}
 
 
-def at_corners(folder, header, names):
-    """{corner: header file} of the named corners, each the run's header moved there with its seed and mismatch."""
-    table = trim.corners()
-    unknown = [name for name in names if name not in table]
-    if unknown:
-        raise MeasureError("no corner " + ", ".join(unknown))
-    text = Path(header).read_text()
-    places = {}
-    for name in names:
-        places[name] = Path(folder) / f"header_{name}.spice"
-        places[name].write_text(trim.moved(text, **table[name]))
-    return places
-
-
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m measure.coded")
     parser.add_argument("bench", choices=sorted(BENCHES) + ["enable"])
@@ -168,7 +154,7 @@ def main(argv=None):
             chosen = [(found["rise"], found["fall"])]
         else:
             chosen = [decks.parse_codes(text) for text in args.codes]
-        places = at_corners(folder, header, args.at) if args.at else {corner: header}
+        places = trim.corner_headers(folder, header, args.at) if args.at else {corner: header}
         results, failures = [], []
         for (place, place_header), codes in itertools.product(places.items(), chosen):
             label = f" at {place}" if args.at else ""

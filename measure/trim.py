@@ -159,6 +159,20 @@ def corners(path=CORNERS):
     return found
 
 
+def corner_headers(folder, header, names, table=None):
+    """{corner: header file} of the named corners, each the run's header moved there with its seed and mismatch."""
+    table = corners() if table is None else table
+    unknown = [name for name in names if name not in table]
+    if unknown:
+        raise MeasureError("no corner " + ", ".join(unknown))
+    text = Path(header).read_text()
+    places = {}
+    for name in names:
+        places[name] = Path(folder) / f"header_{name}.spice"
+        places[name].write_text(moved(text, **table[name]))
+    return places
+
+
 def compose(fixture, link, header, netlist, title):
     """The reading deck: the fixture of the ramp bench around the link, on signoff's models and cells."""
     lines = deck_head(title, header, netlist, link)
@@ -529,12 +543,10 @@ def measure():
 
     # Read the same sample at the other corners
     if corner == TYPICAL:
-        text = header.read_text()
-        others = {name: settings for name, settings in corners().items() if name != TYPICAL}
-        for name, settings in others.items():
-            (folder / f"header_{name}.spice").write_text(moved(text, **settings))
-            trimmed, _ = read_corner(folder, name, folder / f"header_{name}.spice", netlist, settings["vdd_rx"],
-                                     codes, seed, untrimmed=False)
+        table = corners()
+        others = [name for name in table if name != TYPICAL]
+        for name, path in corner_headers(folder, header, others, table).items():
+            trimmed, _ = read_corner(folder, name, path, netlist, table[name]["vdd_rx"], codes, seed, untrimmed=False)
             figures[f"error_mv_{name}"] = ramp.error(trimmed["rise"], trimmed["fall"])
         figures["corners_error_mv"] = worst({name: figures[f"error_mv_{name}"] for name in others})
     return figures

@@ -395,11 +395,10 @@ def judge(row, values, spec, statuses):
     """A row of the table: its values, summary, source and status."""
     entries = values.get(row["name"], [])
     bench = row["figure"].split(".", 1)[0]
-    if not entries and bench != MODEL_BENCH and \
-            statuses.get(row["name"], ("",))[0] not in ("error", "stretch not measured"):
-        raise DatasheetError(f"the run has no value of row {row['name']} ({row['figure']})")
     folders = [spec / bench / entry.folder for entry in entries]
     if not entries and bench != MODEL_BENCH:
+        if statuses.get(row["name"], ("",))[0] not in ("error", "stretch not measured"):
+            raise DatasheetError(f"the run has no value of row {row['name']} ({row['figure']})")
         # A row whose every run gave no value takes its source from the bench's run folders
         folders = sorted(path for path in (spec / bench).glob("*") if path.is_dir())
     for folder in folders:

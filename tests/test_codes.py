@@ -2,7 +2,7 @@ from pathlib import Path
 
 import pytest
 
-from measure import MeasureError, coded, decks, phase
+from measure import MeasureError, coded, decks, phase, trim
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -84,7 +84,7 @@ def test_worst_of_the_codes_in_both_orders():
 # Corners named with --at, each the run's header moved there with its seed
 def test_named_corners_get_moved_headers(tmp_path):
     header = ROOT / "tests" / "cases" / "header_ss_cold.spice"
-    places = coded.at_corners(tmp_path, header, ["ff_hot", "ss_cold"])
+    places = trim.corner_headers(tmp_path, header, ["ff_hot", "ss_cold"])
     assert list(places) == ["ff_hot", "ss_cold"]
     hot = places["ff_hot"].read_text()
     assert ".temp 125" in hot and ".param vdd_rx=1.98" in hot and "parameters_fet_ff.spice" in hot
@@ -94,4 +94,4 @@ def test_named_corners_get_moved_headers(tmp_path):
 
 def test_unknown_corner_fails(tmp_path):
     with pytest.raises(MeasureError, match="nokit_corner"):
-        coded.at_corners(tmp_path, ROOT / "tests" / "cases" / "header_ss_cold.spice", ["nokit_corner"])
+        trim.corner_headers(tmp_path, ROOT / "tests" / "cases" / "header_ss_cold.spice", ["nokit_corner"])
