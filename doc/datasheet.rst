@@ -167,7 +167,7 @@ hysteresis                79.5 to 89.0 mV       78.5 to 93.4 mV       50 to 100 
 
 The poweron bench ramps both supplies from zero with pd tied low, over 1 us with Din high at tt, ss_hot and ff_hot and over 10 us with Din low at ss_cold and ff_cold, then dips vdd_rx to 1.0 V and to just above the falling trip. In the same run the link made no bit error after its first correct edge, Dout was never high with Din low from vdd_rx passing 0.9 V, and the first correct edge came at most 47.7 ns after the reset released at the end of the deep dip.
 
-When you assert pd, every receiver bias current stops and Dout is held low. Keep Din static in power-down, because each toggling coupling capacitor draws about 1 uA at 25 MHz, and the power-down current of the table is measured with Din held high and held low.
+When you assert pd, every receiver bias current stops and Dout is held low. Keep Din static in power-down. A toggling Din still charges the coupling capacitors from vdd, which draws several times the power-down current of the table. That current is measured with Din held high and held low.
 
 Power-up order of the deep n-well
 ---------------------------------

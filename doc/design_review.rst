@@ -53,7 +53,7 @@ Each finding of the reviews of the plan is listed with its failing case, its sev
      - the ground-low case of make crossings (groundlow bench, doc/crossings.rst)
    * - R9
      - low
-     - Din toggling in power-down adds about 1 uA a plate
+     - Din toggling in power-down charges the coupling capacitors from vdd, several times the power-down current
      - Din held high in one copy and low in another, worse kept
      - powerdown bench, row powerdown_current
    * - R10
