@@ -436,13 +436,13 @@ def find_codes(folder, header, netlist, link=None):
     return coarse_then_fine(search_at)
 
 
-def reading_points(lead=LEAD, span=SPAN, start=READ_START):
+def reading_points(lead=LEAD, span=SPAN, start=READ_START, target=TARGET):
     """Test-pin breakpoints of a rising ramp from the low state and a falling one from the high state that it leaves.
 
-    Each ramp starts lead short of its target and runs on for span, and each test-pin source carries half of it. The
-    input stays at zero until shortly before the rising ramp, because the latch can leave its reset state at a few
-    tens of millivolts when rst falls, before the holding path has settled."""
-    begin = TARGET - lead
+    Each ramp starts lead short of +target or -target and runs on for span, and each test-pin source carries half of
+    it. The input stays at zero until shortly before the rising ramp, because the latch can leave its reset state at a
+    few tens of millivolts when rst falls, before the holding path has settled."""
+    begin = target - lead
     rise_start, rise_stop = start, start + span / ramp.RATE
     fall_start = rise_stop + TURN + SETTLE
     fall_stop = fall_start + span / ramp.RATE
@@ -473,9 +473,10 @@ class Bench:
                   f"{self.readings[key] / MV:+.2f} mV", file=sys.stderr)
         return self.readings[key]
 
-    def both(self, codes):
-        """Both thresholds of one pair of codes from short ramps, with a full ramp for an edge they do not reach."""
-        halves, windows, stop = reading_points()
+    def both(self, codes, target=TARGET):
+        """Both thresholds of one pair of codes from short ramps about +-target, with a full ramp for an edge that they
+        do not reach."""
+        halves, windows, stop = reading_points(target=target)
         found = waves.read(self.simulator.run(pins(codes), halves, stop, self.vdd_rx), ramp.VECTORS)
         readings = {}
         for edge, sense in EDGES.items():
