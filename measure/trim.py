@@ -40,11 +40,13 @@ HOLD = 300 * NS
 EXTRA = 100 * NS
 SEARCH_STEP = 10 * NS
 FINE_STEP = 2 * NS
+FINEST_STEP = 0.5 * NS
 # A step of several nanoseconds can cross a slow flip under a DC hold in one or two steps, and the post-amplifier's
 # hold-low gate, which holds either state once lo has fallen, can then come out of the step closed with the latch
 # high. Gear integration at 10 ns left it closed on 2 of 20 seeds at tt, and so did 4 ns and 10 ns with trtol=1, while
-# 2 ns passed all 20. The check of Dout against the latch catches a closed gate, and the whole search then runs again
-# at the fine step; a gate that also closes there fails the sample.
+# 2 ns passed all 20. A seed that also closed it at 2 ns passed at 0.5 ns. The check of Dout against the latch catches
+# a closed gate, and the whole search then runs again at the next finer step; a gate that closes at 0.5 ns fails the
+# sample.
 SEARCH_METHOD = ".option method=gear"
 SEARCH_STOP = 20000 * NS
 FAR = ramp.SWEEP
@@ -392,14 +394,15 @@ class Tester:
         return flipped
 
 
-def coarse_then_fine(search):
-    """search(step) at the search step, and once more at the fine step where the hold-low gate closed."""
-    try:
-        return search(SEARCH_STEP)
-    except GateClosed as problem:
-        print(f"{problem} at the {SEARCH_STEP / NS:g} ns step, so the search runs again at {FINE_STEP / NS:g} ns",
-              file=sys.stderr)
-        return search(FINE_STEP)
+def coarse_then_fine(search, steps=(SEARCH_STEP, FINE_STEP, FINEST_STEP)):
+    """search(step) at the search step, and again at each finer step while the hold-low gate closed."""
+    for step, finer in zip(steps, steps[1:]):
+        try:
+            return search(step)
+        except GateClosed as problem:
+            print(f"{problem} at the {step / NS:g} ns step, so the search runs again at {finer / NS:g} ns",
+                  file=sys.stderr)
+    return search(steps[-1])
 
 
 def find_codes(folder, header, netlist, link=None):
@@ -413,7 +416,7 @@ def find_codes(folder, header, netlist, link=None):
     link = LINK.read_text() if link is None else link
 
     def search_at(step):
-        name = "search" if step == SEARCH_STEP else "search_fine"
+        name = {SEARCH_STEP: "search", FINE_STEP: "search_fine"}.get(step, "search_finest")
         (folder / f"{name}.sp").write_text(search_deck(link, folder / "typical.spice", netlist,
                                                        "* Trim search from the pins at 27 C, typical process, 1.8 V",
                                                        step))

@@ -115,6 +115,7 @@ def test_holds_take_the_nearer_code_that_a_lagged_ramp_misses(sense):
 
 # Trim pins
 def test_levels_of_the_nominal_code():
+    assert decks.NOMINAL == 9 and decks.levels(decks.NOMINAL) == [0, 1, 0, 0, 1]
     assert decks.levels(10) == [0, 1, 0, 1, 0]
     assert decks.levels(1) == [0, 0, 0, 0, 1]
     with pytest.raises(MeasureError):
@@ -412,7 +413,7 @@ def test_worst_of_no_corner_fails():
         trim.worst({})
 
 
-# A closed hold-low gate reruns the search at the fine step once; other failures do not
+# A closed hold-low gate reruns the search at each finer step; other failures do not
 def test_closed_gate_reruns_the_search_at_the_fine_step():
     steps = []
 
@@ -426,12 +427,29 @@ def test_closed_gate_reruns_the_search_at_the_fine_step():
     assert steps == [trim.SEARCH_STEP, trim.FINE_STEP]
 
 
-def test_gate_closed_at_the_fine_step_fails():
+def test_gate_closed_at_the_fine_step_reruns_at_the_finest():
+    steps = []
+
     def search(step):
+        steps.append(step)
+        if step != trim.FINEST_STEP:
+            raise trim.GateClosed(f"closed at {step}")
+        return {"rise": 7, "fall": 7}
+
+    assert trim.coarse_then_fine(search) == {"rise": 7, "fall": 7}
+    assert steps == [trim.SEARCH_STEP, trim.FINE_STEP, trim.FINEST_STEP]
+
+
+def test_gate_closed_at_every_step_fails():
+    steps = []
+
+    def search(step):
+        steps.append(step)
         raise trim.GateClosed(f"closed at {step}")
 
     with pytest.raises(MeasureError, match="closed at"):
         trim.coarse_then_fine(search)
+    assert steps == [trim.SEARCH_STEP, trim.FINE_STEP, trim.FINEST_STEP]
 
 
 def test_other_search_failure_is_not_rerun():
@@ -447,5 +465,5 @@ def test_other_search_failure_is_not_rerun():
 
 
 def test_fine_step_is_finer_than_the_search_step():
-    assert trim.FINE_STEP < trim.SEARCH_STEP
+    assert trim.FINEST_STEP < trim.FINE_STEP < trim.SEARCH_STEP
     assert f"0 {trim.FINE_STEP:.6g}" in "\n".join(trim.search_fixture(trim.FINE_STEP))
