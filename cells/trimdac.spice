@@ -170,17 +170,17 @@ xrtail rtail tail_bias vss_rx vss_rx sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=
 * Subtract the n-side current at the p-side drain
 * Only the smaller drain current is copied, so the mirror's error scales with it and not with the sum.
 xhead rload pd vdd_rx vdd_rx sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ cut in power-down
-xload_n drain_n drain_n rload vdd_rx sky130_fd_pr__pfet_01v8_lvt w=2.67 l=4 ad=0.7743 as=0.7743 pd=5.92 ps=5.92 $ large area against mismatch
-xcopy_n drain_p drain_n rload vdd_rx sky130_fd_pr__pfet_01v8_lvt w=2.67 l=4 ad=0.7743 as=0.7743 pd=5.92 ps=5.92
-xdiffdiode drain_p drain_p rload vdd_rx sky130_fd_pr__pfet_01v8_lvt w=2.67 l=4 ad=0.7743 as=0.7743 pd=5.92 ps=5.92 $ carries the difference alone
+xload_n drain_n drain_n rload vdd_rx sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ low overdrive, so the replica drains stay out of triode at 1.62 V and the top codes
+xcopy_n drain_p drain_n rload vdd_rx sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xdiffdiode drain_p drain_p rload vdd_rx sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ carries the difference alone
 
 * Turn the difference round
-xdiffcopy fold drain_p rload vdd_rx sky130_fd_pr__pfet_01v8_lvt w=2.67 l=4 ad=0.7743 as=0.7743 pd=5.92 ps=5.92
-xfolddiode fold fold vss_rx vss_rx sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xdiffcopy fold drain_p rload vdd_rx sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xfolddiode fold fold vss_rx vss_rx sky130_fd_pr__nfet_01v8 w=7.6 l=1 ad=2.204 as=2.204 pd=15.78 ps=15.78 $ 5% under a hold unit, because the latch flips on about 5% less imbalance than its holding current
 
 * Scale the difference by the main tail over the replica tail
-xhold0 hold fold vss_rx vss_rx sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ three units, as the tails
-xhold1 hold fold vss_rx vss_rx sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xhold2 hold fold vss_rx vss_rx sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xhold0 hold fold vss_rx vss_rx sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ three units, as the tails, short and wide to stay saturated with hold near 0.23 V
+xhold1 hold fold vss_rx vss_rx sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xhold2 hold fold vss_rx vss_rx sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 .ends trimdac

@@ -20,13 +20,13 @@ set cascode_l     0.5
 set switch_w      1.0
 set switch_l      0.15
 set inverter_w    0.42
-set copy_finger   1.335 ;# two fingers make each 2.67 um replica load
-set copy_w        2.67
-set copy_l        4.0
+set copy_finger   4.0   ;# two fingers make each 8 um replica load
+set copy_l        2.0
 set full_w        4.0
 set full_l        2.0
-set fold_w        4.0
-set fold_l        2.0
+set hold_finger   4.0   ;# two fingers a hold unit
+set fold_finger   3.8   ;# two fingers make the 7.6 um fold diode
+set fold_l        1.0
 set res_w         0.69
 set bias_res_l    8.8
 set trim_res_l    62.0
@@ -396,7 +396,8 @@ foreach dac {rise fall} {
         [list $p $head_finger $head_l 2 [list vdd_rx ${dac}_rload vdd_rx] {pd pd} $lvt_gap] \
         [list $pl $copy_finger $copy_l 4 [list ${dac}_drain_n ${dac}_rload ${dac}_drain_p ${dac}_rload ${dac}_drain_n] \
             [lrepeat 4 ${dac}_drain_n] $lvt_gap] \
-        [list $pl $copy_w $copy_l 2 [list ${dac}_drain_p ${dac}_rload ${dac}_fold] [lrepeat 2 ${dac}_drain_p] $gap] \
+        [list $pl $copy_finger $copy_l 4 [list ${dac}_fold ${dac}_rload ${dac}_drain_p ${dac}_rload ${dac}_fold] \
+            [lrepeat 4 ${dac}_drain_p] $gap] \
         [list $pl $full_w $full_l 2 [list ${dac}_fulldiode vdd_rx ${dac}_gate_p] [lrepeat 2 ${dac}_fulldiode] $gap]
 }
 set pmos_edge [expr {$pmos_sd_bottom - 0.3}]
@@ -493,10 +494,10 @@ set row3 [list \
 foreach dac {rise fall} {
     set hold hold_$dac
     lappend row3 \
-        [list $n $fold_w $fold_l 1 [list $hold vss_rx] [list ${dac}_fold] $gap] \
-        [list $n $fold_w $fold_l 1 [list vss_rx $hold] [list ${dac}_fold] $gap] \
-        [list $n $fold_w $fold_l 1 [list ${dac}_fold vss_rx] [list ${dac}_fold] $gap] \
-        [list $n $fold_w $fold_l 1 [list vss_rx $hold] [list ${dac}_fold] $gap]
+        [list $n $hold_finger $fold_l 2 [list vss_rx $hold vss_rx] [lrepeat 2 ${dac}_fold] $gap] \
+        [list $n $hold_finger $fold_l 2 [list vss_rx $hold vss_rx] [lrepeat 2 ${dac}_fold] $gap] \
+        [list $n $fold_finger $fold_l 2 [list vss_rx ${dac}_fold vss_rx] [lrepeat 2 ${dac}_fold] $gap] \
+        [list $n $hold_finger $fold_l 2 [list vss_rx $hold vss_rx] [lrepeat 2 ${dac}_fold] $gap]
 }
 set row3_edge [expr {$row3_sd_bottom - 0.3}]
 set row3_g_bottom [channel row3_g [expr {$row3_edge - [row_height $row3] - 0.2}] {
@@ -563,10 +564,10 @@ foreach first {0 20} {
 
 # DAC unit array
 # Rise units are upper case and fall units lower case: A to E are the groups of bits 0 to 4, F the
-# full-scale bank and + the reference diode. Every group is split between the upper half of a column
+# full-scale bank, + the reference diode and . a dummy. Every group is split between the upper half of a column
 # and the lower half of the column mirrored about the centre, so each centroid sits near the middle.
 set dac_map {
-    FFFEFED++++cdefefff
+    FFFEFED.+++cdefefff
     FFFEFED++++cdefefff
     FFFEFEDB+++cdefefff
     FFFEFEDB+++cdefefaf
@@ -734,7 +735,7 @@ foreach dac {rise fall} index {4 7} {
     spine ${dac}_drain_n [lindex $s2 0] {pmos_sd pmos_g input_sd}
 }
 foreach dac {rise fall} index {10 14} full {8 12} {
-    spine ${dac}_fold [lindex [dict get [lindex $row3_devices $index] strips] 0 0] {pmos_sd row3_sd row3_g}
+    spine ${dac}_fold [lindex [dict get [lindex $row3_devices $index] strips] 1 0] {pmos_sd row3_sd row3_g}
     spine ${dac}_fulldiode [lindex [dict get [lindex $pmos_devices $full] strips] 0 0] {pmos_sd pmos_g bus}
 }
 foreach dac {rise fall} first {0 20} {
