@@ -25,13 +25,13 @@ rpd pd enable 1k
 rr4 r4 low 1k
 rr3 r3 high 1k
 rr2 r2 low 1k
-rr1 r1 high 1k
-rr0 r0 low 1k
+rr1 r1 low 1k
+rr0 r0 high 1k
 rf4 f4 low 1k
 rf3 f3 high 1k
 rf2 f2 low 1k
-rf1 f1 high 1k
-rf0 f0 low 1k
+rf1 f1 low 1k
+rf0 f0 high 1k
 
 * Transmitter, front end, bias block, and the post-amplifier as the latch's load
 xtx din tx_p tx_n vdd 0 tx

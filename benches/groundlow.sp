@@ -24,13 +24,13 @@ rpd pd low 1k
 rr4 r4 low 1k
 rr3 r3 vdd_rx 1k
 rr2 r2 low 1k
-rr1 r1 vdd_rx 1k
-rr0 r0 low 1k
+rr1 r1 low 1k
+rr0 r0 vdd_rx 1k
 rf4 f4 low 1k
 rf3 f3 vdd_rx 1k
 rf2 f2 low 1k
-rf1 f1 vdd_rx 1k
-rf0 f0 low 1k
+rf1 f1 low 1k
+rf0 f0 vdd_rx 1k
 vpattern pattern 0 0
 xbuf pattern 0 0 vbuf vbuf din sky130_fd_sc_hd__buf_2
 

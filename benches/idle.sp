@@ -17,13 +17,13 @@ rpd pd enable 1k
 rr4 r4 low 1k
 rr3 r3 high 1k
 rr2 r2 low 1k
-rr1 r1 high 1k
-rr0 r0 low 1k
+rr1 r1 low 1k
+rr0 r0 high 1k
 rf4 f4 low 1k
 rf3 f3 high 1k
 rf2 f2 low 1k
-rf1 f1 high 1k
-rf0 f0 low 1k
+rf1 f1 low 1k
+rf0 f0 high 1k
 
 * Hold Din low for 10 us, send a 20 ns high bit, then hold high for 10 us and send a 20 ns low bit
 vpattern pattern 0 pwl(0 0 10u 0 10.0001u {vdd} 10.02u {vdd} 10.0201u 0 10.1u 0 10.1001u {vdd}

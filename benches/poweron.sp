@@ -26,13 +26,13 @@ rpd pd vss_rx 1k
 rr4 r4 vss_rx 1k
 rr3 r3 vdd_rx 1k
 rr2 r2 vss_rx 1k
-rr1 r1 vdd_rx 1k
-rr0 r0 vss_rx 1k
+rr1 r1 vss_rx 1k
+rr0 r0 vdd_rx 1k
 rf4 f4 vss_rx 1k
 rf3 f3 vdd_rx 1k
 rf2 f2 vss_rx 1k
-rf1 f1 vdd_rx 1k
-rf0 f0 vss_rx 1k
+rf1 f1 vss_rx 1k
+rf0 f0 vdd_rx 1k
 
 xlink din dout pd r4 r3 r2 r1 r0 f4 f3 f2 f1 f0 vcm vcm vcm vdd 0 vdd_rx vss_rx link
 cload dout vss_rx 100f

@@ -18,18 +18,18 @@ xbuf pattern 0 0 vbuf vbuf din sky130_fd_sc_hd__buf_2
 venable enable vss_rx pwl(0 {vdd_rx} 20n {vdd_rx} 20.1n 0)
 rpd pd enable 1k
 
-* Apply the nominal codes 01010 through 1 kOhm
+* Apply the nominal codes 01001 through 1 kOhm
 * Each pin has a source of its own, so that the trim search can alter the codes bit by bit.
 vrise4 rise4_set vss_rx 0
 vrise3 rise3_set vss_rx {vdd_rx}
 vrise2 rise2_set vss_rx 0
-vrise1 rise1_set vss_rx {vdd_rx}
-vrise0 rise0_set vss_rx 0
+vrise1 rise1_set vss_rx 0
+vrise0 rise0_set vss_rx {vdd_rx}
 vfall4 fall4_set vss_rx 0
 vfall3 fall3_set vss_rx {vdd_rx}
 vfall2 fall2_set vss_rx 0
-vfall1 fall1_set vss_rx {vdd_rx}
-vfall0 fall0_set vss_rx 0
+vfall1 fall1_set vss_rx 0
+vfall0 fall0_set vss_rx {vdd_rx}
 rrise4 rise4 rise4_set 1k
 rrise3 rise3 rise3_set 1k
 rrise2 rise2 rise2_set 1k

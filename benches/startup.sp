@@ -17,13 +17,13 @@ vsense itail itail_fe 0
 rr4 r4 vss_rx 1k
 rr3 r3 vdd_rx 1k
 rr2 r2 vss_rx 1k
-rr1 r1 vdd_rx 1k
-rr0 r0 vss_rx 1k
+rr1 r1 vss_rx 1k
+rr0 r0 vdd_rx 1k
 rf4 f4 vss_rx 1k
 rf3 f3 vdd_rx 1k
 rf2 f2 vss_rx 1k
-rf1 f1 vdd_rx 1k
-rf0 f0 vss_rx 1k
+rf1 f1 vss_rx 1k
+rf0 f0 vdd_rx 1k
 
 * Add the link's own wire loads and the Dout load
 xwires tx_p tx_n out_p out_n itail idac vcm rst ready pd vss vdd_rx vss_rx link_wires

@@ -34,13 +34,13 @@ rpd pd enable 1k
 rr4 r4 low 1k
 rr3 r3 high 1k
 rr2 r2 low 1k
-rr1 r1 high 1k
-rr0 r0 low 1k
+rr1 r1 low 1k
+rr0 r0 high 1k
 rf4 f4 low 1k
 rf3 f3 high 1k
 rf2 f2 low 1k
-rf1 f1 high 1k
-rf0 f0 low 1k
+rf1 f1 low 1k
+rf0 f0 high 1k
 
 xlink din dout pd r4 r3 r2 r1 r0 f4 f3 f2 f1 f0 vcm vcm vcm vdd 0 vdd_rx vss_rx link
 cload dout vss_rx 100f

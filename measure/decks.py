@@ -10,7 +10,7 @@ from . import MeasureError
 ROOT = Path(__file__).resolve().parent.parent
 LINK = ROOT / "cells" / "link.spice"
 BITS = 5
-NOMINAL = 10
+NOMINAL = 9
 FAILURE = re.compile(r"\berror\b|abort|timestep too small|not parsed", re.IGNORECASE)
 PIN = re.compile(r"^(r([rf])([0-4]))\s+(\S+)\s+(low|high)\s+1k\s*$", re.IGNORECASE)
 TIMEOUT = 1800

@@ -28,7 +28,7 @@ def test_codes_keep_the_bit_order():
 
 def test_nominal_codes_leave_the_deck_as_it_is():
     text = (ROOT / "benches/enable_short.sp").read_text()
-    assert pin_lines(decks.with_codes(text, 10, 10)) == pin_lines(text)
+    assert pin_lines(decks.with_codes(text, decks.NOMINAL, decks.NOMINAL)) == pin_lines(text)
 
 
 def test_deck_without_its_pins_or_codes_out_of_range_fail():
