@@ -58,7 +58,7 @@ xcctat ctatgate vss_rx sky130_fd_pr__cap_mim_m3_1 w=4.0 l=4.0 $ dominant pole of
 
 * Source the unit reference current
 * idac times one core resistor unit is flat over temperature: the core's PTAT share plus the CTAT share, in the
-* ratio that cancels their slopes at 27 C. The front end divides idac by 28 for the DAC unit.
+* ratio that cancels their slopes at 27 C. The front end divides idac by 27 for the DAC unit.
 xpdacptat idac vp vdd_rx vdd_rx sky130_fd_pr__pfet_01v8 w=0.47 l=1.0 ad=0.1363 as=0.1363 pd=1.52 ps=1.52 $ PTAT share
 xpdacctat idac ctatload vdd_rx vdd_rx sky130_fd_pr__pfet_01v8_lvt w=6.2 l=4.0 ad=1.798 as=1.798 pd=13.98 ps=13.98 $ CTAT share
 * Kick the DAC reference until vcm is good

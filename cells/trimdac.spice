@@ -176,11 +176,13 @@ xdiffdiode drain_p drain_p rload vdd_rx sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2
 
 * Turn the difference round
 xdiffcopy fold drain_p rload vdd_rx sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xfolddiode fold fold vss_rx vss_rx sky130_fd_pr__nfet_01v8 w=7.6 l=1 ad=2.204 as=2.204 pd=15.78 ps=15.78 $ 5% under a hold unit, because the latch flips on about 5% less imbalance than its holding current
+xfolddiode fold fold vss_rx vss_rx sky130_fd_pr__nfet_01v8 w=3.82 l=2 ad=1.1078 as=1.1078 pd=8.22 ps=8.22 $ 4.5% under a hold unit, because the latch flips on a few percent less imbalance than its holding current
 
 * Scale the difference by the main tail over the replica tail
-xhold0 hold fold vss_rx vss_rx sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ three units, as the tails, short and wide to stay saturated with hold near 0.23 V
-xhold1 hold fold vss_rx vss_rx sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xhold2 hold fold vss_rx vss_rx sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* Keep W/L at 2. Wider units stay saturated while V_T settles from above after the DAC kick, so at codes (31,31) the
+* holding current exceeded the tail and the latch lost the first edge at ss_hot.
+xhold0 hold fold vss_rx vss_rx sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ three units, as the tails
+xhold1 hold fold vss_rx vss_rx sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xhold2 hold fold vss_rx vss_rx sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 .ends trimdac

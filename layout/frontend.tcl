@@ -24,9 +24,9 @@ set copy_finger   4.0   ;# two fingers make each 8 um replica load
 set copy_l        2.0
 set full_w        4.0
 set full_l        2.0
-set hold_finger   4.0   ;# two fingers a hold unit
-set fold_finger   3.8   ;# two fingers make the 7.6 um fold diode
-set fold_l        1.0
+set hold_finger   2.0   ;# two fingers a hold unit
+set fold_finger   1.91  ;# two fingers make the 3.82 um fold diode
+set fold_l        2.0
 set res_w         0.69
 set bias_res_l    8.8
 set trim_res_l    62.0
