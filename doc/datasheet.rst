@@ -36,7 +36,7 @@ Pins
    * - trim_rise[4:0]
      - vdd_rx, vss_rx
      - input
-     - Code of the rising threshold, binary with trim_rise[4] as the most significant bit. The nominal code is 10 (01010), and each step is about 4 mV.
+     - Code of the rising threshold, binary with trim_rise[4] as the most significant bit. The nominal code is 9 (01001). One code moves the threshold by 4.03 mV at tt and by 3.23 to 4.38 mV over the corners (step bench, codes 2 and 26, front end extracted).
    * - trim_fall[4:0]
      - vdd_rx, vss_rx
      - input
@@ -114,7 +114,7 @@ Each supply can lie anywhere from 1.62 to 1.98 V, independently of the other, ov
      - 1.98 V
      - low
 
-The crossings of the ranges that these corners leave out (crossed supplies, skewed processes, low supply with fast devices and hot, slow and cold with low passives) were run once with ``make crossings`` on the present circuit, with the front end from its extraction, as the document Crossings records. Each block's shortest bench met its rows at every crossing, and the largest threshold error at the nominal codes was 8.5 mV (fs, 125 C, 1.62 V). They bound no row of this datasheet's table.
+The crossings of the ranges that these corners leave out (crossed supplies, skewed processes, low supply with fast devices and hot, slow and cold with low passives) were run once with ``make crossings``, with the front end from its extraction, as the document Crossings records, on the circuit before the holding path was resized for the 4 mV step. Each block's shortest bench met its rows at every crossing, and the largest threshold error at the nominal codes was 8.5 mV (fs, 125 C, 1.62 V). They have not been run on the present circuit, and they bound no row of this datasheet's table.
 
 Electrical characteristics
 --------------------------
@@ -183,7 +183,7 @@ The latch's rising threshold must be trimmed to +40 mV and its falling threshold
 
 Prepare the part as follows:
 
-#. Hold Din low, assert pd, apply the nominal codes 10 (01010) on both trim buses and set v to -170 mV.
+#. Hold Din low, assert pd, apply the nominal codes 9 (01001) on both trim buses and set v to -170 mV.
 #. Release pd and wait 400 ns. The receiver is then ready, the latch has been reset low, and the hold-low gate of the post-amplifier has opened on that low reading, so Dout follows the latch from now on.
 #. Read vcm with the meter.
 
@@ -194,7 +194,7 @@ One decision tests a code against a level:
 #. Move v to the level and hold it for 300 ns, six time constants of the tester's source.
 #. Read Dout at the end of the hold. A change of state means that the threshold at this code lies inside the level.
 
-The rising code is found first, with trim_fall at 10:
+The rising code is found first, with trim_fall at 9:
 
 #. For each bit from trim_rise[4] down to trim_rise[0], set the bit in a trial code and make a decision at +40 mV. Keep the bit if Dout flips. The result is the largest code c that flips at +40 mV.
 #. Make one more decision with code c at +38 mV, half an LSB inside the target. If Dout does not flip, keep c. Otherwise use c + 1.

@@ -54,7 +54,7 @@ Each threshold is set by its own replica of the input pair in the trim DAC cell.
 
 The DAC units' drains are held by a lvt cascode whose gate is on vcm, so they sit within about 0.25 V of the reference diode's drain at every corner instead of following vdd_rx through the switches. The latch loads are pfet_01v8_lvt of l=0.5, which lift the low output from 0.33 V to about 0.62 V at ss_cold and keep the on-side input device saturated while the latch holds low. Each hold current is steered by a nfet_01v8_lvt pair of w=8, whose small gate drop keeps the hold node up while out_n sags before the flip.
 
-I_u comes from idac, which the bias block sources as the sum of a PTAT share (a narrow copy of the core mirror) and a CTAT share (the gate-source voltage of a weak-inversion core unit copied onto three core resistor units by a follower loop). The front end divides idac by 28 for the DAC unit. The nominal code is 10 (01010).
+I_u comes from idac, which the bias block sources as the sum of a PTAT share (a narrow copy of the core mirror) and a CTAT share (the gate-source voltage of a weak-inversion core unit copied onto three core resistor units by a follower loop). The front end divides idac by 27 for the DAC unit. The nominal code is 9 (01001).
 
 The table gives idac times one core resistor unit from a characterisation deck of the bias block alone (schematic, idac held at 0.5 V), relative to 110.5 mV at tt.
 
@@ -930,10 +930,10 @@ devices                                                     arrangement
 xin_p, xin_n (w=16) and each DAC's xrep_p, xrep_n (w=5.33)  input pair interdigitated ABBA with end dummies, both replica pairs beside it in the same orientation and finger width
 xdiode_p, xdiode_n, xcross_p, xcross_n                      one row, each pair ABBA, dummies at the ends
 xtail0 to xtail2, xtail_ref, both xrtail                    one row of w=8 units, the replica tails inside the row, dummies at the ends
-xdac_ref0 to 27, both DACs' xunit and xfull units           one array of w=1, l=2 units, the reference in the middle, each bit group and the full-scale bank of a DAC spread about the centre, dummies around
+xdac_ref0 to 26, both DACs' xunit and xfull units           one array of w=1, l=2 units, the reference in the middle, each bit group and the full-scale bank of a DAC spread about the centre, dummies around
 each unit's cascode (w=0.5, l=0.5)                          next to its unit, so a unit and its cascode tile as one cell
-xload_n, xcopy_n, xdiffdiode, xdiffcopy of a DAC            one row of w=2.67, l=4 devices, xload_n and xcopy_n in common centroid
-xfolddiode and xhold0 to 2 of a DAC                         one row of w=4, l=2 units, the diode between the hold units
+xload_n, xcopy_n, xdiffdiode, xdiffcopy of a DAC            one row of w=8, l=2 devices, each pair in common centroid     
+xfolddiode and xhold0 to 2 of a DAC                         one row of two-finger l=2 units, the diode between the hold units
 xfulldiode, xfullsource of a DAC                            side by side
 R_T units of both DACs                                      one resistor array centred on vcm, with a dummy on each side
 ==========================================================  ===================================================================
@@ -1241,3 +1241,40 @@ Seeds on the final circuit
 `python3 scripts/seeds.py --jobs 8` ran the trim bench with 200 seeds at ss_cold (194.9 CPU-minutes) and at ff_hot (173.9 CPU-minutes) on the circuit of commit 9d8a9b8 and was then stopped, for lack of machine time, before its enable and link runs. signoff left both trim rows out of its values, because one sample failed, so scripts/seeds.py now reads the figures from each sample's command log in that case, and `--runs trim_ss_cold trim_ff_hot --reuse` wrote doc/seeds.rst from the stopped run. The trimmed error has a worst of 7.66 mV at ss_cold and 5.31 mV at ff_hot over 199 seeds each, so none is over 10 mV, against 6 of 100 over it at ff_hot on the first drawn front end.
 
 52 of the 400 searches found the hold-low gate closed at the 10 ns step and ran again at 2 ns. Seed 85, whose search is the same at both corners, found it closed again at 2 ns, 3340.2 ns into the fine search, and gave no codes. Whether the gate closes in the circuit under that seed's slow flip, or the 2 ns step is still too long for it, was not traced; a rerun of that seed's search at 0.5 ns, with the gate's nodes saved, is the next step.
+
+The trim step fell short of 4 mV
+--------------------------------
+
+One code moved each threshold by 3.35 mV at tt and by 2.09 mV at ss_hot (step bench, codes (2,2) and (26,26), front end extracted). Probe runs of slow ramps at both codes with the devices' currents saved (schematic) gave three causes:
+
+- I_u x R_T was 3.83 mV a code at tt, because 28 reference units were sized for 4.0 mV.
+- The difference mirror (pfet_01v8_lvt, w=2.67, l=4) needed about 1.3 V of gate drive for the 13 uA of code 26, so the replica's high-side drain fell to 0.47 V at tt and 0.35 V at ss_hot, 0.1 to 0.24 V above its source. That device then left saturation, and the holding current fell behind V_T at the top codes, most at 1.62 V.
+- The fold-to-hold mirror (w=4, l=2) lost 6% at ss_cold, where hold_rise sits near 0.23 V against 0.62 to 0.72 V on the fold diode.
+
+The table gives the step a code at each corner from the step bench on schematic copies of the front end, and with the front end extracted where it says so (mV, tt / ss_cold / ss_hot / ff_hot / ff_cold).
+
+=====================================================================  ==================================
+front end                                                              step a code
+=====================================================================  ==================================
+as before, schematic                                                   3.20 / 2.72 / 1.94 / 3.13 / 3.43
+as before, extracted                                                   3.35 / 2.99 / 2.09 / 3.21 / 3.61
+1. difference mirror w=16 l=2, hold units and fold diode w=8 l=1       3.54 / 3.04 / 3.20 / 3.58 / 3.74
+   the same with the difference mirror at w=8 l=2                      3.47 / 3.00 / 3.14 / 3.50 / 3.66
+   difference mirror w=10.68 l=4 and lvt cascodes on the replica       2.90 / 2.74 / 2.26 / 2.48 / 3.30
+   drains with their gates on vcm
+2. w=8 l=2 mirror, 27 reference units, fold diode 7.6 um               3.89 / 3.40 / 3.45 / 3.88 / 4.22
+   the same, extracted                                                 4.03 / 3.63 / 3.52 / 3.91 / 4.37
+3. as 1, with a lvt series device that holds the fold diode's drain    4.21 / 3.71 / 3.70 / 4.17 / 4.64
+   near 0.13 V, as low as hold_rise
+   as 1, with the fold diode at 6.8 um                                 4.73 / 4.23 / 3.91 / 4.49 / 5.70
+4. as 2 with the hold units back at w=4 l=2, fold diode 3.82 um,       4.03 / 3.67 / 3.23 / 3.83 / 4.38
+   extracted (kept)
+=====================================================================  ==================================
+
+The cascodes on vcm put the replica drains at 0.29 to 0.37 V, deeper in triode than before, and were dropped. A larger hold ratio does not scale the step evenly, because the main pair is compressed at the top codes and turns a few percent of holding current into many millivolts there: 18% more current gave 34% more step at tt and 52% at ff_cold, and the fold diode at 3.8, 3.82, 3.85 and 3.9 um gave 3.71, 3.67, 3.59 and 3.52 mV at ss_cold against 4.43, 4.38, 4.27 and 4.17 mV at ff_cold (attempt 4, extracted). A larger I_u x R_T scales the replica's input with the main pair's and moves the step in proportion, so the unit current carries the step's scale and the fold diode only the latch's own share.
+
+The whole run of signoff/link.toml on attempt 2 (front end extracted) met every row it had met before except enable_phase_time_codes, which read 162.9 ns at ss_hot against 121.1 ns: at codes (31,31) the first Din edge after rst was lost. A probe rerun of that deck gave V_T of the rising DAC at 0.56 V at the release of rst and 0.175 V at 140 ns, against 0.123 V settled, because the DAC kick leaves every threshold too large at first. The hold units of w=8, l=1 stayed saturated through that, so the holding current passed the latch's tail and no pulse could flip the latch until V_T came down. Units of w=4, l=2 leave saturation first, as in the first drawn front end, and give 122.9 ns. The difference mirror at w=4, l=2, the fold diode at 8 um and units of w=6, l=1.5 each left the row at 162 ns. Attempt 4 therefore keeps the old hold units and gives up the step at ss_hot that the wider units had won.
+
+The step that is left follows the supply and the temperature. In probe runs with the mirror replaced by an exact current copy and the replica drains held at a fixed voltage (schematic), the threshold followed V_T with a slope of 0.85 to 0.99 over the corners, lowest at the hot ones. At 1.62 V the latch's low output falls to about 0.5 V at code 26, so the input device on that side loses current through its short channel and the main pair unbalances sooner than its replica, whose drains do not follow. At tt the slope read 0.865 at 1.62 V against 0.924 at 1.8 V. With attempt 4 the step is within 10% of 4 mV at tt, ss_cold, ff_hot and ff_cold and 3.23 mV at ss_hot, where both rows stay open. A clamp of the holding current just below the tail, so that the hold units can stay saturated below it, or a replica whose drains follow the latch's held outputs, is the step left, and neither was tried.
+
+Sample 11 of the trim bench on attempt 2 found the hold-low gate closed at the 10 ns step and again at 2 ns, during the far-end set before the falling choice (4420 ns into the search). Its search from the same header passed at 0.5 ns with codes 7 and 7 in 73 s of CPU, so the search now runs once more at 0.5 ns before a closed gate fails the sample. Seed 85 of make seeds was not rerun.

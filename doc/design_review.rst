@@ -1,7 +1,7 @@
 Design review
 =============
 
-Each finding of the reviews of the plan is listed with its failing case, its severity, the fix and the test or run that covers it. R1 to R10 come from the first review, S1 to S5 from a second reading of the plan, R11 to R15 from the review of the revised plan, which draws the front end and holds the trimmed threshold at every corner, and R16 to R29 from the review of the plan for margin and a safe start (threshold matching, the steering DAC, the power-on reset, the vcm buffer, the trim from the pins, the tight layout and the CI budget). Every test and run named below is built, and each runs in the whole CI run of the README's Results unless the row names a script outside CI. Where a row's test is missed, the row says so and the pending list gives its figure.
+Each finding of the reviews of the plan is listed with its failing case, its severity, the fix and the test or run that covers it. R1 to R10 come from the first review, S1 to S5 from a second reading of the plan, R11 to R15 from the review of the revised plan, which draws the front end and holds the trimmed threshold at every corner, R16 to R29 from the review of the plan for margin and a safe start (threshold matching, the steering DAC, the power-on reset, the vcm buffer, the trim from the pins, the tight layout and the CI budget), and R30 from a run of the trim step. Every test and run named below is built, and each runs in the whole CI run of the README's Results unless the row names a script outside CI. Where a row's test is missed, the row says so and the pending list gives its figure.
 
 .. list-table::
    :header-rows: 1
@@ -181,3 +181,8 @@ Each finding of the reviews of the plan is listed with its failing case, its sev
      - the 120 CPU-minute budget was already exceeded, and the new benches add 35 to 110 more
      - a CPU line for each bench, the search cut to short holds in one transient, the power-on deck at one link
      - make ci-time (scripts/ci_time.py) and the CPU time of .ci/run in the README; still missed, on the pending list
+   * - R30
+     - medium
+     - one code moved the threshold 2.1 to 3.6 mV, not 4 mV
+     - wider difference mirror, 27 reference units, fold diode narrowed
+     - step bench, rows trim_step_rise and trim_step_fall, still missed at ss_hot

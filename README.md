@@ -116,6 +116,7 @@ In the closing CI run that run ended SIGNOFF PASS: both DRC decks clean, LVS mat
 | powerdown | command bench, one link a deck: pd asserted after a short 1010 run, Din then high, low or toggling, averaged 1 to 2 us after pd | current_ua, stress_v |
 | idle | Din low for 10 us, a 20 ns high bit, high for 10 us, a 20 ns low bit | delay_ns, pwd_ns |
 | ramp | rising and falling ramps of 0.1 mV/ns through vcm_p and vcm_n at the nominal codes, read at the preamp inputs | rise_mv, fall_mv, error_mv |
+| step | command bench: short ramps at the preamp inputs at codes (2,2) and (26,26), each about code x 4 mV, without mismatch | rise_step_mv, fall_step_mv |
 | trim | command bench, 20 seeds at tt: the tester's procedure of the datasheet from the pins alone (1 kOhm and 50 pF sources, a 10 MOhm meter on vcm, 300 ns holds read from Dout, the far-end pre-step, the choice hold at 38 mV) at 27 C, tt, 1.8 V, then short ramps at the preamp inputs with the codes found, at tt and at the four other corners, and with the nominal codes at tt | codes, error_mv, untrimmed_error_mv, corners_error_mv |
 | hold | four links at codes (0,1), (2,3), (10,11) and (31,30), rst released at 100 ns, the holding currents against their final values | shift_mv, settle_ns |
 | loop | .ac of the beta multiplier with its loop broken at the gates of the K devices | bias_margin_db |
