@@ -18,6 +18,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from measure import MeasureError, raw, waves
+from measure.decks import NOMINAL
 from measure.edges import first_crossing
 
 GENERATOR = "scripts/datasheet.py"
@@ -72,7 +73,7 @@ MODEL_WAVES = {"model": ("model_prbs7.raw", "v(din)", "dout_rx"),
 LINK_WINDOW = (180 * NS, 780 * NS)
 ZOOM = 12 * NS
 ENABLE_WINDOW = (-20 * NS, 180 * NS)
-ENABLE_RECORDS = "enable_10_10_[0-9]*.dat"
+ENABLE_RECORDS = f"enable_{NOMINAL}_{NOMINAL}_[0-9]*.dat"
 BLUE, RED, GREEN, ORANGE, GREY = "#34558b", "#c0392b", "#27ae60", "#e67e22", "0.45"
 
 

@@ -297,9 +297,9 @@ def test_trim_folder_other_than_a_sample_fails(tmp_path):
 
 
 def test_enable_records_are_the_nominal_phases_in_order(tmp_path):
-    for name in ("enable_10_10_2.dat", "enable_10_10_1.dat", "enable_2_2_1.dat", "enable_10_10_1.sp"):
+    for name in ("enable_9_9_2.dat", "enable_9_9_1.dat", "enable_2_2_1.dat", "enable_10_10_1.dat", "enable_9_9_1.sp"):
         (tmp_path / name).write_text("time v(pd1)\n")
-    assert [path.name for path in datasheet.enable_records(tmp_path)] == ["enable_10_10_1.dat", "enable_10_10_2.dat"]
+    assert [path.name for path in datasheet.enable_records(tmp_path)] == ["enable_9_9_1.dat", "enable_9_9_2.dat"]
     with pytest.raises(datasheet.DatasheetError):
         datasheet.enable_records(tmp_path / "missing")
 
