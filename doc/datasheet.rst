@@ -125,7 +125,7 @@ Every value below except the model's comes from transistor-level simulation in n
    :start-after: .. datasheet-part: characteristics
    :end-before: .. datasheet-end: characteristics
 
-The specification sets the supply current at tt, where the table gives it. The Bazes post-amplifier and the latch's tail draw more at the fast corners and 1.98 V. The supply bench run once at the other corners with ``signoff sim signoff/link.toml supply`` on the final circuit (front end extracted) gave 236.5 uA at ss_cold, 328.5 uA at ss_hot, 603.5 uA at ff_hot and 495.1 uA at ff_cold. No row bounds these figures.
+The specification sets the supply current at tt, where the table gives it. The Bazes post-amplifier and the latch's tail draw more at the fast corners and 1.98 V. The supply bench run once at the other corners with ``signoff sim signoff/link.toml supply`` on the present circuit (front end extracted) gave 236.8 uA at ss_cold, 327.8 uA at ss_hot, 604.7 uA at ff_hot and 496.1 uA at ff_cold. No row bounds these figures.
 
 Timing
 ~~~~~~
@@ -203,7 +203,7 @@ The falling code is then found the same way with the rising code in place, at -4
 
 The trim bench runs exactly these steps on the link, with the tester's sources, at 27 C, typical process and 1.8 V, for each mismatch seed, and then reads both thresholds with the codes found at every corner by a slow ramp at the pre-amplifier inputs. The threshold that a DC hold finds lies 1 to 3 mV nearer zero than the ramp's reading of the same code, because the ramp reads the flip after the latch output has started to move, so the codes found from the pins read up to about 3 mV beyond the target by the ramp, against 2 mV of quantisation. The codes near the top of the range are not usable, as the Open items say.
 
-The codes found at 27 C are judged at every corner: each run of the trim bench trims its part once and reads the same part at tt and at the four other corners. The figure shows the thresholds of every mismatch seed before and after trim at tt, and the nominal codes without mismatch at every corner. At the other corners the run prints each seed's error alone; over the 20 seeds the worst is 5.39 mV at ss_cold, 2.74 mV at ss_hot, 4.61 mV at ff_hot and 3.24 mV at ff_cold.
+The codes found at 27 C are judged at every corner: each run of the trim bench trims its part once and reads the same part at tt and at the four other corners. The figure shows the thresholds of every mismatch seed before and after trim at tt, and the nominal codes without mismatch at every corner. At the other corners the run prints each seed's error alone; over the 20 seeds the worst is 6.94 mV at ss_cold, 4.00 mV at ss_hot, 3.75 mV at ff_hot and 3.98 mV at ff_cold.
 
 .. include:: datasheet_figures.rst
    :start-after: .. datasheet-part: thresholds

@@ -16,61 +16,62 @@ The project is judged by the sign-off command `signoff`, which it needs beside n
 
 ## Results
 
-Every figure below comes from `signoff run signoff/link.toml` in the whole CI run of commit 9d8a9b8 (.ci/run in a fresh clone with the locked limits beside it), which ended SIGNOFF OPEN with 49 of 53 items of its spec check passed, the four missed ones on the pending list, and both planted faults caught. The link benches simulate the front end from its Magic extraction (capacitance only). The transmitter, the post-amplifier, the bias block and the kit's Din buffer (sky130_fd_sc_hd__buf_2) are simulated from their SPICE netlists, because only the front end is drawn. signoff's table labels every row "on the schematic" because of those blocks, whenever any block of a deck is simulated from SPICE; the notes of the same run name them, and the column "netlist" below says which figures simulated the extracted front end. The model rows compare the Verilog-A model with the same transistors at each corner. signoff writes the same table to build/signoff/link/spec/table.md, and doc/datasheet.rst gives min, typical and max of every row from the same run.
+Every figure below comes from `signoff run signoff/link.toml` in the whole CI run of commit 4c20909 (.ci/run in a fresh clone with the locked limits beside it), which ended SIGNOFF OPEN with 49 of 55 items of its spec check passed, the six missed ones on the pending list, and both planted faults caught. The link benches simulate the front end from its Magic extraction (capacitance only). The transmitter, the post-amplifier, the bias block and the kit's Din buffer (sky130_fd_sc_hd__buf_2) are simulated from their SPICE netlists, because only the front end is drawn. signoff's table labels every row "on the schematic" because of those blocks, whenever any block of a deck is simulated from SPICE; the notes of the same run name them, and the column "netlist" below says which figures simulated the extracted front end. The model rows compare the Verilog-A model with the same transistors at each corner. signoff writes the same table to build/signoff/link/spec/table.md, and doc/datasheet.rst gives min, typical and max of every row from the same run.
 
 | row | limit | worst | where | bench | status, netlist |
 |---|---|---|---|---|---|
 | function_tt | 0 bits | 0 | tt | link | met, extracted |
 | function | 0 bits | 0 | every corner | link | met, extracted |
-| delay | 8 ns | 3.84 ns | ss_cold | link | met, extracted |
-| pulse_width_distortion | 2 ns | 0.22 ns | ss_cold | link | met, extracted |
+| delay | 8 ns | 3.90 ns | ss_cold | link | met, extracted |
+| pulse_width_distortion | 2 ns | 0.26 ns | ss_cold | link | met, extracted |
 | ground_swing | 0 bits | 0 | every corner | swing | met, extracted |
-| enable_time | 150 ns | 118.3 ns | ss_hot | enable | met, extracted |
+| enable_time | 150 ns | 118.5 ns | ss_hot | enable | met, extracted |
 | enable_quiet | 0 ns | 0 | every corner | enable | met, extracted |
-| threshold_trimmed | 10 mV | 2.45 mV | tt, 20 seeds | trim | met, extracted |
-| threshold_untrimmed (stretch, reported) | none | 2.41 to 12.05 mV; sigma 5.86 mV rising, 5.99 mV falling | tt, 20 seeds | trim | reported, extracted |
-| supply_current | 400 uA | 375.7 uA | tt | supply | met, extracted |
+| threshold_trimmed | 10 mV | 2.52 mV | tt, 20 seeds | trim | met, extracted |
+| threshold_untrimmed (stretch, reported) | none | 1.72 to 15.48 mV; sigma 7.52 mV rising, 5.63 mV falling | tt, 20 seeds | trim | reported, extracted |
+| supply_current | 400 uA | 376.2 uA | tt | supply | met, extracted |
 | powerdown_current | 2 uA | 1.38 uA | ff_hot | powerdown | met, extracted |
 | bias_loop | at least 3 dB | 8.79 dB | ss_cold | loop | met, bias block alone, schematic |
-| bias_startup | 100 ns | 89.0 ns | ss_cold | startup | met, extracted |
+| bias_startup | 100 ns | 89.1 ns | ss_cold | startup | met, extracted |
 | postamp_startup | 100 ns | 3.16 ns | ss_cold | startup | met, post-amplifier alone, schematic |
 | rate_100mbps (stretch) | 0 bits | 0 | every corner | fast | met, extracted |
-| model_delay | 15 % | 5.21 % | ff_hot | model | met, model against extracted transistors |
+| model_delay | 15 % | 4.95 % | ff_hot | model | met, model against extracted transistors |
 | model_record | 0 bits | 0 | every corner | model | met, model |
-| threshold_trimmed_corners (own) | 10 mV | 5.39 mV (ss_cold; ss_hot 2.74, ff_hot 4.61, ff_cold 3.24) | 20 seeds trimmed at tt, read at the four other corners | trim | met, extracted |
-| threshold_corners (own) | 10 mV | 3.17 mV | ss_cold | ramp | met, extracted |
+| threshold_trimmed_corners (own) | 10 mV | 6.94 mV (ss_cold; ss_hot 4.00, ff_hot 3.75, ff_cold 3.98) | 20 seeds trimmed at tt, read at the four other corners | trim | met, extracted |
+| threshold_corners (own) | 10 mV | 3.00 mV | ss_cold | ramp | met, extracted |
+| trim_step_rise, trim_step_fall (own) | 3.6 to 4.4 mV | 3.23 and 3.22 mV at ss_hot; 4.03, 3.67, 3.83 and 4.38 mV at tt, ss_cold, ff_hot and ff_cold | every corner, codes (2,2) and (26,26) | step | missed at ss_hot, extracted, pending |
 | stress, stress_swing, stress_powerdown (own) | 1.98 V | 1.89 V | ff_hot | link, swing, powerdown | met, extracted |
-| idle_delay (own) | 8 ns | 3.84 ns | ss_cold | idle | met, extracted |
-| idle_pulse_width_distortion (own) | 2 ns | 0.21 ns | ss_cold | idle | met, extracted |
-| enable_phase_time (own) | 150 ns | 119.9 ns | ss_hot | enable_phase | met, extracted |
+| idle_delay (own) | 8 ns | 3.87 ns | ss_cold | idle | met, extracted |
+| idle_pulse_width_distortion (own) | 2 ns | 0.20 ns | ss_cold | idle | met, extracted |
+| enable_phase_time (own) | 150 ns | 120.1 ns | ss_hot | enable_phase | met, extracted |
 | enable_phase_quiet (own) | 0 ns | 0 | ss_cold, ss_hot, ff_cold | enable_phase | met, extracted |
-| enable_time_seeds (own) | 150 ns | 105.2 ns | ss_cold and ff_cold, 20 seeds each | enable_short | met, extracted |
+| enable_time_seeds (own) | 150 ns | 105.9 ns | ss_cold and ff_cold, 20 seeds each | enable_short | met, extracted |
 | enable_quiet_seeds (own) | 0 ns | 0 | ss_cold and ff_cold, 20 seeds each | enable_short | met, extracted |
 | function_seeds (own) | 0 bits | 0 | ss_hot and ss_cold, 10 seeds each | link | met, extracted |
-| delay_seeds (own) | 8 ns | 4.37 ns | ss_cold | link | met, extracted |
-| pulse_width_distortion_seeds (own) | 2 ns | 1.10 ns | ss_cold | link | met, extracted |
-| function_seeds_trimmed, delay_seeds_trimmed, pulse_width_distortion_seeds_trimmed (own) | 0 bits, 8 ns, 2 ns | 0, 4.17 ns, 0.47 ns | 10 seeds at their trimmed codes, run at ss_hot and ss_cold | link_trimmed | met, extracted |
-| enable_time_seeds_trimmed, enable_quiet_seeds_trimmed (own) | 150 ns, 0 ns | 104.4 ns, 0 | 20 seeds at their trimmed codes, run at ss_cold and ff_cold | enable_short_trimmed | met, extracted |
-| enable_short_time_codes, enable_short_quiet_codes (own) | 150 ns, 0 ns | no value at (31,31) at tt, ss_cold, ff_cold; (0,0) and (2,2) at most 102.8 ns, 0 | every corner | enable_short_codes | missed, extracted, pending |
-| enable_time_codes, enable_quiet_codes (own) | 150 ns, 0 ns | no value at (31,31); (0,0) and (2,2) 117.4 ns, 0 | ss_cold | enable_codes | missed, extracted, pending |
-| enable_phase_time_codes, enable_phase_quiet_codes (own) | 150 ns, 0 ns | 121.1 ns, 0 | ss_hot | enable_phase_codes | met, extracted |
+| delay_seeds (own) | 8 ns | 4.70 ns | ss_cold | link | met, extracted |
+| pulse_width_distortion_seeds (own) | 2 ns | 1.22 ns | ss_cold | link | met, extracted |
+| function_seeds_trimmed, delay_seeds_trimmed, pulse_width_distortion_seeds_trimmed (own) | 0 bits, 8 ns, 2 ns | 0, 4.58 ns, 0.78 ns | 10 seeds at their trimmed codes, run at ss_hot and ss_cold | link_trimmed | met, extracted |
+| enable_time_seeds_trimmed, enable_quiet_seeds_trimmed (own) | 150 ns, 0 ns | 104.9 ns, 0 | 20 seeds at their trimmed codes, run at ss_cold and ff_cold | enable_short_trimmed | met, extracted |
+| enable_short_time_codes, enable_short_quiet_codes (own) | 150 ns, 0 ns | no value at (31,31) at tt, ss_cold, ff_cold, 184.3 ns at ff_hot; (0,0) and (2,2) at most 102.8 ns, 0 | every corner | enable_short_codes | missed, extracted, pending |
+| enable_time_codes, enable_quiet_codes (own) | 150 ns, 0 ns | no value at (31,31); (0,0) and (2,2) 117.6 ns, 0 | ss_cold | enable_codes | missed, extracted, pending |
+| enable_phase_time_codes, enable_phase_quiet_codes (own) | 150 ns, 0 ns | 122.9 ns, 0 | ss_hot | enable_phase_codes | met, extracted |
 | hold_settling, hold_settling_time (stretch) | 1 mV, none | no value: the bench stops at codes (31,30) | ss_cold | hold | not measured, pending |
 | reset_rising, reset_falling, reset_hysteresis (own) | at most 1.55 V, at least 1.30 V, 50 to 100 mV | 1.466 V, 1.343 V, 79.5 to 89.0 mV | every corner | reset_trip | met, bias block alone, schematic |
 | reset_rising_seeds, reset_falling_seeds, reset_hysteresis_seeds (own) | as above | 1.502 V, 1.328 V, 78.5 to 93.4 mV | ss_cold and ff_hot, 20 seeds each | reset_trip | met, bias block alone, schematic |
 | poweron_errors, poweron_quiet, poweron_recovery (own) | 0 bits, 0 ns, 150 ns | 0, 0, 47.7 ns | tt, ss_hot, ff_hot (1 us ramp, Din high) | poweron | met, extracted |
-| poweron_slow_errors, poweron_slow_quiet, poweron_slow_recovery (own) | 0 bits, 0 ns, 150 ns | 0, 0, 26.9 ns | ss_cold, ff_cold (10 us ramp, Din low) | poweron | met, extracted |
+| poweron_slow_errors, poweron_slow_quiet, poweron_slow_recovery (own) | 0 bits, 0 ns, 150 ns | 0, 0, 27.6 ns | ss_cold, ff_cold (10 us ramp, Din low) | poweron | met, extracted |
 | swing_fast_errors (stretch) | 0 bits | 0 | ss_cold, ff_hot | swing_fast | met, extracted |
-| vcm_swing (own) | 50 mV | 44.2 mV | ss_cold | swing_fast | met, extracted |
+| vcm_swing (own) | 50 mV | 44.1 mV | ss_cold | swing_fast | met, extracted |
 
-The seed rows of the link and enable benches run at the nominal codes, before trim, and their twins at each seed's codes from the pins. The locked threshold_trimmed row names no corners, so signoff runs its 20 seeds at tt; each run trims its part once at 27 C, typical process, 1.8 V, as the tester does, and the own row threshold_trimmed_corners reads the same part at the four other corners. The trimmed error stays within the 7 mV that the plan aims at over those 20 seeds at all five corners (worst 5.39 mV at ss_cold), and the untrimmed sigma at tt is within its 6 mV aim. Two of the 20 searches (samples 13 and 17) found the hold-low gate closed at the 10 ns search step and ran again at 2 ns (design notes, The trim search closed the hold-low gate again).
+The seed rows of the link and enable benches run at the nominal codes, before trim, and their twins at each seed's codes from the pins. The locked threshold_trimmed row names no corners, so signoff runs its 20 seeds at tt; each run trims its part once at 27 C, typical process, 1.8 V, as the tester does, and the own row threshold_trimmed_corners reads the same part at the four other corners. The trimmed error stays within the 7 mV that the plan aims at over those 20 seeds at all five corners (worst 6.94 mV at ss_cold). The untrimmed sigma at tt is 7.52 mV rising, over its 6 mV aim, and 5.63 mV falling, and the pending list holds it. Three of the 20 searches (samples 6, 17 and 20) found the hold-low gate closed at the 10 ns search step and ran again at 2 ns, and two of them (6 and 20) found it closed there too and ran again at 0.5 ns (design notes, The trim step fell short of 4 mV). The step rows stay missed at ss_hot after four recorded attempts, which the same section of the design notes gives.
 
-Other runs of the final circuit, outside CI:
+Other runs outside CI. The crossings, the loaded runs and the seeds were made on the circuit of commit 9d8a9b8, before the holding path was resized for the 4 mV step, and have not been repeated on the present circuit:
 
 - `make crossings` (doc/crossings.rst, generated; run in the clone of commit 9d8a9b8 with scripts/crossings.toml as committed after it, whose added link bench make crossings does not run): every figure of the 13 crossings is met or only reported, and the trimmed error over 20 seeds stays within 10 mV at every crossing, worst 8.62 mV at sf_cold and 7.94 mV at fs_hot, against 10.82 and 12.67 mV before the doubled tail and the start-up kick. The run took 242 CPU-minutes.
 
 - `make loaded` with 15 fF more on each latch output, schematic (`python3 scripts/loaded.py --schematic --corners ss_cold,ss_hot`, and fs_cold through `--config scripts/crossings.toml`): link pulse-width distortion 0.11 ns at ss_cold, 0.08 ns at ss_hot and 0.10 ns at fs_cold (0.10, 0.07 and 0.08 ns plain), delay 3.75, 2.44 and 2.52 ns, 0 errors.
 - `make seeds`, trim runs only (doc/seeds.rst, generated, read back with `python3 scripts/seeds.py --runs trim_ss_cold trim_ff_hot --reuse` after the first pass was stopped): over 200 seeds the trimmed error is 3.54 mV mean, 1.52 mV sigma and 7.66 mV worst at ss_cold, and 2.73, 1.05 and 5.31 mV at ff_hot; seed 85 gave no codes at either corner, because its search found the hold-low gate closed also at the 2 ns step, and it is on the pending list. The two runs took 194.9 and 173.9 CPU-minutes. The enable and link runs with 100 seeds at ss_cold did not run, for lack of machine time.
-- The supply bench at the other corners (`signoff sim signoff/link.toml supply --corner ss_cold,ss_hot,ff_hot,ff_cold`, extracted): 236.5 uA at ss_cold, 328.5 uA at ss_hot, 603.5 uA at ff_hot and 495.1 uA at ff_cold. The specification sets the supply current at tt alone, where it is 375.7 uA; the doubled latch tail and the Bazes post-amplifier draw more at the fast corners and 1.98 V.
+- The supply bench at the other corners on the present circuit (`signoff sim signoff/link.toml supply --corner ss_cold,ss_hot,ff_hot,ff_cold`, extracted): 236.8 uA at ss_cold, 327.8 uA at ss_hot, 604.7 uA at ff_hot and 496.1 uA at ff_cold. The specification sets the supply current at tt alone, where it is 376.2 uA; the doubled latch tail and the Bazes post-amplifier draw more at the fast corners and 1.98 V.
 
 ## Ports
 
@@ -147,9 +148,9 @@ The PRBS sources in tests/cases/ are generated by scripts/patterns.py (`make pat
 
 ## CI time
 
-The last CI run, on commit 5838f9d (.ci/run in a fresh clone with the locked limits beside it, the same circuit and benches as 9d8a9b8 with documents and scripts outside CI changed), ended SIGNOFF PASS for the front end and SIGNOFF OPEN for the link with the same rows missed, in 1603 s of wall time and 181.1 CPU-minutes (177.3 user, 3.8 system): within 30 minutes, and still over 120 CPU-minutes. The figures and the table below are of the run of commit 9d8a9b8.
+The last CI run, on commit 4c20909 (.ci/run in a fresh clone with the locked limits beside it, nothing else on the 8-core machine), ended SIGNOFF PASS for the front end and SIGNOFF OPEN for the link. `make test` took 2095 s of wall time and .ci/run 240.2 CPU-minutes of user and system time (235.7 user, 4.5 system). Both miss their budgets of 30 minutes and 120 CPU-minutes, and the pending list holds that. `signoff run signoff/link.toml` took 1772 s on its rows and 228 s on the two planted faults. The step bench added five runs of about 13 s each, and the trim search's rerun at 0.5 ns about 70 s for each sample that needs it. The bench-by-bench table below is of the earlier run of commit 9d8a9b8.
 
-The closing CI run (.ci/run in a fresh clone of commit 9d8a9b8 with the locked limits beside it, nothing else on the 8-core machine) took 1957 s of wall time for `make test` and 223.7 CPU-minutes of user and system time for .ci/run (219.4 user, 4.3 system). Both miss their budgets of 30 minutes and 120 CPU-minutes, and the pending list holds that. `signoff run signoff/frontend.toml` took about 1 minute, `signoff run signoff/link.toml` 1660 s on its rows and 200 s on the two planted faults (hysteresis_switch_on_pdb, caught by reset_hysteresis, and restore_pullup_long, caught by model_delay). The CPU of each bench in that run, read from the times of the files in each run folder (one ngspice thread a run, eight runs at a time):
+The CI run of commit 9d8a9b8 (.ci/run in a fresh clone with the locked limits beside it, nothing else on the 8-core machine) took 1957 s of wall time for `make test` and 223.7 CPU-minutes of user and system time for .ci/run (219.4 user, 4.3 system). Both miss their budgets of 30 minutes and 120 CPU-minutes, and the pending list holds that. `signoff run signoff/frontend.toml` took about 1 minute, `signoff run signoff/link.toml` 1660 s on its rows and 200 s on the two planted faults (hysteresis_switch_on_pdb, caught by reset_hysteresis, and restore_pullup_long, caught by model_delay). The CPU of each bench in that run, read from the times of the files in each run folder (one ngspice thread a run, eight runs at a time):
 
 | bench | runs | CPU a run (s) | CPU-minutes | plan's line (CPU-minutes) |
 |---|---|---|---|---|
